@@ -1,0 +1,60 @@
+# Blams: one DQ bit slice of a GDDR-style memory PHY, IHP SG13G2, ngspice.
+#   make lane      set up, then the lane transient at typical (the main job)
+#   make test      set up, then the project's tests
+# Block benches take CORNER=tt|slow|fast.  Every run goes to build/runs/.
+PYTHON ?= python3
+CORNER ?= tt
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup lane eyes test tables channel sampler pi pad serdes vref margin signoff clean
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is required"; exit 1; }
+	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit || { echo "IHP SG13G2 kit not found under $(PDK_ROOT)"; exit 1; }
+	@mkdir -p build && touch $@
+
+setup: build/.setup
+
+lane: build/.setup
+	$(PYTHON) benches/lane_bench.py --corner $(CORNER)
+
+# eye pictures of the last `make lane` run (doc/img/eyes_<corner>.png)
+eyes: build/.setup
+	$(PYTHON) benches/plot_eye.py build/runs/lane_$(CORNER) --corner $(CORNER)
+
+test: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+tables: build/.setup
+	$(PYTHON) sizing/gmid.py --corner $(CORNER)
+
+channel: build/.setup
+	$(PYTHON) channel/build_channel.py
+	$(PYTHON) channel/checks.py
+
+sampler: build/.setup
+	$(PYTHON) benches/sampler_bench.py --corner $(CORNER)
+
+pi: build/.setup
+	$(PYTHON) benches/pi_bench.py --corner $(CORNER)
+
+pad: build/.setup
+	$(PYTHON) benches/pad_bench.py --corner $(CORNER)
+
+serdes: build/.setup
+	$(PYTHON) benches/serdes_bench.py --corner $(CORNER)
+
+vref: build/.setup
+	$(PYTHON) benches/vref_bench.py --corner $(CORNER)
+
+# sampling-phase scan of the read burst over interpolator codes (longer: 8 processes)
+margin: build/.setup
+	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --codes 5:45:4 --jobs 4 --plot
+
+# the whole sign-off, as CI runs it
+signoff:
+	signoff run signoff/blams.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+"""Lane bench: the whole Blams lane in one ngspice transient at one corner.
+
+    python3 benches/lane_bench.py [--corner tt] [--standin CELL,...] [--code-d N]
+
+Preamble, a 64-bit PRBS-7 read burst (seed 0x7F) driven by the DRAM bench through the
+channel into the IP's pad, termination and samplers, deserialised; a turnaround; then a
+64-bit PRBS-7 write burst (seed 0x55) from the IP's serialiser and driver on the same
+pad into the DRAM bench, whose receiver samples the pad against its VREF at each bit's
+centre.  Both neighbours carry PRBS-7 (seeds 0x2A, 0x33) in both bursts.  Every bit is
+compared with those sent.  Figures (bench `lane`): errors, read_errors, write_errors,
+bits, read_energy_pj_per_bit and the read energy of each block group, termination and
+driver resistance seen in the lane, the noiseless eyes at the two pads.
+
+The run fails (exit 1) on any simulation error, missing waveform or failed measure.
+--standin swaps a leaf cell (or a level: ser8to2, des1to8, rxclk) for its behavioural
+stand-in in benches/standins/; a run with any stand-in says so and is not the met row.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from blams import benchparts as bp  # noqa: E402
+from blams import measure as ms  # noqa: E402
+from blams import picode, prbs, spice  # noqa: E402
+from blams.raw import read_raw  # noqa: E402
+
+UI = bp.UI
+NBITS = 64
+
+# ---- fixed codes (until the logic's training exists) ---------------------------------
+# Data interpolator code.  The read sampling-phase scan at tt (benches/margin_scan.py,
+# the read burst alone, codes 5 to 41 in steps of 4; doc/datasheet.rst) read no error
+# from code 13 to 37 and errors at 9 and 41: the middle is 25.  The clock path moves
+# the sampling phase by +8.7 codes at slow and -6.7 at fast against tt (the lane at
+# code 29: read_sample_offset_ui +0.448 slow, +0.176 tt, -0.033 fast), so code 24
+# leaves about 4 codes to either end of the tt window at every corner.
+CODE_D = 24
+# Trim codes (sign + 5 bits) of the four slicers: 0, no trim.  At tt without mismatch
+# the slicers' offset is systematic only; offset calibration belongs to the logic.
+TRIMS = {"t0d": 0, "t0e": 0, "t1d": 0, "t1e": 0}
+
+# ---- timeline (s) ------------------------------------------------------------------
+T_WCK0 = 0.5e-9          # WCK I rises (mid-ramp) at T_WCK0 + k * 1.25 ns
+T_RST = 2.7e-9           # dividers leave reset (>= 200 ps from a TX clock edge at every corner)
+T_PRE = 3.0e-9           # DRAM read preamble (alternating) starts
+T_READ0 = 10.5e-9        # first read bit leaves the DRAM driver (on a WCK edge)
+T_TA = T_READ0 + (NBITS + 2) * UI   # turnaround: DRAM driver off, its termination on
+READ_END = T_READ0 + NBITS * UI + 1.0e-9   # the last read bit has left the IP's pad
+LOGIC_TCQ = 1.0e-9       # the logic's byte launch delay after clk200 rises
+# clk200 of the TX divider rises at TX_CLK200_EDGE + k * 5 ns (measured on the
+# transistor lane at tt; the bench checks it at every run, within -1.2 / +1.5 ns, the
+# window in which the serialiser, capturing at clk200 falling, takes the right byte)
+TX_CLK200_EDGE = 3.6e-9
+T_TAIL = 12e-9           # after the last write byte's launch
+STANDIN_LEAVES = ROOT / "benches" / "standins" / "standins.sp"
+STANDIN_LEVELS = ROOT / "benches" / "standins" / "levels.sp"
+LEVELS = ["ser8to2", "des1to8", "rxclk"]
+
+GROUPS_VDD = ["vdd_pi", "vdd_ck", "vdd_samp", "vdd_des", "vdd_tx"]
+GROUPS_VDDQ = ["vddq_term", "vddq_drv", "vddq_vref"]
+
+
+def trim_bits(code: int) -> list[int]:
+    """Sign + 5-bit magnitude, trim5 = sign; code in -31..31."""
+    if not -31 <= code <= 31:
+        raise ValueError("trim code out of -31..31")
+    mag = abs(code)
+    return [(mag >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
+
+
+def write_schedule():
+    """Launch times of the TX bytes: the 8 PRBS bytes, then one byte of ones.
+
+    The first byte is launched so that the serialiser takes it (at clk200 falling)
+    only after the read burst has left the pad: the read energy window holds no write
+    activity.  Before it, the byte inputs carry ones (the pad's idle level).
+    """
+    first = TX_CLK200_EDGE
+    while first < READ_END - 2.4e-9:
+        first += 5e-9
+    wbits = prbs.prbs7(prbs.SEED_WRITE, NBITS)
+    bytes_ = [wbits[8 * j:8 * j + 8] for j in range(NBITS // 8)] + [[1] * 8]
+    launches = [first + 5e-9 * k + LOGIC_TCQ for k in range(len(bytes_))]
+    return launches, bytes_, wbits
+
+
+def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
+               channel: Path | None = None, cell_files: dict[str, Path] | None = None) -> str:
+    cells = spice.leaf_cells()
+    cell_files = cell_files or {}
+    leaf_real = [c for c in cells if c not in standins and c not in cell_files]
+    parts = [f"* Blams lane transient, corner {corner}\n", spice.header(corner)]
+    parts.append(".option method=gear reltol=1e-3 klu\n")
+    parts.append(spice.netlist(only=leaf_real) if leaf_real else "")
+    for c, f in cell_files.items():
+        if c not in cells or not Path(f).is_file():
+            raise spice.SpiceError(f"--cell-file {c}={f}: no such leaf cell or file")
+        parts.append(f".include {Path(f).resolve()}\n")
+    if any(c in cells for c in standins):
+        parts.append(bp_standin_subset(STANDIN_LEAVES, [c for c in standins if c in cells]))
+    for lv in LEVELS:
+        if lv in standins:
+            parts.append(bp_standin_subset(STANDIN_LEVELS, [lv]))
+        else:
+            f = ROOT / "lane" / f"{lv}.sp"
+            if not f.is_file():
+                raise spice.SpiceError(f"level {lv} missing: {f}")
+            parts.append(f".include {f}\n")
+    parts.append(f".include {ROOT / 'lane' / 'lane.sp'}\n")
+    ch = channel or ROOT / "channel" / "channel3.sp"
+    if not ch.is_file():
+        raise spice.SpiceError(f"channel missing: {ch} (make channel)")
+    parts.append(f".include {ch}\n")
+
+    s = "\n* ---- supplies: one source per block group (energy) ----\n"
+    for g in GROUPS_VDD:
+        s += f"v{g} {g} 0 {{vdd}}\n"
+    for g in GROUPS_VDDQ:
+        s += f"v{g} {g} 0 {{vddq}}\n"
+    s += "vvddq_bench vddq_bench 0 {vddq}\nvvddq_dram vddq_dram 0 {vddq}\n"
+
+    s += "\n* ---- channel: near end at the IP, far end at the DRAM bench ----\n"
+    s += "xch nba_ip pad nbb_ip nba_dr pad_dr nbb_dr channel3\n"
+
+    # DRAM bench: read data from the far end, its termination for writes
+    rbits = prbs.prbs7(prbs.SEED_READ, NBITS)
+    npre = int(round((T_READ0 - T_PRE) / UI))
+    pre = [(k + 1) % 2 for k in range(npre)]          # 0101... ends on 1 before bit 0
+    s += "\n* ---- DRAM bench: 40 ohm driver (60 ps 20-80 % edges), 200 fF pad, 60 ohm ODT ----\n"
+    s += "cdram_pad pad_dr 0 200f\n"
+    s += bp.pwl_bits("dram_src", "dram_src", T_PRE, UI, pre + rbits, "0", "vddq",
+                     ramp=100e-12, before=1, after=1)
+    s += bp.pwl_levels("dram_den", "dram_den", [(0, 1.0), (T_TA, 0.0)])
+    s += bp.pwl_levels("dram_ten", "dram_ten", [(0, 0.0), (T_TA, 1.0)])
+    s += bp.pod_driver("dram_drv", "pad_dr", "dram_src", "dram_den", 40.0)
+    s += bp.termination("dram_odt", "pad_dr", "vddq_dram", "dram_ten", 60.0)
+
+    # neighbours: read: driven at the DRAM end, 60 ohm at the IP end; write: reversed
+    s += "\n* ---- neighbours A and B: PRBS-7 through 40 ohm, 60 ohm far-end termination ----\n"
+    nbits_n = int((t_end - T_PRE) / UI) + 2
+    for tag, seed in (("a", prbs.SEED_NEIGHBOUR_A), ("b", prbs.SEED_NEIGHBOUR_B)):
+        nb = prbs.prbs7(seed, nbits_n)
+        for end in ("ip", "dr"):
+            s += f"cnb{tag}_{end} nb{tag}_{end} 0 200f\n"
+        s += bp.pwl_bits(f"nb{tag}_src", f"nb{tag}_src", T_PRE, UI, nb, "0", "vddq",
+                         ramp=100e-12, before=1, after=1)
+        s += bp.pod_driver(f"nb{tag}_drdrv", f"nb{tag}_dr", f"nb{tag}_src", "dram_den", 40.0)
+        s += bp.termination(f"nb{tag}_ipodt", f"nb{tag}_ip", "vddq_bench", "dram_den", 60.0)
+        s += bp.pod_driver(f"nb{tag}_ipdrv", f"nb{tag}_ip", f"nb{tag}_src", "dram_ten", 40.0)
+        s += bp.termination(f"nb{tag}_drodt", f"nb{tag}_dr", "vddq_bench", "dram_ten", 60.0)
+
+    s += "\n* ---- WCK ----\n" + bp.wck(T_WCK0)
+
+    s += "\n* ---- control pins of the lane (through 1 kohm or 100 ohm) ----\n"
+    s += bp.digital("en_term", "en_term", [0, T_TA], [1, 0])
+    s += bp.digital("oe", "oe", [0, T_TA], [0, 1])
+    s += bp.static("cal", "cal", False)
+    s += bp.static("en_clk", "en_clk", True)
+    s += bp.static("en_vref", "en_vref", True, supply="vddq")
+    s += bp.digital("rst_rx", "rst_rx", [0, T_RST], [1, 0])
+    s += bp.digital("rst_tx", "rst_tx", [0, T_RST], [1, 0])
+    code_e = picode.edge_code(code_d)
+    for pre_, code in (("pd", code_d), ("pe", code_e)):
+        for pin, lv in picode.pins(code).items():
+            s += bp.static(f"{pre_}_{pin}", f"{pre_}_{pin}", bool(lv))
+    for key, code in TRIMS.items():
+        for i, lv in enumerate(trim_bits(code)):
+            s += bp.static(f"{key}{i}", f"{key}{i}", bool(lv))
+    launches, bytes_, _ = write_schedule()
+    for i in range(8):
+        levels = [1] + [b[i] for b in bytes_]
+        times = [0.0] + launches
+        s += bp.digital(f"txd{i}", f"txd{i}", times, levels)
+
+    s += "\n* ---- the lane ----\n"
+    outs = " ".join(f"rd0_{i}" for i in range(8)) + " " + \
+        " ".join(f"rd180_{i}" for i in range(8)) + " " + \
+        " ".join(f"re0_{i}" for i in range(8)) + " " + \
+        " ".join(f"re180_{i}" for i in range(8))
+    pins = ["pad", "wck_ip", "wck_in", "wck_qp", "wck_qn", "en_term", "oe", "cal", "en_clk",
+            "en_vref", "rst_rx", "rst_tx"]
+    for pre_ in ("pd", "pe"):
+        pins += [f"{pre_}_sgn_i", f"{pre_}_sgn_q"] + [f"{pre_}_th{j}" for j in range(16)]
+    for key in ("t0d", "t0e", "t1d", "t1e"):
+        pins += [f"{key}{i}" for i in range(6)]
+    pins += [f"txd{i}" for i in range(8)] + ["clk200", "clk100"]
+    pins += outs.split() + ["rck100"] + GROUPS_VDD + GROUPS_VDDQ + ["0"]
+    s += "xlane " + " ".join(pins) + " lane\n"
+    s += "* the logic's inputs load the lane's outputs: 5 fF each\n"
+    for n in outs.split() + ["rck100", "clk200", "clk100"]:
+        s += f"cl_{n} {n} 0 5f\n"
+
+    saves = ["v(pad)", "v(pad_dr)", "v(rck100)", "v(clk200)", "v(xlane.vref)",
+             "v(xlane.ckd)", "v(xlane.txq)"] + [f"v({n})" for n in outs.split()]
+    saves += [f"i(v{g})" for g in GROUPS_VDD + GROUPS_VDDQ] + ["i(vvddq_dram)"]
+    s += f"""
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(saves)}
+* operating point: Newton, gmin and source stepping first; if all fail (fast corner),
+* a 300 ns transient with the sources held at their t = 0 values (vref settles in it)
+optran 1 1 1 100p 300n 0
+tran 10p {t_end:.6g} 0 50p
+write lane.raw {' '.join(saves)}
+rusage all
+.endc
+.end
+"""
+    return "".join(parts) + s
+
+
+def bp_standin_subset(path: Path, names: list[str]) -> str:
+    """The .subckt blocks of the named stand-ins (and their helpers) from a file."""
+    text = path.read_text()
+    blocks, cur, name = {}, [], None
+    head = []
+    for line in text.splitlines(keepends=True):
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            name, cur = low.split()[1], [line]
+        elif name is not None:
+            cur.append(line)
+            if low.startswith(".ends"):
+                blocks[name] = "".join(cur)
+                name = None
+        elif low.startswith(".model"):
+            head.append(line)
+    out = "".join(head)
+    helpers = [n for n in blocks if n.startswith("sb_")]
+    for n in helpers:
+        out += blocks[n]
+    for n in names:
+        if n not in blocks:
+            raise spice.SpiceError(f"no stand-in for {n} in {path}")
+        out += blocks[n]
+    return out
+
+
+def analyse(r: dict, corner: str, code_d: int, t_end: float, read_only: bool = False) -> dict:
+    cv = spice.corner_values(corner)
+    vdd, vddq = cv["vdd"], cv["vddq"]
+    t = r["time"]
+    need = ["v(pad)", "v(pad_dr)", "v(rck100)", "v(clk200)"]
+    for n in need:
+        if n not in r:
+            raise ms.MeasureError(f"waveform {n} missing from lane.raw")
+    fig: dict[str, float] = {}
+
+    # -- check the TX byte timing assumption against the clk200 the lane made
+    c200 = ms.crossings(t, r["v(clk200)"], vdd / 2, rising=True)
+    c200 = c200[c200 > T_RST]
+    if c200.size < 4:
+        raise ms.MeasureError("clk200 does not toggle")
+    dev = ((c200 - TX_CLK200_EDGE + 2.5e-9) % 5e-9) - 2.5e-9
+    if np.max(dev) > 1.5e-9 or np.min(dev) < -1.2e-9:
+        raise ms.MeasureError(f"clk200 edges {np.max(np.abs(dev))*1e12:.0f} ps off the bench's "
+                              "byte timing: the serialiser's clock moved")
+    fig["tx_clk200_offset_ps"] = float(np.mean(dev) * 1e12)
+
+    # -- read: the deserialised words, sampled mid-word
+    rbits = prbs.prbs7(prbs.SEED_READ, NBITS)
+    ck = ms.crossings(t, r["v(rck100)"], vdd / 2, rising=True)
+    ck = ck[(ck > T_READ0) & (ck + 5e-9 < t[-1])]
+    if ck.size < NBITS // 16 + 1:
+        raise ms.MeasureError(f"only {ck.size} read words captured")
+    data = []
+    for tc in ck:
+        ts = tc + 5e-9
+        d0 = [int(ms.logic_at(t, r[f"v(rd0_{i})"], [ts], vdd)[0]) for i in range(8)]
+        d1 = [int(ms.logic_at(t, r[f"v(rd180_{i})"], [ts], vdd)[0]) for i in range(8)]
+        for i in range(8):
+            data += [d0[i], d1[i]]
+    if len(data) < NBITS + 1:
+        raise ms.MeasureError("too few read bits deserialised")
+    off, rerr = ms.align(rbits, data, len(data) - NBITS)
+    fig["read_errors"] = rerr
+    fig["read_latency_bits"] = off
+
+    launches, bytes_, wbits = write_schedule()
+    if read_only:
+        return _read_figures(r, fig, vdd, vddq, rbits, t)
+
+    # -- write: the DRAM receiver at the far end
+    vr_dram = 0.7 * vddq
+    t_ref = launches[0]
+    nrx = int((t[-1] - t_ref) / UI) - 1
+    got, _ = ms.receive(t, r["v(pad_dr)"], vr_dram, t_ref, UI, nrx, T_TA + 1e-9, t[-1])
+    woff, werr = ms.align(wbits, got, nrx - NBITS)
+    fig["write_errors"] = werr
+    fig["write_latency_bits"] = woff
+
+    fig["errors"] = fig["read_errors"] + fig["write_errors"]
+    fig["bits"] = 2 * NBITS
+    _read_figures(r, fig, vdd, vddq, rbits, t)
+
+    # -- the write's noiseless eye at the DRAM pad, and the driver's pull-down
+    t_w0 = t_ref + woff * UI
+    ph_w = ms.edge_phase(t, r["v(pad_dr)"], vr_dram, t_ref, UI, T_TA + 1e-9, t[-1])
+    hw, ww, _, _ = ms.eye(t, r["v(pad_dr)"], t_w0 + ph_w * UI, UI, wbits, vr_dram)
+    fig["write_pad_eye_mv"], fig["write_pad_eye_ui"] = hw * 1e3, ww
+    tzw = _mid_zero_run(wbits, t_w0 + ph_w * UI)
+    vpw = ms.value_at(t, r["v(pad)"], [tzw])[0]
+    iw = -ms.value_at(t, r["i(vvddq_dram)"], [tzw])[0]
+    if iw <= 0:
+        raise ms.MeasureError("no write current in a run of zeros")
+    fig["drv_pd_ohm"] = vpw / iw
+    return fig
+
+
+def _mid_zero_run(bits, t_first: float) -> float:
+    """Middle of the longest run of zeros of a bit sequence sent from t_first."""
+    best, run, k_best = 0, 0, 0
+    for k, b in enumerate(bits):
+        run = run + 1 if b == 0 else 0
+        if run > best:
+            best, k_best = run, k
+    return t_first + (k_best + 1 - best / 2) * UI
+
+
+def _read_figures(r, fig, vdd, vddq, rbits, t):
+    # -- channel delay and the read window at the IP pad
+    vr = float(np.median(ms.value_at(t, r["v(xlane.vref)"], [T_READ0, T_TA])))
+    fig["vref_mv"] = vr * 1e3
+    cdr = ms.crossings(t, r["v(pad_dr)"], vr, rising=False)
+    cip = ms.crossings(t, r["v(pad)"], vr, rising=False)
+    cdr, cip = cdr[cdr > T_PRE], cip[cip > T_PRE]
+    if cdr.size == 0 or cip.size == 0:
+        raise ms.MeasureError("no read preamble at the pads")
+    t_ch = cip[0] - cdr[0]
+    fig["channel_delay_ps"] = t_ch * 1e12
+    w0, w1 = T_READ0 + t_ch, T_READ0 + t_ch + NBITS * UI
+
+    # -- where the data clock samples, against the middle of the pad's read eye
+    #    (the sampler's own aperture offset is not included)
+    h_, w_, ph_eye, _ = ms.eye(t, r["v(pad)"], w0, UI, rbits, vr)
+    if "v(xlane.ckd)" not in r:
+        raise ms.MeasureError("v(xlane.ckd) missing")
+    cks = ms.crossings(t, r["v(xlane.ckd)"], vdd / 2, rising=True)
+    cks = cks[(cks > w0) & (cks < w1)]
+    if cks.size < 8:
+        raise ms.MeasureError("the data clock does not toggle in the read burst")
+    ang = np.exp(2j * np.pi * ((cks - w0) / UI))
+    ph_ck = float((np.angle(np.mean(ang)) / (2 * np.pi)) % 1.0)
+    fig["read_sample_offset_ui"] = ((ph_ck - ph_eye + 0.5) % 1.0) - 0.5
+
+    # -- read energy, by block group
+    tot = 0.0
+    for g in GROUPS_VDD + GROUPS_VDDQ:
+        key = f"i(v{g})"
+        if key not in r:
+            raise ms.MeasureError(f"supply current {key} missing")
+        v = vdd if g in GROUPS_VDD else vddq
+        e = ms.energy(t, -v * r[key], w0, w1)
+        fig[f"read_energy_{g}_pj_per_bit"] = e / NBITS * 1e12
+        tot += e
+    fig["read_energy_pj_per_bit"] = tot / NBITS * 1e12
+
+    # -- the read's noiseless eye at the IP pad (schematic, crosstalk included)
+    h, w, ph, _ = ms.eye(t, r["v(pad)"], w0, UI, rbits, vr)
+    fig["read_pad_eye_mv"], fig["read_pad_eye_ui"] = h * 1e3, w
+
+    # -- termination resistance, mid of the longest run of zeros of the read
+    tz = _mid_zero_run(rbits, T_READ0 + t_ch)
+    vp = ms.value_at(t, r["v(pad)"], [tz])[0]
+    it = -ms.value_at(t, r["i(vvddq_term)"], [tz])[0]
+    if it <= 0:
+        raise ms.MeasureError("no termination current in a run of zeros")
+    fig["term_ohm"] = (vddq - vp) / it
+    return fig
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
+    ap.add_argument("--standin", default="", help="comma-separated cells to run as stand-ins")
+    ap.add_argument("--code-d", type=int, default=CODE_D)
+    ap.add_argument("--name", default="lane")
+    ap.add_argument("--cell-file", action="append", default=[],
+                    help="CELL=PATH: take a leaf cell from another file (design studies only)")
+    ap.add_argument("--read-only", action="store_true",
+                    help="stop after the read burst's words (sampling-phase scans)")
+    ap.add_argument("--channel", type=Path, default=None,
+                    help="another channel subcircuit file (design studies only)")
+    a = ap.parse_args()
+    standins = [x for x in a.standin.split(",") if x]
+    launches, _, _ = write_schedule()
+    t_end = launches[-1] + T_TAIL if not a.read_only else T_TA + 25e-9
+    cell_files = dict(x.split("=", 1) for x in a.cell_file)
+    deck = build_deck(a.corner, a.code_d, standins, t_end, a.channel, cell_files)
+    folder = spice.run_dir(f"{a.name}_{a.corner}")
+    cpu0 = time.process_time()
+    t0 = os.times()
+    try:
+        spice.run(deck, folder, "lane")
+        r = read_raw(folder / "lane.raw")
+        fig = analyse(r, a.corner, a.code_d, t_end, a.read_only)
+    except Exception as e:  # any failure is a failed bench
+        print(f"# lane bench failed: {e}")
+        return 1
+    t1 = os.times()
+    cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
+    print(f"# lane at {a.corner}: code_d {a.code_d}, code_e {picode.edge_code(a.code_d)}, "
+          f"trims {TRIMS}; stand-ins: {', '.join(standins) if standins else 'none'}"
+          + (f"; cells from other files: {cell_files}" if cell_files else ""))
+    print(f"# ngspice CPU {cpu:.0f} s, python {time.process_time() - cpu0:.1f} s")
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    if standins or cell_files or a.channel:
+        print("# this run holds stand-ins or other files: it is not the lane of record")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

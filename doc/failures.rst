@@ -1,0 +1,134 @@
+Design failures
+===============
+
+One short note per design failure met: what failed, its cause, its fix (or "open").
+All figures are schematic-level, from the block benches or the lane bench named; the
+design notes of each block (doc/notes/) hold the longer account.
+
+Samplers (the dead-zone row)
+----------------------------
+
+The row: edge-sampler dead zone <= 30 ps at slow.  Three recorded attempts, none met;
+the row stays pending with its best figure (65.6 ps at slow, third design).
+
+1. Attempt 1, single-stage StrongARM + NAND SR latch: dead zone 53 ps at tt, about
+   75 ps at slow; C2Q0/tau 3.4 (budget 14).  Cause: regeneration at the latch's
+   metastable point near vdd/2 with about 0.15 V of overdrive gives tau 25 to 47 ps at
+   tt; the gm/ID tables put even an unloaded cross-coupled pair near 15 ps (tt) and
+   20 ps (slow), so C2Q0/tau >= 14 would need C2Q0 near 300 ps.  Fix: attempt 2.
+2. Attempt 2, linear preamplifier (gain 3.3) + StrongARM: dead zone 125 ps at tt,
+   134.5 ps at slow (worse).  Cause: with C2Q0 measured at the bench's +-100 mV, a chain
+   that stays linear to 100 mV gives v* = 100 mV exp(-0.1 C2Q0/tau) whatever its gain;
+   the gain shortened C2Q0 (177 to 111 ps) and so raised v*.  Fix: attempt 3.
+3. Attempt 3, limiting three-stage CML chain (saturating at about 15 mV) + StrongARM:
+   dead zone 46.8 ps at tt, 65.6 ps at slow, 37.8 ps at fast (best so far, committed).
+   Cause of the rest: the StrongARM alone has a 21 to 27 ps push-out window for an
+   ideal step, and the chain's 7 GHz gain-bandwidth makes its output slow (65 ps from
+   50 to 90 %).  Open: a latch whose own window is near 10 ps at slow and a chain with
+   twice the bandwidth at the same gain; not found within about 1 mW a slicer.
+4. Setup and hold unequal about the clock pin: first design +58 to +82 ps aperture
+   centre, third design -110 to -130 ps (the chain's delay).  Cause: the aperture of a
+   clocked comparator sits where its tail turns on, offset by the front end's delay.
+   Common to data and edge slicers (skew 0.1 to 1.3 ps), so the loop absorbs it.  Open.
+5. SR latch hysteresis: after a 0 decision, +5 mV still decided 0.  Cause: a NAND
+   input's capacitance depends on the latch state, loading the StrongARM outputs
+   unequally.  Fix: an inverter per side between the StrongARM and the latch.
+6. Trim DAC on the VREF input kicked VREF by 14 mV peak-to-peak.  Cause: DAC gates on
+   VREF.  Fix: gates on the trim bits; in the third design the DAC sits on the first
+   preamp stage's loads (LSB 2.2 to 3.0 mV at every corner).
+7. Trim LSB of 10 mV in the first design (limit 4 mV).  Cause: unit devices too strong
+   and long units pulling the integration node above vdd.  Fix: current DAC into the
+   preamp loads, input-referred LSB = I_unit / gm.
+8. Trim sign bit loaded one preamp output by about 2 fF at code 0: falling data's dead
+   zone 4 ps wider than rising.  Fix: sign switches below, one magnitude switch per side.
+9. Trim unit of 2.3 uA: at code +31 the preamp's output common mode fell to 0.56 V and
+   the StrongARM took 400 ps.  Fix: 1.4 uA unit.
+10. Sampler bench: trip points depended on the preceding pattern (fast corner failed its
+    sign check; data-slicer tau 9 to 14 ps slow); the timing bracket [-120, 120] ps
+    missed every boundary of the third design.  Fix: per-slicer trial blocks set 940 ps
+    before the clock; bracket [-250, 50] ps.
+
+Interpolators and clock path
+----------------------------
+
+11. PI without filtering: 12.4 deg error within a quadrant.  Cause: the WCK's 250 ps
+    ramps of I and Q do not overlap.  Fix: two poles (4 kohm into each gate, 100 fF at
+    the output): INL 4.1 deg at tt, 4.0 at slow.
+12. One output pole only: 6.8 / 4.7 deg and 217 mV swing.  Cause: one causal pole
+    leaves a bow.  Fix: the two-pole filter above.
+13. Weighted tails for sinusoidal interpolation: no gain (5.6 deg).  Cause: the error is
+    a bow, not an S.  Dropped.
+14. Floating nodes at codes 0 and 16 crept the phase by 0.8 deg in 20 ns.  Fix: pull-ups
+    on unused pair sources and 1/16-unit bleeders.
+15. cml2cmos self-bias with 100 kohm feedback crept for 20 ns after a code step.  Fix:
+    30 kohm.
+16. PI input re-bias of 50 kohm left 130 mV between ip and in decaying over 9 ns from
+    the operating point.  Fix: 15 kohm (2.8 ns).
+17. PI swing 245 mV at slow (< 300 mV).  Cause: less tail current and slower poles.
+    Fix: 100 fF and 4 kohm (308 mV at slow).
+18. clkbuf first cut: 0.347 pJ/bit for four buffers (budget 0.3).  Fix: 1.5/3 and
+    5/10 um stages (0.287 pJ/bit).
+19. pi bench CPU 456 to 530 s a corner against an aim of 300 s.  Open.
+
+Pad, termination, driver
+------------------------
+
+20. predrv first cut: make-before-break of 31 ps, pad skew 66 ps.  Fix: skewed first
+    stages for break-before-make, pull-down edges timed against each other.
+21. Pad edges 44 ps at fast (60 ps floor).  Cause: inverter slew spread 2.2x over
+    corners.  Fix: an rppd per gate edge in the last stage (edges 74 to 117 ps).
+22. Skew spread 33 ps across corners.  Fix: the pull-down's off edge MOS-dominated, its
+    on edge poly-dominated (skew 3 to 11 ps).
+23. drv40 at 360/100 um: pull-down 73 ohm at a 1.2 V pad at slow.  Fix: 400/120 um;
+    still 56.6 ohm small-signal at the end of the pad range at slow (mid-swing holds).
+24. The pad ac bench shared one predrv among six driver copies: pad capacitance read
+    50 fF low.  Fix: one predrv per copy.
+
+Flops, serialiser, deserialisers, VREF
+--------------------------------------
+
+25. dff first cut: clk-to-q 165 ps (tt), 231 ps (slow).  Cause: a NOR on the output
+    path.  Fix: clear moved to the keeper; 125 / 173 ps.
+26. ser8to2 with its divider on ck800b: 261 ps of setup slack at the mux pins.  Fix:
+    divider on ck800 rising (887 ps).
+27. The deserialisers cost 2778 PSP devices, most of the lane's simulation time (RX
+    bench 17 CPU minutes a corner).  Fix: clocked-inverter (C2MOS) latches, five-latch
+    1:2 cells: 972 devices, RX energy 0.63 to 0.17 pJ/bit.
+28. A 12-device clocked-inverter dff: 41 ps of flop-to-flop hold slack.  Fix: a slow
+    input inverter and a static NOR output (hold margin 143 ps at tt, 194 ps at slow).
+29. mux2to1 with an inverter between two same-edge latches: a held 1 sagged to 0.85 V.
+    Fix: the inverter moved to the input.
+30. mux2to1 selector fed from dynamic nodes: TX eye 571 ps (tt).  Fix: static inverters
+    (606 ps).
+31. VREF ratio 0.699 VDDQ at tt.  Fix: upper units 1.315 um.
+
+Channel
+-------
+
+32. 12-section ladder 0.5 to 1.5 dB off the exact line.  Cause: poor skin fit at the
+    band edges and the ladder's own discretisation.  Fix: 16 sections, skin pairs fitted
+    on the whole ladder's response (0.197 dB).
+33. Pulse check 3.67 % (limit 3 %).  Cause: 100 ps edges carry content above 3.2 GHz.
+    Fix: the thru pulse in the fit objective and a fifth skin pair (1.64 %).
+34. The FEXT pulse matches the exact model to 13.5 % of its peak only (printed, not a
+    check).  Cause: above 3.2 GHz the ladder's FEXT departs from the line.  Open.
+
+Lane
+----
+
+35. First transistor lane: 66 CPU minutes (digital blocks as transistors, samplers as
+    stand-ins, sparse solver, 10 ps step limit, 127 ns).  Fix: KLU, 50 ps step limit,
+    a 100 ns timeline with the write launched right after the read, the slimmer
+    deserialisers (item 27): 20.7 CPU minutes.  Still over the 15-minute aim; open.
+36. First transistor lane at code 8: 7 read errors.  Cause: the data clock sampled
+    0.47 UI before the middle of the pad's eye (read_sample_offset_ui).  Fix: code 29,
+    from the offset, the third design's aperture (119 ps before its clock pin) and the
+    sampling-phase scan.
+37. The stand-in serialiser picked the last bit pair of the old byte.  Cause: it
+    retimed on the same edge that advanced its divider.  Fix: retime on ck800b.
+38. The lane bench took the middle of a run of zeros half a UI early (tests caught it).
+    Fix: t_first + (k + 1 - run / 2) UI.
+39. Under signoff the lane at slow stopped with "unknown subckt dff_dm".  Cause: the
+    deserialiser's 1:2 cell and output stages were helpers in the dff file, and a leaf
+    cell carries only the helpers it uses itself.  Fix: leaf cells demux2, dout_inv and
+    dout_buf, each in its own file.

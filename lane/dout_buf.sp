@@ -1,0 +1,15 @@
+* dout_buf: a deserialiser word output with clear, q = z and !rst (leaf cell).
+* static output stages with clear (leaf cells dout_inv and dout_buf), from a dynamic latch node z to a pin
+*     (the logic's input plus wire, about 5-10 fF):  dout_inv: q = !z and !rst;
+*     dout_buf: q = z and !rst (inverter, then the same NOR).  NOR2: parallel NMOS 0.3 um,
+*     series PMOS 2 x 0.8 um (0.4 um effective, about 90 ps into 8 fF at tt: the word
+*     changes once in 10 ns).
+.subckt dout_buf z rst q vdd vss
+* zn = !z, minimum (drives one NOR input, 1.1 um)
+xin zn z vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xip zn z vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xn1 q zn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn2 q rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp1 qx rst vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xp2 q zn qx vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+.ends dout_buf

@@ -1,0 +1,239 @@
+* samplers: one phase of the read samplers, data slicer on ckd and edge slicer on cke.
+* Each slicer: input mux (pad or VREF) -> limiting preamplifier of three CML stages
+* (sampler_pre with a sign + 5-bit current trim DAC on its loads, then sampler_lim2 and
+* sampler_lim3) -> StrongARM latch -> one inverter per side -> NOR SR latch -> output
+* NOR (qd/qe).  The two slicers are the same cells; one local bias (rppd reference +
+* NMOS mirror) feeds both.
+* qd/qe = 1 when inp > vref at the rising edge of the slicer's clock; each holds its
+* value until the next decision (one WCK period, 1.25 ns).
+* Why a limiting chain (doc/notes/samplers.rst, attempt 11): with C2Q0 taken at +-100 mV
+* (plan, section 5), a linear gain ahead of the latch moves C2Q0 and the small-input C2Q
+* alike and leaves the dead zone near 120 ps.  Three stages (gain 3.7, 2.7, 1.9 at tt)
+* saturate at a pin input of about 15 mV, so the StrongARM sees nearly the same (limited)
+* input from about 20 mV up: settled C2Q is within 4 % of C2Q0 at 20 mV and 10 % above
+* it at about 12 mV (tt, hand-run scan).  What is left of the dead zone (47 ps at tt, 65
+* ps at slow) is the chain's transition time and the StrongARM's own window (about 21
+* ps at tt for a 5 ps step of its differential input from -0.6 to +0.6 V).
+* Sizes from sizing/tables/{tt,slow,fast}_gmid.csv and _delay.csv and from hand-run
+* C2Q and edge scans of the slicer (schematic, notes attempt 11); the reasons stand
+* beside each device.
+* Trim code (trim5 = sign, trim4..0 = magnitude m, binary): trim5 = 1 draws m unit
+* currents from the first stage's output that follows the pad (op) and RAISES the trip
+* point by about m LSB; trim5 = 0 draws them from the other output (on) and lowers it.
+* Code 0 (m = 0) draws no current, with either sign, and leaves op and on with equal
+* loads.
+* Junction areas from sizing/junction.py.  No wire-load capacitors inside: the cells are
+* small (about 30 um across); the lane level carries the pad-to-sampler and clock wires.
+
+* ---- local bias ---------------------------------------------------------------------
+* nb: gate line of the three stages' tails and the trim DAC units (both slicers).
+* I_ref = (vdd - VGS)/R: 27 kohm rppd (20 um in 5 segments of 10 um x 0.5 um) and a
+* 0.41 V diode give about 28 uA at tt (op point).  The stage loads are rppd too, so
+* each load drop I R_load = k (vdd - VGS) R_load/R_ref rests on a resistor ratio and the
+* chain's common modes and gains hold over the resistor corners.
+.subckt sampler_bias nb vdd vss
+xrb vdd nb vss rppd w=0.5u l=10u b=4
+* diode: 10 units of 0.5 um x 0.5 um (5 fingers of 1 um); L = 0.5 um for a mirror that
+* holds its ratio at the tails' low drain voltages (about 0.2 V at slow)
+xmb nb nb vss vss sg13_lv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+* decap on the gate line: 150 fF, so the kick of one slicer's tails through their Cgd
+* does not move the other slicer's tail and DAC currents
+xcb nb vss cap_cmim w=10u l=10u
+.ends sampler_bias
+
+* ---- stage 1 with trim DAC -------------------------------------------------------------
+* sig/ref: the two inputs after the mux; nb: bias line; op rises and on falls when
+* sig > ref.  t0..t4 magnitude, t5 sign.
+.subckt sampler_pre sig ref nb t0 t1 t2 t3 t4 t5 op on vdd vss
+* input pair: 5 um (4 fingers of 1.25 um), L min: sigma(Vt) = 3.9 mV um / sqrt(0.65 um2)
+* = 4.8 mV per device (kit mismatch library), 6.8 mV for the pair; about 11 uA/um at
+* 57 uA a side, gm/ID about 12 (tt table, VGS 0.55 V), gm 0.68 mS (op point, tt)
+xp1 on sig tp vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+xp2 op ref tp vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+* tail: 4x the diode: 113 / 94 / 140 uA at tt / slow / fast (op point); 20 um x 0.5 um
+* (10 fingers of 2 um)
+xt tp nb vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* loads: rppd 0.5 um x 14 um, about 7.5 kohm: o1p/o1n at 0.79 / 0.76 / 0.81 V, gain
+* 3.7 / 3.2 / 4.1, -3 dB at 1.9 / 1.7 / 2.1 GHz at tt / slow / fast (op and ac,
+* schematic, hand-run deck); every stage at about 1.6x the current (stage 1 as in the
+* second design, 4 kohm) narrowed the dead zone by about 5 ps for 0.4 mW more a block
+* (notes, attempt 11, variant A)
+xrl1 vdd on vss rppd w=0.5u l=14u b=0
+xrl2 vdd op vss rppd w=0.5u l=14u b=0
+* sign inverter for the DAC's steering: minimum size, static
+xsn t5b t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsp t5b t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* trim DAC, weight 2^k: 2^k units (0.3 um x 0.8 um, about 1.6 uA at tt; I_u/gm = 2.4 mV,
+* range +-75 mV at tt, sampler bench; code 31 draws about 50 uA and lowers o1p/o1n by
+* about 0.2 V at the trip point, where stage 2 still works) -> a sign switch pair (t5
+* to node bo, t5b to node bn) -> a magnitude switch on each side (gate tk, bo to op and
+* bn to on).  At m = 0 both outputs see one off magnitude switch of each
+* weight: equal loads whatever the sign bit (the second design hung the sign switches on
+* op/on, so the sign bit alone put about 2 fF more on one side; the edge scan then gave
+* a dead zone 4 ps wider for falling data, notes attempt 12).  Switches: 0.3 um for
+* weights 1, 2, 4, then 0.6 and 1.2 um; in the stack they act as cascodes.
+xu0 a0 nb vss vss sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xso0 bo0 t5 a0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsn0 bn0 t5b a0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmo0 op t0 bo0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn0 on t0 bn0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xu1 a1 nb vss vss sg13_lv_nmos w=0.6u l=0.8u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+xso1 bo1 t5 a1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsn1 bn1 t5b a1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmo1 op t1 bo1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn1 on t1 bn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xu2 a2 nb vss vss sg13_lv_nmos w=1.2u l=0.8u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+xso2 bo2 t5 a2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsn2 bn2 t5b a2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmo2 op t2 bo2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn2 on t2 bn2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xu3 a3 nb vss vss sg13_lv_nmos w=2.4u l=0.8u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+xso3 bo3 t5 a3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsn3 bn3 t5b a3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmo3 op t3 bo3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn3 on t3 bn3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xu4 a4 nb vss vss sg13_lv_nmos w=4.8u l=0.8u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+xso4 bo4 t5 a4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xsn4 bn4 t5b a4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmo4 op t4 bo4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmn4 on t4 bn4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+.ends sampler_pre
+
+* ---- limiting stages 2 and 3 ----------------------------------------------------------
+* ip/in: previous stage's op/on; op rises when ip > in.  Plain NMOS pairs on rppd loads,
+* tails mirrored from nb.  Each stage saturates when its tail current is fully steered;
+* the output swing (tail x R) is set by a resistor ratio against the bias reference.
+* Stage 2: gain 2.7 / 2.4 / 3.0 (tt / slow / fast), full swing about +-0.6 V
+* differential, output common mode 0.90 / 0.87 / 0.93 V: it drives stage 3 into limiting
+* for a pin input above about 15 mV.  Chain gain 18.7 / 12.4 / 25.5, -3 dB at 1.2 / 1.1 /
+* 1.3 GHz (ac, schematic).
+.subckt sampler_lim2 ip in nb op on vdd vss
+* pair: 2 um (2 fingers), about 16 uA/um at 32 uA a side, gm/ID about 11; small, so that
+* it loads stage 1 with about 3 fF
+xp1 on ip tp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xp2 op in tp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* tail: 2.4x the diode: 65 / 53 / 79 uA at tt / slow / fast; 12 um x 0.5 um (6 fingers)
+xt tp nb vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* loads: rppd 0.5 um x 18 um, about 9.6 kohm: drop about 0.3 V at balance; a 4.3 kohm
+* load (gain about 2) at 113 uA gave a dead zone 4 ps wider (notes, attempt 11, H1)
+xrl1 vdd on vss rppd w=0.5u l=18u b=0
+xrl2 vdd op vss rppd w=0.5u l=18u b=0
+.ends sampler_lim2
+
+* Stage 3: the StrongARM driver: low load (about 3.3 kohm) for speed into the latch's
+* 4 um input pair, gain 1.9 / 1.6 / 2.1, full swing about +-0.5 V differential, common
+* mode 0.98 / 0.94 / 1.02 V at tt / slow / fast.
+.subckt sampler_lim3 ip in nb op on vdd vss
+* pair: 3 um (2 fingers), about 23 uA/um at 68 uA a side, gm/ID about 9.5
+xp1 on ip tp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xp2 op in tp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+* tail: 4.8x the diode: 137 / 114 / 168 uA at tt / slow / fast; 24 um x 0.5 um
+xt tp nb vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* loads: rppd 0.5 um x 6 um, about 3.3 kohm
+xrl1 vdd on vss rppd w=0.5u l=6u b=0
+xrl2 vdd op vss rppd w=0.5u l=6u b=0
+.ends sampler_lim3
+
+* ---- StrongARM latch ----------------------------------------------------------------
+* ip/in: stage-3 outputs (ip = op); ck: clock (evaluate high, precharge low);
+* x/y: the output pair (precharged high; x falls when ip > in)
+.subckt sampler_sa ip in ck x y vdd vss
+* tail: 3 um (2 fingers); 1.5 and 1 um gave longer C2Q0 and the same dead zone (notes,
+* attempt 6); 6 um moved it by 1 ps (attempt 11) for more clock load
+xm0 tl ck vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+* input pair: 4 um (4 fingers): behind the limiting chain its input is +-0.5 V; a wider
+* pair is steered fully by a smaller part of that swing, so C2Q flattens sooner (C2Q at
+* 200 mV within 10 to 12 % of C2Q at 600 mV, against 14 to 16 % for 2 um; notes,
+* attempt 13); 6 um loaded stage 3 more and widened the dead zone (attempt 11).  Its
+* offset is divided by the chain's gain (12 to 25)
+xm1 p ip tl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xm2 q in tl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* cross-coupled NMOS: 2 um, equal to the input pair
+xm3 x y p vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xm4 y x q vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* cross-coupled PMOS: 2 um, equal to the NMOS: metastable point near vdd/2
+xm5 x y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xm6 y x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* precharge of x/y: 0.5 um, small load on the regenerating nodes; 625 ps to reset
+xm7 x ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm8 y ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* precharge of p/q: 0.5 um, so that p/q start every evaluation at vdd (no memory)
+xm9 p ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm10 q ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends sampler_sa
+
+* ---- SR latch -----------------------------------------------------------------------
+* x/y: StrongARM outputs (active low); q: 1 after x fell (ip > in), held until the next
+* decision.
+.subckt sampler_sr x y q vdd vss
+* input inverters: one per side (0.6/1.2 um, Wp = 2 Wn from the delay table); they keep
+* the latch's state-dependent gate load off x/y (the first design's hysteresis, notes attempt 1)
+xi1n xb x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xi1p xb x vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xj1n yb y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xj1p yb y vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* NOR 1: qa = NOR(xb, qb): NMOS 0.8 um, PMOS 1.6 um (two in series)
+xn1a qa xb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn1b qa qb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xp1b m1 qb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xp1a qa xb m1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+* NOR 2: qb = NOR(yb, qa)
+xn2a qb yb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn2b qb qa vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xp2b m2 qa vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xp2a qb yb m2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+* output NOR: q = NOR(qa, yb): q rises through qa (x fell) and falls straight from yb
+* (y fell), so both decisions reach q in three gates; PMOS 2.4 um in series drive the
+* retiming flop (about 5 fF) and 20 um of wire (3 fF)
+xn3a q qa vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xn3b q yb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xp3b m3 yb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+xp3a q qa m3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+* dummy gate load on xb: the same gates as the output NOR puts on yb, so both input
+* inverters carry the same load
+xdn xdum xb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xdp xdum2 xb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+.ends sampler_sr
+
+* ---- input mux ----------------------------------------------------------------------
+* cal = 0: sig <- inp; cal = 1: sig <- vref (both inputs at VREF, offset calibration).
+* ref <- vref through an always-on gate of the same size, and an always-off dummy gate on
+* ref matches the off gate on sig, so sig and ref see the same impedance in both modes.
+* Near VREF (0.80 to 0.88 V) the NMOS of each gate is nearly off (VGS 0.3 V); the PMOS
+* carries the signal: 3 um, estimated about 1 kohm from the tt table.
+.subckt sampler_mux inp vref cal sig ref vdd vss
+* cal inverter: minimum size, static
+xcn calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcp calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* pad gate (on when cal = 0): NMOS 0.6 um for the low end of the pad swing, PMOS 3 um
+xan sig calb inp vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xap sig cal inp vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+* VREF gate to sig (on when cal = 1), the same size
+xbn sig cal vref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbp sig calb vref vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+* VREF gate to ref, always on, the same size
+xcn2 ref vdd vref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcp2 ref vss vref vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+* dummy gate on ref, always off, the same size (matches the off gate on sig)
+xdn ref vss vref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdp ref vdd vref vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+.ends sampler_mux
+
+* ---- one slicer ---------------------------------------------------------------------
+.subckt sampler_slice sig ref ck nb t0 t1 t2 t3 t4 t5 q vdd vss
+xpre sig ref nb t0 t1 t2 t3 t4 t5 o1p o1n vdd vss sampler_pre
+xl2 o1p o1n nb o2p o2n vdd vss sampler_lim2
+xl3 o2p o2n nb o3p o3n vdd vss sampler_lim3
+xsa o3p o3n ck x y vdd vss sampler_sa
+xsr x y q vdd vss sampler_sr
+.ends sampler_slice
+
+* ---- the block ----------------------------------------------------------------------
+.subckt samplers inp vref ckd cke cal trimd0 trimd1 trimd2 trimd3 trimd4 trimd5
++ trime0 trime1 trime2 trime3 trime4 trime5 qd qe vdd vss
+xb nb vdd vss sampler_bias
+xmd inp vref cal sd rd vdd vss sampler_mux
+xme inp vref cal se re vdd vss sampler_mux
+xd sd rd ckd nb trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 qd vdd vss sampler_slice
+xe se re cke nb trime0 trime1 trime2 trime3 trime4 trime5 qe vdd vss sampler_slice
+.ends samplers

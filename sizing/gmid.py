@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""gm/ID and delay tables of the sg13_lv devices, made with ngspice from the kit's models.
+
+    python3 sizing/gmid.py [--corner tt]
+
+Writes sizing/tables/<corner>_gmid.csv and sizing/tables/<corner>_delay.csv (generated
+files; this script is their generator).  gm/ID table: one transistor, W = 1 um, VDS =
+VDD/2, VSB = 0, VGS from 0 to VDD in 25 mV steps, for several L; columns vgs, id/W,
+gm/ID, gm/gds, fT = gm / (2 pi (cgg + overlap)).  Delay table: a CMOS inverter (Wn = 1 um,
+L = 0.13 um, Wp = k Wn) driving four copies of itself (FO4), 30 ps input edges; rise and
+fall delays at 50 % of VDD.
+
+    python3 sizing/gmid.py --corner tt --tables triode
+
+also writes sizing/tables/<corner>_triode.csv (same generator): switch sizing for the
+pad's termination and driver legs.  One transistor, W = 10 um in 2 fingers (drain
+shared, as the pad devices are drawn), L = 0.13 um, gate fully on (|VGS| = VDD), source
+at its rail; large-signal resistance |VDS|/|ID| times W (ohm*um) for |VDS| from 25 to
+400 mV; and the off device's drain capacitance per um of width (gate and source at the
+off rail, drain at VDD/2, small-signal at 800 MHz: junction plus overlap), in fF/um.
+--tables picks which tables to write (default: gmid,delay,triode).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from blams import spice  # noqa: E402
+
+LENGTHS = [0.13, 0.2, 0.3, 0.5, 1.0]
+RATIOS = [1.0, 1.5, 2.0, 3.0]
+PARAMS = ["ids", "gm", "gds", "cgg", "cgsol", "cgdol"]
+
+
+def gmid_deck(kind: str, l: float, hdr: str, vdd: float) -> str:
+    dev = f"@n.xm1.nsg13_lv_{kind}"
+    sign = 1 if kind == "nmos" else -1
+    saves = " ".join(f"{dev}[{p}]" for p in PARAMS)
+    if kind == "nmos":
+        inst = "xm1 d g 0 0 sg13_lv_nmos w=1u l={l}u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+        src = f"vd d 0 {vdd/2}\nvg g 0 0"
+    else:
+        inst = "xm1 d g s s sg13_lv_pmos w=1u l={l}u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+        src = f"vs s 0 {vdd}\nvd d 0 {vdd/2}\nvg g s 0"
+    return f"""* gm/ID sweep {kind} L={l}u
+{hdr}
+{src}
+{inst.format(l=l)}
+.control
+set num_threads=1
+save {saves}
+dc vg 0 {sign*vdd} {sign*0.025}
+wrdata table.txt {saves}
+.endc
+.end
+"""
+
+
+def read_wrdata(path: Path, ncols: int) -> list[list[float]]:
+    rows = []
+    for line in path.read_text().split("\n"):
+        t = line.split()
+        if not t:
+            continue
+        vals = [float(x) for x in t]
+        # wrdata writes (sweep, value) pairs for each vector
+        rows.append([vals[0]] + [vals[2 * k + 1] for k in range(ncols)])
+    if not rows:
+        raise spice.SpiceError(f"{path}: empty table")
+    return rows
+
+
+def inverter_deck(ratio: float, hdr: str, vdd: float) -> str:
+    wp = ratio * 1.0
+    def inv(name, a, y):
+        return (f"x{name}n {y} {a} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
+                f"x{name}p {y} {a} vdd vdd sg13_lv_pmos w={wp}u l=0.13u as={0.34*wp:.3f}p ad={0.34*wp:.3f}p "
+                f"ps={2*wp+0.68:.2f}u pd={2*wp+0.68:.2f}u\n")
+    body = inv("d0", "in", "a") + inv("d1", "a", "b")  # shaping stages
+    body += inv("dut", "b", "y")
+    for k in range(4):
+        body += inv(f"l{k}", "y", f"z{k}")
+        body += inv(f"m{k}", f"z{k}", f"w{k}")  # each load sees its own load
+    return f"""* FO4 inverter, Wp/Wn = {ratio}
+{hdr}
+vdd vdd 0 {vdd}
+vin in 0 pulse(0 {vdd} 100p 30p 30p 1n 2n)
+{body}
+.control
+set num_threads=1
+tran 1p 4n
+meas tran tf trig v(b) val={vdd/2} rise=1 targ v(y) val={vdd/2} fall=1
+meas tran tr trig v(b) val={vdd/2} fall=1 targ v(y) val={vdd/2} rise=1
+.endc
+.end
+"""
+
+
+TRIODE_VDS = [0.025 * k for k in range(1, 17)]
+TRIODE_FREQ = 800e6
+
+
+def triode_deck(kind: str, hdr: str, vdd: float) -> str:
+    """W = 10 um, ng = 2 switch: DC sweep of |VDS| on, then ac of the off drain."""
+    j = "as=3.4p ad=1.9p ps=21.36u pd=10.76u"  # sizing/junction.py 10 2
+    if kind == "nmos":
+        on = f"vg_on g_on 0 {vdd}\nxon d g_on 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 {j}\n"
+        src = "vd d 0 0"
+        off = (f"xoff do 0 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 {j}\n"
+               f"vdo do 0 dc {vdd/2} ac 1\n")
+        sweep = f"dc vd 0.025 {TRIODE_VDS[-1]+1e-6} 0.025"
+    else:
+        on = f"xon d 0 s s sg13_lv_pmos w=10u l=0.13u ng=2 {j}\n"
+        src = f"vs s 0 {vdd}\nvd s d 0"
+        off = (f"vso so 0 {vdd}\nxoff do so so so sg13_lv_pmos w=10u l=0.13u ng=2 {j}\n"
+               f"vdo do 0 dc {vdd/2} ac 1\n")
+        sweep = f"dc vd 0.025 {TRIODE_VDS[-1]+1e-6} 0.025"
+    return f"""* triode resistance and off drain capacitance, {kind}, W = 10 um ng = 2
+{hdr}
+{src}
+{on}{off}
+.control
+set num_threads=1
+{sweep}
+wrdata triode.txt i(vd)
+ac lin 1 {TRIODE_FREQ} {TRIODE_FREQ}
+let coff = abs(imag(i(vdo))) / (2 * pi * {TRIODE_FREQ})
+print coff
+.endc
+.end
+"""
+
+
+def triode_table(corner: str, hdr: str, cv: dict, work: Path) -> list[str]:
+    lines = ["# generated by sizing/gmid.py: switch table of sg13_lv devices, W = 10 um ng = 2, "
+             f"L = 0.13 um, |VGS| = VDD, corner {corner} ({cv['vdd']} V, {cv['temp']} C); "
+             "r = |VDS|/|ID| * W; coff = off drain capacitance at VDD/2, 800 MHz",
+             "kind,vds,r_ohm_um,coff_ff_per_um"]
+    for kind in ("nmos", "pmos"):
+        r = spice.run(triode_deck(kind, hdr, cv["vdd"]), work, f"triode_{kind}")
+        m = re.search(r"^\s*coff\s*=\s*([-+0-9.eE]+)", r.log, re.M)
+        if not m:
+            raise spice.SpiceError(f"triode_{kind}: coff not printed")
+        coff = float(m.group(1)) * 1e15 / 10  # F for 10 um -> fF per um
+        rows = read_wrdata(work / "triode.txt", 1)
+        if len(rows) != len(TRIODE_VDS):
+            raise spice.SpiceError(f"triode_{kind}: {len(rows)} points, {len(TRIODE_VDS)} expected")
+        for vds, i in rows:
+            if abs(i) < 1e-9:
+                raise spice.SpiceError(f"triode_{kind}: no current at {vds} V")
+            lines.append(f"{kind},{abs(vds):.3f},{abs(vds / i) * 10:.5g},{coff:.4g}")
+    return lines
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--tables", default="gmid,delay,triode")
+    a = ap.parse_args()
+    which = set(a.tables.split(","))
+    if not which <= {"gmid", "delay", "triode"}:
+        ap.error(f"unknown table in {a.tables}")
+    cv = spice.corner_values(a.corner)
+    hdr = spice.header(a.corner)
+    out = Path(__file__).resolve().parent / "tables"
+    out.mkdir(exist_ok=True)
+    work = spice.run_dir(f"gmid_{a.corner}")
+    if "triode" in which:
+        tl = triode_table(a.corner, hdr, cv, work)
+        (out / f"{a.corner}_triode.csv").write_text("\n".join(tl) + "\n")
+        print("\n".join(tl))
+    if "gmid" in which:
+        write_gmid(a.corner, hdr, cv, work, out)
+    if "delay" in which:
+        write_delay(a.corner, hdr, cv, work, out)
+    return 0
+
+
+def write_gmid(corner: str, hdr: str, cv: dict, work: Path, out: Path) -> None:
+    lines = ["# generated by sizing/gmid.py: gm/ID table of sg13_lv devices, W = 1 um, "
+             f"VDS = VDD/2, corner {a.corner} ({cv['vdd']} V, {cv['temp']} C)",
+             "kind,l_um,vgs,id_ua_per_um,gm_id,gm_gds,ft_ghz"]
+    for kind in ("nmos", "pmos"):
+        for l in LENGTHS:
+            r = spice.run(gmid_deck(kind, l, hdr, cv["vdd"]), work, f"{kind}_{l}")
+            rows = read_wrdata(work / "table.txt", len(PARAMS))
+            for vg, ids, gm, gds, cgg, cgsol, cgdol in rows:
+                ids, gm = abs(ids), abs(gm)
+                if ids < 1e-12:
+                    continue
+                ct = abs(cgg) + abs(cgsol) + abs(cgdol)
+                ft = gm / (2 * math.pi * ct) / 1e9 if ct > 0 else float("nan")
+                lines.append(f"{kind},{l},{abs(vg):.3f},{ids*1e6:.4g},{gm/ids:.4g},"
+                             f"{gm/abs(gds) if gds else float('nan'):.4g},{ft:.4g}")
+    (out / f"{corner}_gmid.csv").write_text("\n".join(lines) + "\n")
+
+
+def write_delay(corner: str, hdr: str, cv: dict, work: Path, out: Path) -> None:
+    dl = ["# generated by sizing/gmid.py: FO4 inverter delay, Wn = 1 um, L = 0.13 um, "
+          f"corner {corner} ({cv['vdd']} V, {cv['temp']} C)",
+          "wp_over_wn,t_fall_ps,t_rise_ps"]
+    for k in RATIOS:
+        r = spice.run(inverter_deck(k, hdr, cv["vdd"]), work, f"fo4_{k}")
+        m = spice.measures(r.log, ["tf", "tr"])
+        dl.append(f"{k},{m['tf']*1e12:.2f},{m['tr']*1e12:.2f}")
+    (out / f"{corner}_delay.csv").write_text("\n".join(dl) + "\n")
+    print("\n".join(dl))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
