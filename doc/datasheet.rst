@@ -16,15 +16,54 @@ The lane
 
 Run: ``make lane`` (``python3 benches/lane_bench.py --corner tt``), one ngspice
 transient of the whole lane on transistors (no stand-in), the bench channel, the DRAM
-bench and both neighbours; data interpolator code 29 (edge 45), trims 0.  Preamble,
+bench and both neighbours; data interpolator code 24 (edge 40), trims 0.  Preamble,
 64-bit PRBS-7 read burst (seed 0x7F), turnaround, 64-bit PRBS-7 write burst (seed 0x55).
-Run of record at tt: LANE_RUN.
+Runs of record: bench ``lane`` of ``signoff run signoff/blams.toml`` (CI, a clean
+clone, 2026-12-20), one transient per corner; the tt run is the same deck as
+``make lane``.  Eye picture (tt): ``doc/img/eyes_tt.png``, made by
+``benches/plot_eye.py`` from that run's waveforms.
 
-LANE_TABLE
+=====================================  ==========  ==========  ==========  ==============
+figure                                 tt          slow        fast        limit
+=====================================  ==========  ==========  ==========  ==============
+lane.errors (read + write)             0           0           0           0
+lane.read_errors / write_errors        0 / 0       0 / 0       0 / 0       0
+lane.bits compared                     128         128         128         >= 128
+lane.read_energy_pj_per_bit            8.45        6.95        10.37       <= 18 at tt
+read eye at the IP pad (mV / UI)       343 / 0.78  357 / 0.84  327 / 0.69  --
+write eye at the DRAM pad (mV / UI)    285 / 0.70  289 / 0.63  336 / 0.81  --
+data clock vs read eye middle (UI)     +0.03       +0.29       -0.17       --
+term_ohm (read, low level)             58.95       66.91       51.99       51 .. 69
+drv_pd_ohm (write, low level)          39.16       45.59       33.19       34 .. 46
+vref_mv                                839.7       798.6       881.6       0.70 VDDQ
+channel delay (ps)                     655         623         699         --
+ngspice CPU (s)                        1144        1008        1413        900 (plan)
+=====================================  ==========  ==========  ==========  ==============
+
+At fast the driver's pull-down reads 33.2 ohm at the write's low level (about 0.45 V at
+the pad), 2 % under the -15 % bound; the pad bench's figure at mid-swing, the one the
+plan binds, is 34.4 ohm.  The data clock's place against the eye moves by +0.25 UI at
+slow and -0.21 UI at fast (the clock path's delay); code 24 keeps every corner inside
+the tt scan's error-free codes.
 
 Read energy by block group (tt, same run; the plan's section 9 budget in brackets):
 
-ENERGY_TABLE
+==================================  ======  ======  ======  ===========
+group (supply pin)                  tt      slow    fast    plan (tt)
+==================================  ======  ======  ======  ===========
+termination (vddq_term)             4.45    3.73    5.25    4.5
+interpolators + cml2cmos (vdd_pi)   2.01    1.56    2.66    2.2
+clock buffers (vdd_ck)              0.24    0.21    0.27    0.3
+samplers + DACs (vdd_samp)          1.18    0.94    1.51    0.5
+deserialisers + dividers (vdd_des)  0.15    0.14    0.18    1.0
+vref (vddq_vref)                    0.09    0.08    0.11    0.1
+TX clocks idle, ser, mux (vdd_tx)   0.33    0.29    0.39    0.6
+driver and ESD (vddq_drv)           0.00    0.00    0.00    --
+total                               8.45    6.95    10.37   9.2 (18)
+==================================  ======  ======  ======  ===========
+
+The samplers' line exceeds the plan's 0.5 pJ/bit (the limiting preamplifiers of the
+third sampler design); the total meets the row (18) and the stretch (12) at tt.
 
 The read figures are counts of 64 bits each: a short run proves no low error rate.
 The eyes at the pads are noiseless (no noise source in a transient); the statistical
@@ -33,14 +72,31 @@ eye at 1e-12 belongs to the model, which is not built yet.
 Read sampling-phase scan
 ------------------------
 
-Run: ``make margin`` (``python3 benches/margin_scan.py --codes 13,17,...,41 --plot``),
-the read burst alone (``--read-only``) at each code, tt, schematic.  Picture:
-``doc/img/margin_tt.png``.
+Runs: ``python3 benches/margin_scan.py`` (``make margin``), the read burst alone
+(``--read-only``) at each code, tt, schematic, 2026-12-19, in two scans (codes 13 to 41,
+then 5 and 9) merged by ``--merge``; the lane at code 29 at every corner gave the
+clock path's shift.  Picture: ``doc/img/margin_tt.png``.
 
-MARGIN_TABLE
+========  ============  ================================
+code      read errors   data clock vs eye middle (UI)
+========  ============  ================================
+5         27            +0.41
+9         2             -0.43
+13        0             -0.33
+17        0             -0.23
+21        0             -0.07
+25        0             +0.06
+29        0             +0.18
+33        0             +0.28
+37        0             +0.43
+41        3             -0.44 (+0.56)
+========  ============  ================================
 
-Code 29 sits in the middle of the error-free codes: it is the lane bench's fixed
-CODE_D until the logic's training exists.
+Codes 13 to 37 read no error (0.75 UI of sampling phase); the middle is 25.  The
+clock path moves the sampling phase by about +8.7 codes at slow and -6.7 at fast, so
+the lane bench's fixed CODE_D is 24 (about 4 codes from either end of the tt window at
+every corner) until the logic's training exists.  The scan ran with the samplers'
+third design.
 
 Samplers (one phase: data and edge slicers)
 -------------------------------------------
@@ -64,7 +120,8 @@ threshold_mv (v*)      7.8          11.2         6.4          --
 qout_c2q_ps            219.9        304.3        161.6        ~300 at slow
 trim_lsb_mv            2.49         2.24         2.98         <= 4
 trim_range_mv          74.5         66.8         90.6         >= 5 sigma (~38, est.)
-inp / vref / ck (fF)   36.3/47.2/7.5  34.2/45.6/7.1  38.8/49.4/7.8  inp <= 40
+inp cap (fF)           36.3         34.2         38.8         <= 40 (plan)
+vref / clock pin (fF)  47.2 / 7.5   45.6 / 7.1   49.4 / 7.8   --
 power_uw (one phase)   962          764          1222         --
 =====================  ===========  ===========  ===========  ======================
 
@@ -129,7 +186,8 @@ retiming setup / hold (ps)      386/475   372/455   397/483   >= 200 at slow
 flop-to-flop setup / hold (ps)  369/143   272/194   437/107   > 0
 RX power (uW)                   274       244       311       1.0 pJ/bit (1.6 mW)
 TX idle power (uW)              90        79        103       0.6 pJ/bit
-vref (mV, fraction of VDDQ)     839.7 (0.6997)  798.6 (0.7005)  881.6 (0.6997)  0.70
+vref (mV)                       839.7     798.6     881.6     0.70 VDDQ
+vref / VDDQ                     0.6997    0.7005    0.6997    0.70
 vref settle to 1 mV (ns)        126       135       103       < 200
 vref power (uW)                 142.5     --        --        0.1 pJ/bit
 ==============================  ========  ========  ========  ===================

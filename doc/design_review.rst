@@ -47,9 +47,11 @@ exists and has been run; "planned" names the part that will carry it.
      - serious
      - Budget C2Q0/tau >= 14 at slow with C2Q0 <= 250 ps; C2Q at the StrongARM
        outputs, each trial after an opposite decision.
-     - Covered: sampler bench (``benches/sampler_bench.py``) prints deadzone_ps,
-       c2q0_ps, tau_ps, setup_ps, hold_ps at tt and slow; see the datasheet for the
-       figures and whether the budget holds.
+     - Covered: sampler bench (``make sampler``, tt, slow, fast, schematic) prints
+       deadzone_ps, c2q0_ps, tau_ps, setup_ps, hold_ps.  The finding held: the dead
+       zone is 46.8 ps at tt and 65.6 ps at slow (third design) and C2Q0/tau is 2.1 at
+       slow against 14.  Three recorded attempts (doc/failures.rst items 1 to 3); the
+       row stays pending with its best figure.
    * - R4
      - Sampling placement of 0.07 UI cannot hold dither +-2 codes, INL 8 deg for two
        PIs of opposite sign, 20 ps duty error and 15 ps aperture skew (0.16 to
@@ -78,9 +80,10 @@ exists and has been run; "planned" names the part that will carry it.
      - serious
      - Pad node budget <= 500 fF, pole above 5 GHz behind about 25 ohm; switches sized
        for +-15 %; the model uses the real pad node.
-     - Covered: pad bench (``benches/pad_bench.py``) prints cap_ff, term_ohm and the
-       driver's resistance at tt, slow and fast; the lane bench prints term_ohm and
-       drv_pd_ohm from the lane's own currents.
+     - Covered: pad bench (``make pad``, tt, slow, fast, schematic): cap_ff 474.7 /
+       487.6 / 468.0 fF, termination 59.0 / 67.0 / 52.0 ohm, driver 38.6 to 45.3 ohm
+       at mid-swing; the budgets are signoff goals.  The lane bench prints term_ohm and
+       drv_pd_ohm from the lane's own currents at each corner.
    * - R7
      - Fixed VREF at 0.70 VDDQ sits 32 mV below the eye centre at fast; with the
        residual offset it costs about 90 mV of height.
@@ -108,14 +111,18 @@ exists and has been run; "planned" names the part that will carry it.
      - minor
      - Lines corrected; deserialiser as a 1:2 tree.
      - Covered: the lane bench prints the read energy of each block group
-       (read_energy_<group>_pj_per_bit); figures in the datasheet.
+       (read_energy_<group>_pj_per_bit) at each corner; at tt the deserialisers and
+       dividers take 0.16 pJ/bit and the clock buffers 0.24 (datasheet).  The samplers
+       take 1.18 pJ/bit against the plan's 0.5 (limiting preamplifiers): a pending
+       project row.
    * - R11
      - The dead zone in ps holds only for the bench's 2 mV/ps slope; the lane's slope
        at VREF is 0.74 to 1.05 mV/ps, about twice the bench's dead zone.
      - minor
      - The sampler bench prints the push-out threshold v* in mV; the model converts
        it with the lane's own slope.
-     - Covered: sampler bench prints threshold_mv.  Planned: the model reads it.
+     - Covered: sampler bench prints threshold_mv (7.8 mV at tt, 11.2 mV at slow).
+       Planned: the model reads it.
    * - R12
      - The interpolator monotonicity test passes backward steps: with
        phase(c+1) - phase(c) taken mod 360, a step of -2 deg at a quadrant boundary

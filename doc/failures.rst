@@ -118,12 +118,13 @@ Lane
 
 35. First transistor lane: 66 CPU minutes (digital blocks as transistors, samplers as
     stand-ins, sparse solver, 10 ps step limit, 127 ns).  Fix: KLU, 50 ps step limit,
-    a 100 ns timeline with the write launched right after the read, the slimmer
-    deserialisers (item 27): 20.7 CPU minutes.  Still over the 15-minute aim; open.
+    a 106 ns timeline with the write launched right after the read, the slimmer
+    deserialisers (item 27): 1144 CPU s at tt, 1413 s at fast.  Still over the plan's
+    15 minutes; open.
 36. First transistor lane at code 8: 7 read errors.  Cause: the data clock sampled
-    0.47 UI before the middle of the pad's eye (read_sample_offset_ui).  Fix: code 29,
-    from the offset, the third design's aperture (119 ps before its clock pin) and the
-    sampling-phase scan.
+    0.47 UI before the middle of the pad's eye (read_sample_offset_ui).  Fix: the read
+    scan at tt (no error from code 13 to 37) and the clock path's shift over corners
+    (+8.7 codes at slow, -6.7 at fast) set code 24: no error at tt, slow and fast.
 37. The stand-in serialiser picked the last bit pair of the old byte.  Cause: it
     retimed on the same edge that advanced its divider.  Fix: retime on ck800b.
 38. The lane bench took the middle of a run of zeros half a UI early (tests caught it).
@@ -132,3 +133,12 @@ Lane
     deserialiser's 1:2 cell and output stages were helpers in the dff file, and a leaf
     cell carries only the helpers it uses itself.  Fix: leaf cells demux2, dout_inv and
     dout_buf, each in its own file.
+40. Sign-off goals on the pad bench's figures (pad.cap_ff and the resistances) could
+    not be judged: signoff runs only the benches that locked rows read, so the goals
+    found no figure and the check stopped.  Fix: the goals are gone; the pad budgets
+    are the pad bench's, run by `make pad` at each corner (datasheet).
+41. The lane's operating point failed at fast ("timestep too small" after gmin and
+    source stepping).  Cause: the symmetric, self-biased cml2cmos paths and their
+    keeper give a metastable DC solution with high-gain nodes.  Fix: the bench falls
+    back to ngspice's transient operating point (300 ns with the sources held at
+    their t = 0 values, in which vref settles).

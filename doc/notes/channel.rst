@@ -75,9 +75,9 @@ model of the ladder netlist, 50 ohm ports, 200 fF ends.
 ``python3 channel/checks.py`` (ngspice 45, ladder schematic against the model; about
 44 CPU s, ngspice included; no process corner applies to the bench channel):
 
-========================================  =========  =======================
+========================================  =========  ===============================
 figure                                    value      limit
-========================================  =========  =======================
+========================================  =========  ===============================
 ac_max_err_db (thru 0.197, FEXT 0.173)    0.197      0.3 dB, 10 MHz-3.2 GHz
 pulse_max_err_pct (thru, 50/50 ohm)       1.64       3 % of peak
 loss_db_800mhz (ngspice ladder)           -5.986     -6.0 +-0.2 dB
@@ -85,10 +85,10 @@ fext_a_db_800mhz, fext_b_db_800mhz        -29.89     -30 +-1 dB
 pulse_peak_v (per 1 V source, 50/50)      0.331      printed only
 pulse_fext_a/b_max_err_pct                13.5       printed only
 pulse_fext_a/b_peak_v (50/50)             -0.0219    printed only
-read case: near-end peak (40 ohm source,  0.3995     printed only
-60 ohm to 1.2 V rail, per 1 V)            (ngspice 0.4027; error 1.65 %)
-read_near_dc_v, r_dc_ohm                  0.4906, 1.5
-========================================  =========  =======================
+read case: near-end peak, per 1 V         0.3995     printed only; ngspice 0.4027
+read_near_dc_v                            0.4906     printed only
+r_dc_ohm                                  1.5        printed only
+========================================  =========  ===============================
 
 The pulse is one 625 ps UI (50 % width) with linear 100 ps 0-100 % (60 ps 20-80 %)
 edges; the FFT reference is the pulse's exact spectrum times the scikit-rf S/2 (or the
@@ -109,7 +109,7 @@ Failures
 - Ladder vs exact line off by 0.5 to 1.5 dB (first try, 12 sections, skin pairs fitted
   alone to Rs sqrt(f)(1+j)).  Cause: the R-L fit was poor at the band edges, and the
   pi ladder's own discretisation adds attenuation about (beta dx)^2/8: the line is
-  electrically long once R ~ omega L (|gamma l| about 10 at 3.2 GHz).  Fix: 16
+  electrically long once R ~ omega L (abs(gamma l) about 10 at 3.2 GHz).  Fix: 16
   sections and the skin pairs fitted on the whole ladder's response, not on R(f).
 - Pulse check at 3.67 % (limit 3 %) with the ladder fitted to the ac response only.
   Cause: the 100 ps edges carry content above 3.2 GHz, where the ladder departed by

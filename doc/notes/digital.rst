@@ -139,13 +139,13 @@ current cells and 4 words; the first round's cells took 859 s for 85 ns and 6 wo
 
 ``python3 benches/vref_bench.py --corner tt|slow|fast`` (about 2 s CPU each):
 
-====== ========= ======== ========== =========== ============= ============
+====== ========= ======== =========== ============ ============= =============
 corner vref (mV) fraction settle (ns) current (uA) off current   kickback (mV)
-====== ========= ======== ========== =========== ============= ============
-tt     839.7     0.6997   126.4      118.7       0.35 nA       0.32
-slow   798.6     0.7005   134.9      115.1       2.5 nA        0.27
-fast   881.6     0.6997   102.8      139.2       0.09 nA       0.39
-====== ========= ======== ========== =========== ============= ============
+====== ========= ======== =========== ============ ============= =============
+tt     839.7     0.6997   126.4       118.7        0.35 nA       0.32
+slow   798.6     0.7005   134.9       115.1        2.5 nA        0.27
+fast   881.6     0.6997   102.8       139.2        0.09 nA       0.39
+====== ========= ======== =========== ============ ============= =============
 
 Power at tt 142 uW = 0.089 pJ/bit (budget 0.1).  The kickback is that of a stand-in
 load (four 4 um NMOS with swung drains and sources), not of the samplers' netlist.

@@ -1,5 +1,5 @@
 Pad, termination and write driver (pad_esd, term60, drv40, predrv)
-=================================================================
+==================================================================
 
 All figures here are schematic-level, from ``python3 benches/pad_bench.py --corner C``
 for C = tt, slow, fast (ngspice 45, IHP SG13G2 models; about 19 CPU seconds a corner).

@@ -30,19 +30,21 @@ devices, rppd and rhigh resistors, cap_cmim capacitors and ESD diodes, run in ng
 ## Results
 
 All figures are from ngspice 45 on the kit's models; "schematic" means hand-written
-netlists with junction areas and wire-load estimates (no layout is drawn yet).  The
-runs are the make targets named (2026-12-19); doc/datasheet.rst has the full tables.
+netlists with junction areas and wire-load estimates (no layout is drawn yet).  "signoff
+run" is `signoff run signoff/blams.toml` in CI on a clean clone (2026-12-20); the make
+targets named ran on 2026-12-19.  doc/datasheet.rst has the full tables;
+doc/img/eyes_tt.png and doc/img/margin_tt.png are the lane's eyes and read scan.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
-| lane.errors (read + write) | 0 | 0 | tt | schematic | `make lane` |
-| lane.read_errors / write_errors | 0 / 0 | 0 | tt | schematic | `make lane` |
-| lane.bits compared | 128 | >= 128 | tt | schematic | `make lane` |
-| lane.read_energy_pj_per_bit | 8.43 | <= 18 (stretch 12) | tt | schematic | `make lane` |
-| read eye at the IP pad, noiseless | 343 mV, 0.80 UI | -- | tt | schematic | `make lane` |
-| write eye at the DRAM pad, noiseless | 284 mV, 0.72 UI | -- | tt | schematic | `make lane` |
-| termination / driver pull-down in the lane | 59.0 / 39.2 ohm | 60 / 40 +-15 % | tt | schematic | `make lane` |
-| error-free read codes (of 8 run, step 4) | ERRFREE | -- | tt | schematic | `make margin` |
+| lane.errors (read + write) | 0 (0 slow, 0 fast) | 0 | tt, slow, fast | schematic | signoff run, bench lane |
+| lane.read_errors / write_errors | 0 / 0 | 0 | tt, slow, fast | schematic | signoff run, bench lane |
+| lane.bits compared | 128 | >= 128 | tt, slow, fast | schematic | signoff run, bench lane |
+| lane.read_energy_pj_per_bit | 8.45 (6.95 slow, 10.37 fast) | <= 18 at tt (stretch 12) | tt | schematic | signoff run, bench lane |
+| read eye at the IP pad, noiseless | 343 mV, 0.78 UI | -- | tt | schematic | signoff run, bench lane |
+| write eye at the DRAM pad, noiseless | 285 mV, 0.70 UI | -- | tt | schematic | signoff run, bench lane |
+| termination / driver pull-down in the lane | 59.0 / 39.2 ohm | 60 / 40 +-15 % | tt | schematic | signoff run, bench lane |
+| error-free read codes (5 to 41, step 4) | 13 to 37 (7 of 10); lane at 24 | -- | tt | schematic | `make margin` |
 | pad.cap_ff | 474.7 (487.6 slow) | <= 500 (plan) | tt, slow | schematic | `make pad` |
 | sampler.deadzone_ps | 46.8 (65.6 slow) | <= 30 at slow | tt, slow | schematic | `make sampler` |
 | sampler.threshold_mv (v*) | 7.8 (11.2 slow) | -- | tt, slow | schematic | `make sampler` |
@@ -68,8 +70,10 @@ the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
 
 `make lane` runs `benches/lane_bench.py` at tt: one ngspice transient of the whole lane
 on transistors with the channel and the DRAM bench, then prints the figures.
-At tt it costs about 21 CPU minutes of ngspice (1288 s in the run of record, about
-2000 PSP devices over 106 ns of transient), against an aim of 15 minutes.
+At tt it costs about 19 CPU minutes of ngspice (1144 s in the CI run; 1008 s at slow,
+1413 s at fast; about 2000 PSP devices over 106 ns of transient), against the plan's
+15 minutes.  `make eyes` draws the eyes of the last `make lane` run.  CI, whose
+signoff run simulates the lane at three corners in parallel, took 24 minutes on 8 cores.
 
 Other targets: `make channel` (build and check the channel), `make sampler`, `make pi`,
 `make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`), `make tables`
