@@ -99,7 +99,10 @@ def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
     cell_files = cell_files or {}
     leaf_real = [c for c in cells if c not in standins and c not in cell_files]
     parts = [f"* Blams lane transient, corner {corner}\n", spice.header(corner)]
-    parts.append(".option method=gear reltol=1e-3 klu\n")
+    # trapezoidal integration: at tt it takes 7525 + 1275 rejected steps against gear's
+    # 9763 + 2258 (886 against 1129 CPU s) for the same bits and energy (within 0.01 %)
+    # and eyes (within 1.3 mV); doc/failures.rst item 35
+    parts.append(".option method=trap reltol=1e-3 klu\n")
     parts.append(spice.netlist(only=leaf_real) if leaf_real else "")
     for c, f in cell_files.items():
         if c not in cells or not Path(f).is_file():

@@ -120,7 +120,13 @@ Lane
     stand-ins, sparse solver, 10 ps step limit, 127 ns).  Fix: KLU, 50 ps step limit,
     a 106 ns timeline with the write launched right after the read, the slimmer
     deserialisers (item 27): 1144 CPU s at tt, 1413 s at fast.  Still over the plan's
-    15 minutes; open.
+    15 minutes.  Second attempt: the load of about 2000 PSP devices takes 90 % of the
+    time, so the count of time steps is the lever; trapezoidal integration in place of
+    gear takes 7525 steps (1275 rejected) against 9763 (2258) at tt, 886 against
+    1129 CPU s, with the same bits, energy within 0.01 % and eyes within 1.3 mV
+    (study runs at tt, both methods on the same machine load).  A larger step limit
+    (200 ps) and a higher iteration limit changed nothing.  The margin scan of record
+    ran with gear.
 36. First transistor lane at code 8: 7 read errors.  Cause: the data clock sampled
     0.47 UI before the middle of the pad's eye (read_sample_offset_ui).  Fix: the read
     scan at tt (no error from code 13 to 37) and the clock path's shift over corners

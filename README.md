@@ -70,8 +70,9 @@ the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
 
 `make lane` runs `benches/lane_bench.py` at tt: one ngspice transient of the whole lane
 on transistors with the channel and the DRAM bench, then prints the figures.
-At tt it costs about 19 CPU minutes of ngspice (1144 s in the CI run; 1008 s at slow,
-1413 s at fast; about 2000 PSP devices over 106 ns of transient), against the plan's
+At tt it costs about 15 CPU minutes of ngspice (886 s in a run alone on the machine,
+trapezoidal integration; 1003 s at slow, 1425 s at fast, of which 250 s is the
+operating point; about 2000 PSP devices over 106 ns of transient), against the plan's
 15 minutes.  `make eyes` draws the eyes of the last `make lane` run.  CI, whose
 signoff run simulates the lane at three corners in parallel, took 24 minutes on 8 cores.
 
