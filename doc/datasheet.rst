@@ -30,19 +30,24 @@ lane.errors (read + write)             0           0           0           0
 lane.read_errors / write_errors        0 / 0       0 / 0       0 / 0       0
 lane.bits compared                     128         128         128         >= 128
 lane.read_energy_pj_per_bit            8.45        6.95        10.37       <= 18 at tt
-read eye at the IP pad (mV / UI)       343 / 0.78  357 / 0.84  327 / 0.69  --
-write eye at the DRAM pad (mV / UI)    285 / 0.70  289 / 0.63  336 / 0.81  --
-data clock vs read eye middle (UI)     +0.03       +0.29       -0.17       --
+read eye at the IP pad (mV / UI)       344 / 0.78  358 / 0.84  327 / 0.69  --
+write eye at the DRAM pad (mV / UI)    286 / 0.70  290 / 0.64  337 / 0.81  --
+data clock vs read eye middle (UI)     +0.03       +0.30       -0.17       --
 term_ohm (read, low level)             58.95       66.91       51.99       51 .. 69
-drv_pd_ohm (write, low level)          39.16       45.59       33.19       34 .. 46
+drv_pd_ohm (write, low level)          39.11       45.61       33.19       34 .. 46
 vref_mv                                839.7       798.6       881.6       0.70 VDDQ
-channel delay (ps)                     655         623         699         --
-ngspice CPU (s)                        1144        1008        1413        900 (plan)
+channel delay (ps)                     657         625         700         --
+ngspice CPU (s)                        1014        847         1280        900 (plan)
 =====================================  ==========  ==========  ==========  ==============
+
+The CPU figures are those of the CI run, in which the lane's three corners ran beside
+the pi and sampler benches on one machine; the tt deck alone on the machine took 886 s
+(trapezoidal integration, doc/failures.rst item 35).  At fast 250 s of it is the
+operating point (the transient fallback, item 41).
 
 At fast the driver's pull-down reads 33.2 ohm at the write's low level (about 0.45 V at
 the pad), 2 % under the -15 % bound; the pad bench's figure at mid-swing, the one the
-plan binds, is 34.4 ohm.  The data clock's place against the eye moves by +0.25 UI at
+plan binds, is 34.4 ohm.  The data clock's place against the eye moves by +0.27 UI at
 slow and -0.21 UI at fast (the clock path's delay); code 24 keeps every corner inside
 the tt scan's error-free codes.
 

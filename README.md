@@ -41,9 +41,9 @@ doc/img/eyes_tt.png and doc/img/margin_tt.png are the lane's eyes and read scan.
 | lane.read_errors / write_errors | 0 / 0 | 0 | tt, slow, fast | schematic | signoff run, bench lane |
 | lane.bits compared | 128 | >= 128 | tt, slow, fast | schematic | signoff run, bench lane |
 | lane.read_energy_pj_per_bit | 8.45 (6.95 slow, 10.37 fast) | <= 18 at tt (stretch 12) | tt | schematic | signoff run, bench lane |
-| read eye at the IP pad, noiseless | 343 mV, 0.78 UI | -- | tt | schematic | signoff run, bench lane |
-| write eye at the DRAM pad, noiseless | 285 mV, 0.70 UI | -- | tt | schematic | signoff run, bench lane |
-| termination / driver pull-down in the lane | 59.0 / 39.2 ohm | 60 / 40 +-15 % | tt | schematic | signoff run, bench lane |
+| read eye at the IP pad, noiseless | 344 mV, 0.78 UI | -- | tt | schematic | signoff run, bench lane |
+| write eye at the DRAM pad, noiseless | 286 mV, 0.70 UI | -- | tt | schematic | signoff run, bench lane |
+| termination / driver pull-down in the lane | 59.0 / 39.1 ohm | 60 / 40 +-15 % | tt | schematic | signoff run, bench lane |
 | error-free read codes (5 to 41, step 4) | 13 to 37 (7 of 10); lane at 24 | -- | tt | schematic | `make margin` |
 | pad.cap_ff | 474.7 (487.6 slow) | <= 500 (plan) | tt, slow | schematic | `make pad` |
 | sampler.deadzone_ps | 46.8 (65.6 slow) | <= 30 at slow | tt, slow | schematic | `make sampler` |
@@ -57,7 +57,7 @@ doc/img/eyes_tt.png and doc/img/margin_tt.png are the lane's eyes and read scan.
 | channel loss / FEXT at 800 MHz | -5.99 / -29.89 dB | 6.0 +-0.2 / -30 +-1 dB | -- | model and ladder | `make channel` |
 
 Not met: the dead zone (65.6 ps at slow after three recorded attempts), the samplers'
-equal setup and hold, and everything not built yet (logic, model, offset bench, layout,
+equal setup and hold, the lane's CPU in CI (1014 s at tt against the plan's 900 s), and everything not built yet (logic, model, offset bench, layout,
 idle mode, flow, faults); signoff/pending lists each with its reason.
 
 ## Set up and run (fresh machine)
@@ -69,12 +69,13 @@ the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
     make test      # set-up, then the project's tests (pytest)
 
 `make lane` runs `benches/lane_bench.py` at tt: one ngspice transient of the whole lane
-on transistors with the channel and the DRAM bench, then prints the figures.
-At tt it costs about 15 CPU minutes of ngspice (886 s in a run alone on the machine,
-trapezoidal integration; 1003 s at slow, 1425 s at fast, of which 250 s is the
-operating point; about 2000 PSP devices over 106 ns of transient), against the plan's
-15 minutes.  `make eyes` draws the eyes of the last `make lane` run.  CI, whose
-signoff run simulates the lane at three corners in parallel, took 24 minutes on 8 cores.
+on transistors with the channel and the DRAM bench, then prints the figures. At tt it
+costs 886 CPU s of ngspice when it runs alone on the machine and 1014 s in the CI run
+beside the other benches (847 s at slow, 1280 s at fast, of which about 250 s is the
+operating point; about 2000 PSP devices over 106 ns of transient, with trapezoidal
+integration), against the plan's 15 minutes (900 s). `make eyes` draws the eyes of the
+last `make lane` run. CI, whose signoff run simulates the lane at three corners in
+parallel, took 22.5 minutes on 8 cores (1300 s of it the signoff run).
 
 Other targets: `make channel` (build and check the channel), `make sampler`, `make pi`,
 `make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`), `make tables`
