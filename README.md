@@ -57,8 +57,9 @@ doc/img/eyes_tt.png and doc/img/margin_tt.png are the lane's eyes and read scan.
 | channel loss / FEXT at 800 MHz | -5.99 / -29.89 dB | 6.0 +-0.2 / -30 +-1 dB | -- | model and ladder | `make channel` |
 
 Not met: the dead zone (65.6 ps at slow after three recorded attempts), the samplers'
-equal setup and hold, the lane's CPU in CI (1014 s at tt against the plan's 900 s), and everything not built yet (logic, model, offset bench, layout,
-idle mode, flow, faults); signoff/pending lists each with its reason.
+equal setup and hold, the lane's CPU in CI (1014 s at tt against the plan's 900 s), and
+everything not built yet (logic, model, offset bench, layout, idle mode, flow, faults);
+signoff/pending lists each with its reason.
 
 ## Set up and run (fresh machine)
 
