@@ -82,8 +82,10 @@ exists and has been run; "planned" names the part that will carry it.
        for +-15 %; the model uses the real pad node.
      - Covered: pad bench (``make pad``, tt, slow, fast, schematic): cap_ff 474.7 /
        487.6 / 468.0 fF, termination 59.0 / 67.0 / 52.0 ohm, driver 38.6 to 45.3 ohm
-       at mid-swing; the budgets are signoff goals.  The lane bench prints term_ohm and
-       drv_pd_ohm from the lane's own currents at each corner.
+       at mid-swing, checked against the plan's budgets by reading the pad bench's
+       output (no signoff goal: signoff runs the pad bench for no locked row,
+       doc/failures.rst item 40).  The lane bench prints term_ohm and drv_pd_ohm from
+       the lane's own currents at each corner.
    * - R7
      - Fixed VREF at 0.70 VDDQ sits 32 mV below the eye centre at fast; with the
        residual offset it costs about 90 mV of height.
