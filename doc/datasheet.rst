@@ -49,7 +49,13 @@ At fast the driver's pull-down reads 33.2 ohm at the write's low level (about 0.
 the pad), 2 % under the -15 % bound; the pad bench's figure at mid-swing, the one the
 plan binds, is 34.4 ohm.  The data clock's place against the eye moves by +0.27 UI at
 slow and -0.21 UI at fast (the clock path's delay); code 24 keeps every corner inside
-the tt scan's error-free codes.
+the tt scan's error-free codes.  The offset is taken at the data clock's pin; the
+slicers' aperture centre sits 119 / 130 / 110 ps (0.19 / 0.21 / 0.18 UI) before it at
+tt / slow / fast (sampler bench), so the decision is taken about -0.16, +0.09 and
+-0.35 UI from the eye's middle.  At fast that is close to the early edge of the
+0.69 UI noiseless eye: the lane reads no error there, but the fixed code leaves little
+margin at fast until the logic's training sets the code at each corner (no scan was run
+at slow or fast).
 
 Read energy by block group (tt, same run; the plan's section 9 budget in brackets):
 
