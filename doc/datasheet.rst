@@ -40,8 +40,9 @@ channel delay (ps)                     657         625         700         --
 ngspice CPU (s)                        1014        847         1280        900 (plan)
 =====================================  ==========  ==========  ==========  ==============
 
-The CPU figures are those of the CI run, in which the lane's three corners ran beside
-the pi and sampler benches on one machine; the tt deck alone on the machine took 886 s
+The CPU figures are those of the first CI run, in which the lane's three corners ran
+beside the pi and sampler benches on one machine; a second CI run on the same code gave
+853 / 723 / 1082 s (every other figure the same); the tt deck alone took 886 s
 (trapezoidal integration, doc/failures.rst item 35).  At fast 250 s of it is the
 operating point (the transient fallback, item 41).
 

@@ -127,7 +127,8 @@ Lane
     (study runs at tt, both methods on the same machine load).  A larger step limit
     (200 ps) and a higher iteration limit changed nothing.  The margin scan of record
     ran with gear.  In the CI run, beside the pi and sampler benches on the same
-    machine, the tt lane took 1014 CPU s: still over 900 s there; open.
+    machine, the tt lane took 1014 CPU s, in a second CI run 853 s: not held in every
+    run; open.
 36. First transistor lane at code 8: 7 read errors.  Cause: the data clock sampled
     0.47 UI before the middle of the pad's eye (read_sample_offset_ui).  Fix: the read
     scan at tt (no error from code 13 to 37) and the clock path's shift over corners

@@ -57,9 +57,9 @@ doc/img/eyes_tt.png and doc/img/margin_tt.png are the lane's eyes and read scan.
 | channel loss / FEXT at 800 MHz | -5.99 / -29.89 dB | 6.0 +-0.2 / -30 +-1 dB | -- | model and ladder | `make channel` |
 
 Not met: the dead zone (65.6 ps at slow after three recorded attempts), the samplers'
-equal setup and hold, the lane's CPU in CI (1014 s at tt against the plan's 900 s), and
-everything not built yet (logic, model, offset bench, layout, idle mode, flow, faults);
-signoff/pending lists each with its reason.
+equal setup and hold, the lane's CPU in CI (853 to 1014 s at tt against the plan's 900
+s), and everything not built yet (logic, model, offset bench, layout, idle mode, flow,
+faults); signoff/pending lists each with its reason.
 
 ## Set up and run (fresh machine)
 
@@ -71,12 +71,13 @@ the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
 
 `make lane` runs `benches/lane_bench.py` at tt: one ngspice transient of the whole lane
 on transistors with the channel and the DRAM bench, then prints the figures. At tt it
-costs 886 CPU s of ngspice when it runs alone on the machine and 1014 s in the CI run
-beside the other benches (847 s at slow, 1280 s at fast, of which about 250 s is the
-operating point; about 2000 PSP devices over 106 ns of transient, with trapezoidal
-integration), against the plan's 15 minutes (900 s). `make eyes` draws the eyes of the
-last `make lane` run. CI, whose signoff run simulates the lane at three corners in
-parallel, took 22.5 minutes on 8 cores (1300 s of it the signoff run).
+costs 886 CPU s of ngspice when it runs alone on the machine and 853 to 1014 s in two CI
+runs beside the other benches (723 to 847 s at slow, 1082 to 1280 s at fast, of which
+about 250 s is the operating point; about 2000 PSP devices over 106 ns of transient,
+with trapezoidal integration), against the plan's 15 minutes (900 s). `make eyes` draws
+the eyes of the last `make lane` run. CI, whose signoff run simulates the lane at three
+corners in parallel, took 19 to 22.5 minutes on 8 cores (1100 to 1300 s of it the
+signoff run).
 
 Other targets: `make channel` (build and check the channel), `make sampler`, `make pi`,
 `make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`), `make tables`
