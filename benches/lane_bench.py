@@ -168,6 +168,7 @@ def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
     s += bp.digital("oe", "oe", [0, T_TA], [0, 1])
     s += bp.static("cal", "cal", False)
     s += bp.static("en_clk", "en_clk", True)
+    s += bp.static("en_samp", "en_samp", True)
     s += bp.static("en_vref", "en_vref", True, supply="vddq")
     s += bp.digital("rst_rx", "rst_rx", [0, T_RST], [1, 0])
     s += bp.digital("rst_tx", "rst_tx", [0, T_RST], [1, 0])
@@ -190,7 +191,7 @@ def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
         " ".join(f"re0_{i}" for i in range(8)) + " " + \
         " ".join(f"re180_{i}" for i in range(8))
     pins = ["pad", "wck_ip", "wck_in", "wck_qp", "wck_qn", "en_term", "oe", "cal", "en_clk",
-            "en_vref", "rst_rx", "rst_tx"]
+            "en_samp", "en_vref", "rst_rx", "rst_tx"]
     for pre_ in ("pd", "pe"):
         pins += [f"{pre_}_sgn_i", f"{pre_}_sgn_q"] + [f"{pre_}_th{j}" for j in range(16)]
     for key in ("t0d", "t0e", "t1d", "t1e"):

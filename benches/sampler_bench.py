@@ -427,13 +427,14 @@ vrefs vref_src 0 {vref:.6f}
 rrefs vref_src vref {R_VREF:g}
 crefs vref 0 {C_VREF:g}
 {benchparts.static("cal", "cal", False)}
+{benchparts.static("en", "en", True)}
 xbd ckd_a ckd vdd 0 clkbuf
 xbe cke_a cke vdd 0 clkbuf
 cflop_d ckd 0 5f
 cw_ckd ckd 0 15f
 cflop_e cke 0 5f
 cw_cke cke 0 15f
-xs inp vref ckd cke cal trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 trime0 trime1 trime2 trime3 trime4 trime5 qd qe vdds 0 samplers
+xs inp vref ckd cke cal en trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 trime0 trime1 trime2 trime3 trime4 trime5 qd qe vdds 0 samplers
 cqd qd 0 8f
 cqe qe 0 8f
 {body}
@@ -741,7 +742,8 @@ vpin_vref vref 0 dc {vref:.6f}{ac['vref']}
 vpin_ck ckd 0 dc {{vdd*{ck}}}{ac['ck']}
 vce cke 0 dc 0
 vcal cal 0 0
-{trims_dc}xs inp vref ckd cke cal trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 trime0 trime1 trime2 trime3 trime4 trime5 qd qe vdds 0 samplers
+ven en 0 {{vdd}}
+{trims_dc}xs inp vref ckd cke cal en trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 trime0 trime1 trime2 trime3 trime4 trime5 qd qe vdds 0 samplers
 .control
 set num_threads=1
 ac lin 1 {f} {f}

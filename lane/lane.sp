@@ -8,7 +8,7 @@
 * Interpolator codes arrive decoded (the logic's decoder): data PI pins pd_*, edge PI
 * pins pe_*.  Trim codes per slicer: t0d (phase 0 data), t0e, t1d, t1e.
 .subckt lane pad wck_ip wck_in wck_qp wck_qn
-+ en_term oe cal en_clk en_vref rst_rx rst_tx
++ en_term oe cal en_clk en_samp en_vref rst_rx rst_tx
 + pd_sgn_i pd_sgn_q pd_th0 pd_th1 pd_th2 pd_th3 pd_th4 pd_th5 pd_th6 pd_th7
 + pd_th8 pd_th9 pd_th10 pd_th11 pd_th12 pd_th13 pd_th14 pd_th15
 + pe_sgn_i pe_sgn_q pe_th0 pe_th1 pe_th2 pe_th3 pe_th4 pe_th5 pe_th6 pe_th7
@@ -59,9 +59,9 @@ cw_cke cke vss 15f
 cw_ckeb ckeb vss 15f
 
 * ---- samplers: phase 0 on ckd/cke, phase 180 on ckdb/ckeb ---------------------------
-xs0 pad vref ckd cke cal t0d0 t0d1 t0d2 t0d3 t0d4 t0d5 t0e0 t0e1 t0e2 t0e3 t0e4 t0e5
+xs0 pad vref ckd cke cal en_samp t0d0 t0d1 t0d2 t0d3 t0d4 t0d5 t0e0 t0e1 t0e2 t0e3 t0e4 t0e5
 + qd0 qe0 vdd_samp vss samplers
-xs1 pad vref ckdb ckeb cal t1d0 t1d1 t1d2 t1d3 t1d4 t1d5 t1e0 t1e1 t1e2 t1e3 t1e4 t1e5
+xs1 pad vref ckdb ckeb cal en_samp t1d0 t1d1 t1d2 t1d3 t1d4 t1d5 t1e0 t1e1 t1e2 t1e3 t1e4 t1e5
 + qd180 qe180 vdd_samp vss samplers
 * sampler outputs to the retiming flops: 40 um each
 cw_qd0 qd0 vss 6f

@@ -31,11 +31,21 @@
 * 0.41 V diode give about 28 uA at tt (op point).  The stage loads are rppd too, so
 * each load drop I R_load = k (vdd - VGS) R_load/R_ref rests on a resistor ratio and the
 * chain's common modes and gains hold over the resistor corners.
-.subckt sampler_bias nb vdd vss
-xrb vdd nb vss rppd w=0.5u l=10u b=4
+.subckt sampler_bias en nb vdd vss
+* enable: en = 0 opens the reference at its top and pulls the tail line low, so every
+* stage and DAC unit of both slicers is off and the block draws leakage only
+* enable inverter: minimum size, static
+xen enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reference switch: 8 um, 2.8 kohm um at slow (switch table): about 0.35 kohm, 10 mV at
+* 28 uA, 1.4 % of the reference's 0.7 V headroom
+xsw rt enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xrb rt nb vss rppd w=0.5u l=10u b=4
 * diode: 10 units of 0.5 um x 0.5 um (5 fingers of 1 um); L = 0.5 um for a mirror that
 * holds its ratio at the tails' low drain voltages (about 0.2 V at slow)
 xmb nb nb vss vss sg13_lv_nmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+* tail-line pull-down when off: minimum size, it only holds nb at vss
+xpd nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * decap on the gate line: 150 fF, so the kick of one slicer's tails through their Cgd
 * does not move the other slicer's tail and DAC currents
 xcb nb vss cap_cmim w=10u l=10u
@@ -229,9 +239,9 @@ xsr x y q vdd vss sampler_sr
 .ends sampler_slice
 
 * ---- the block ----------------------------------------------------------------------
-.subckt samplers inp vref ckd cke cal trimd0 trimd1 trimd2 trimd3 trimd4 trimd5
+.subckt samplers inp vref ckd cke cal en trimd0 trimd1 trimd2 trimd3 trimd4 trimd5
 + trime0 trime1 trime2 trime3 trime4 trime5 qd qe vdd vss
-xb nb vdd vss sampler_bias
+xb en nb vdd vss sampler_bias
 xmd inp vref cal sd rd vdd vss sampler_mux
 xme inp vref cal se re vdd vss sampler_mux
 xd sd rd ckd nb trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 qd vdd vss sampler_slice
