@@ -480,7 +480,7 @@ def read_edges(w: dict, vdd: float, vddq: float) -> dict:
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
-                    choices=["tt", "slow", "fast"])
+                    choices=sorted(spice.corners()))
     a = ap.parse_args()
     cv = spice.corner_values(a.corner)
     vdd, vddq = cv["vdd"], cv["vddq"]

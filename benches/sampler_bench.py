@@ -82,6 +82,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from blams import benchparts, spice  # noqa: E402
+from blams.measure import MeasureError, crossings  # noqa: E402
 from blams.raw import RawError, read_raw  # noqa: E402
 
 P = 1.25e-9                 # WCK period: one decision per slicer per period
@@ -112,25 +113,7 @@ TIMING = {2: ("d", "setup", "rise"), 3: ("e", "hold", "fall"), 4: ("d", "hold", 
 N_TIMING = 12               # clock instants 0 .. 11 before the trip section
 
 
-class MeasureError(RuntimeError):
-    """A trial that cannot be read: no clock edge, a garbled or missing waveform."""
-
-
 # ---------------------------------------------------------------- measurement code
-
-def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
-    """Times at which v crosses level (linear interpolation), rising or falling."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2:
-        raise MeasureError("crossings: waveform missing or of unequal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("crossings: non-finite samples")
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
-    f = a[idx] / (a[idx] - b[idx])
-    return t[idx] + f * (t[idx + 1] - t[idx])
-
 
 def c2q(t: np.ndarray, ck: np.ndarray, x: np.ndarray, y: np.ndarray, vdd: float,
         t_near: float, window: float = P / 2) -> tuple[float, int | None]:

@@ -726,7 +726,7 @@ def run_hold(corner: str, vdd: float) -> dict:
 
 def cin_deck(corner: str) -> str:
     s = [f"* serdes input capacitances, corner {corner}", spice.header(corner),
-         spice.netlist(only=["dff", "div2", "mux2to1"]),
+         spice.netlist(only=["dff", "div2", "mux2to1", "demux2", "dout_inv", "dout_buf"]),
          f".include {ROOT / 'lane' / 'des1to8.sp'}", "vsup vdd 0 {vdd}"]
     pins = {"dff_d": "x1 P0 0 0 o1 vdd 0 dff", "dff_ck": "x2 0 P1 0 o2 vdd 0 dff",
             "div2_ck": "x3 P2 0 o3 o3b vdd 0 div2",

@@ -13,16 +13,17 @@
 * l = 1.315 um (0.6997 at tt, 0.7005 at slow, 0.6997 at fast, schematic).
 * The NMOS at the bottom (not a PMOS at the top) makes en = 0 leave vref at vddq
 * rather than at 0: the next start has 0.3 VDDQ to settle, not 0.7.
-* Decap: 4 x cap_cmim 41 x 41 um (1.5 fF/um^2): 10.1 pF.  Thevenin resistance 0.21 x
-* 10.4 kohm = 2.2 kohm, tau = 22 ns; settling 0.36 V to 1 mV takes ln(360) tau = 5.9 tau
-* = 130 ns (< 200 ns budget; slow has +10 % cap, rhigh is lower hot).
+* Decap: 4 x cap_cmim 40 x 40 um (1.5 fF/um^2): 9.6 pF.  Thevenin resistance 0.21 x
+* 10.4 kohm = 2.2 kohm, tau = 21 ns; settling 0.36 V to 1 mV takes ln(360) tau = 5.9 tau
+* = 124 ns at tt.  rhigh is highest cold at wcs (14.4 kohm): ff devices with wcs passives
+* at -40 C is the slowest start, not the slow corner.
 * Kickback: each StrongARM input device (assumed W = 4 um, L = 0.13 um) moves about
 * 4 fC per clock edge (0.3 fF/um overlap x 4 um x 1.2 V of drain swing plus about half
 * its 4.4 fF channel charge); at most two such steps of one sign come before one of
 * the other (data and edge slicers of a phase are 312 ps apart, the reset of one group
-* coincides with the evaluation of the other), so 8 fC / 10.1 pF = 0.8 mV, under the
+* coincides with the evaluation of the other), so 8 fC / 9.6 pF = 0.8 mV, under the
 * 1 mV target.  The vref bench simulates a stand-in load of this kind (four 4 um
-* NMOS at the four phases): 0.32 mV at tt, 0.27 at slow, 0.39 at fast (schematic).
+* NMOS at the four phases): 0.34 mV at tt, 0.28 at slow, 0.41 at fast (schematic).
 .subckt vref vref en vddq vss
 * upper leg: 3 units, lengthened by about 3/7 of the switch resistance (see above)
 xrt1 vddq t1 vss rhigh w=2u l=1.315u b=0
@@ -38,9 +39,9 @@ xrb6 b5 b6 vss rhigh w=2u l=1.3u b=0
 xrb7 b6 bot vss rhigh w=2u l=1.3u b=0
 * enable switch: 10 um (4 fingers of 2.5 um), about 1.2 % of the lower leg
 xsw bot en vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-* decap: 4 x 2.52 pF
-xc1 vref vss cap_cmim w=41u l=41u
-xc2 vref vss cap_cmim w=41u l=41u
-xc3 vref vss cap_cmim w=41u l=41u
-xc4 vref vss cap_cmim w=41u l=41u
+* decap: 4 x 2.4 pF
+xc1 vref vss cap_cmim w=40u l=40u
+xc2 vref vss cap_cmim w=40u l=40u
+xc3 vref vss cap_cmim w=40u l=40u
+xc4 vref vss cap_cmim w=40u l=40u
 .ends vref

@@ -41,15 +41,6 @@ def synthetic_trial(t_ck: float, c2q: float, decision: int, dt: float = 0.5e-12)
 
 # ---------------------------------------------------------------- crossings and C2Q
 
-def test_crossings_known_times():
-    t = np.linspace(0, 3.5e-9, 3501)
-    v = np.sin(2 * math.pi * 0.5e9 * t)        # zero crossings every 1 ns
-    up = sb.crossings(t, v, 0.0, rising=True)
-    down = sb.crossings(t, v, 0.0, rising=False)
-    assert np.allclose(up, [2e-9], atol=1e-13)
-    assert np.allclose(down, [1e-9, 3e-9], atol=1e-13)
-
-
 def test_c2q_known_answer_both_decisions():
     for dec, c in ((1, 123e-12), (0, 57e-12)):
         t, ck, x, y = synthetic_trial(0.8e-9, c, dec)
