@@ -58,3 +58,18 @@ signoff:
 
 clean:
 	rm -rf build
+
+# logic: generic synthesis (fails on a latch) and the self-checking cocotb bench
+.PHONY: synth logic
+synth:
+	@command -v yosys >/dev/null || { echo "yosys is required"; exit 1; }
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -s rtl/synth.ys
+
+logic: build/.setup
+	$(PYTHON) benches/logic_bench.py
+
+# block benches at the crossed corners of benches/crossed_corners.toml (outside CI, long)
+.PHONY: crossed
+crossed: build/.setup
+	$(PYTHON) benches/crossed.py --jobs 2

@@ -3,7 +3,8 @@
 One run folder per worker, one ngspice thread per run.  A corner comes either from
 signoff ($SIGNOFF_HEADER and $SIGNOFF_NETLIST, set when signoff runs a command bench)
 or, when a bench is run by hand or by make, from the corner table of the locked limits
-(signoff/blams.limits.toml) and the leaf cells listed in signoff/blams.toml.  Any
+(signoff/blams.limits.toml), then the project's crossed corners
+(benches/crossed_corners.toml), and the leaf cells listed in signoff/blams.toml.  Any
 ngspice error, a non-zero exit or a missing output is raised, never returned as a value.
 """
 from __future__ import annotations
@@ -31,11 +32,77 @@ class SpiceError(RuntimeError):
     """A simulation that failed, or an output that is missing or cannot be read."""
 
 
-def corners() -> dict[str, dict]:
-    """The corners of the locked limits, by name."""
-    with open(ROOT / "signoff" / "blams.limits.toml", "rb") as f:
-        lim = tomllib.load(f)
-    return {c["name"]: c for c in lim["corner"]}
+LOCKED_CORNERS = ROOT / "signoff" / "blams.limits.toml"
+PROJECT_CORNERS = ROOT / "benches" / "crossed_corners.toml"
+_SPREAD = ("typ", "wcs", "bcs")
+
+
+def _check_corner(c: dict, where: Path) -> None:
+    name = c.get("name")
+    if not isinstance(name, str) or not name:
+        raise SpiceError(f"{where}: a corner without a name")
+    if c.get("process", "tt") not in _MOS:
+        raise SpiceError(f"{where}: corner {name}: unknown process {c.get('process')!r}")
+    for key in ("res", "cap", "hbt"):
+        if c.get(key, "typ") not in _SPREAD:
+            raise SpiceError(f"{where}: corner {name}: unknown {key} {c.get(key)!r}")
+    for key in ("vdd", "temp"):
+        if isinstance(c.get(key), bool) or not isinstance(c.get(key), (int, float)):
+            raise SpiceError(f"{where}: corner {name}: {key} missing or not a number")
+    vddq = c.get("params", {}).get("vddq", c["vdd"])
+    if isinstance(vddq, bool) or not isinstance(vddq, (int, float)):
+        raise SpiceError(f"{where}: corner {name}: vddq is not a number")
+
+
+def _read_corners(path: Path) -> list[dict]:
+    try:
+        with open(path, "rb") as f:
+            table = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SpiceError(f"corner table {path} cannot be read: {e}") from e
+    rows = table.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise SpiceError(f"corner table {path} holds no [[corner]]")
+    for c in rows:
+        _check_corner(c, path)
+    return rows
+
+
+def corners(project: bool = True) -> dict[str, dict]:
+    """Corners by name: the locked limits' first, then the project's crossed corners.
+
+    A project corner may not reuse a locked name.  The project table is read only when
+    it exists, so the locked corners keep working without it.
+    """
+    out = {}
+    for c in _read_corners(LOCKED_CORNERS):
+        out[c["name"]] = c
+    if project and PROJECT_CORNERS.is_file():
+        for c in _read_corners(PROJECT_CORNERS):
+            if c["name"] in out:
+                raise SpiceError(f"{PROJECT_CORNERS}: corner {c['name']} is already defined "
+                                 "(a locked name, or twice)")
+            out[c["name"]] = c
+    return out
+
+
+def project_corners() -> list[str]:
+    """Names of the crossed corners, in table order; a missing table is an error."""
+    if not PROJECT_CORNERS.is_file():
+        raise SpiceError(f"crossed corner table missing: {PROJECT_CORNERS}")
+    corners()
+    return [c["name"] for c in _read_corners(PROJECT_CORNERS)]
+
+
+def corner(name: str) -> dict:
+    """One corner by name; the project table is read only for a name not locked."""
+    table = corners(project=False)
+    if name in table:
+        return table[name]
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner {name!r} (known: {', '.join(table)})")
+    return table[name]
 
 
 def corner_values(name: str | None = None) -> dict:
@@ -47,7 +114,7 @@ def corner_values(name: str | None = None) -> dict:
             "vddq": float(os.environ.get("SIGNOFF_VDDQ", os.environ["SIGNOFF_VDD"])),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
-    c = corners()[name or "tt"]
+    c = corner(name or "tt")
     return {"name": c["name"], "vdd": float(c["vdd"]),
             "vddq": float(c.get("params", {}).get("vddq", c["vdd"])),
             "temp": float(c["temp"])}
@@ -57,7 +124,7 @@ def header(name: str | None = None) -> str:
     """The corner's model lines, .temp and .param vdd/vddq.
 
     Under signoff this is the file $SIGNOFF_HEADER (mismatch libraries and seed
-    included); otherwise it is written from the locked corner table.
+    included); otherwise it is written from the corner tables (corners()).
     """
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
@@ -65,7 +132,7 @@ def header(name: str | None = None) -> str:
         if not p.is_file():
             raise SpiceError(f"SIGNOFF_HEADER names no file: {path}")
         return p.read_text()
-    c = corners()[name or "tt"]
+    c = corner(name or "tt")
     proc = c.get("process", "tt")
     res = c.get("res", "typ")
     cap = c.get("cap", "typ")

@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""Logic bench: the RTL under cocotb on Icarus, its loops closed around the model lane."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import resource
+import shutil
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = Path(__file__).resolve().parent / "logic"
+for path in (str(ROOT), str(LOGIC)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
+
+RAMP_UI_PER_US = 0.05
+SEED = 1
+CPU_LIMIT_S = 900            # per process of the run; a hang ends here
+PHASE_PS = 3100              # recovered word clock against clk100, main run
+
+# pass limits of the cases
+TRAINING_LIMIT_US = 100.0
+WAKE_LIMIT_US = 2.0
+LATENCY_RANGE_WORDS = (6, 10)
+VOTE_BIAS_LIMIT = 0.06       # a loop without its frequency path leans 0.13 on this ramp
+FOLLOW_LIMIT_CODES = 8.0     # code against the drift after 10 us of idle (16 if it stood)
+SLOPE_TOLERANCE = 0.1
+TRIM_SLICER = "t1e"          # the slicer given an offset beyond the trim range
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def rtl_sources() -> list[Path]:
+    listing = ROOT / "rtl" / "sources.f"
+    if not listing.is_file():
+        raise BenchError(f"missing {listing}")
+    files = [ROOT / "rtl" / line.strip() for line in listing.read_text().splitlines() if line.strip()]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise BenchError(f"missing RTL: {', '.join(missing)}")
+    return files
+
+
+def params_file() -> Path:
+    for path in (ROOT / "model" / "params_tt.json", ROOT / "tests" / "cases" / "model_params_synthetic.json"):
+        if path.is_file():
+            return path
+    raise BenchError("no model parameters: model/params_tt.json and "
+                     "tests/cases/model_params_synthetic.json are both missing")
+
+
+def cpu_s() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Simulator:
+    """Builds each top once in a run folder and runs cocotb modules on it."""
+
+    def __init__(self, run_dir: Path):
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
+        from cocotb_tools.runner import get_runner
+        self.run_dir = run_dir
+        self.runner = get_runner("icarus")
+        self.built = {}
+        run_dir.mkdir(parents=True, exist_ok=True)
+
+    def build(self, toplevel: str, parameters: dict) -> Path:
+        key = (toplevel, tuple(sorted(parameters.items())))
+        if key not in self.built:
+            build_dir = self.run_dir / f"build_{toplevel}_{len(self.built)}"
+            self.runner.build(sources=[str(f) for f in rtl_sources()], hdl_toplevel=toplevel,
+                              build_dir=build_dir, parameters=parameters, always=True,
+                              timescale=("1ps", "1ps"), log_file=build_dir.with_suffix(".log"))
+            self.built[key] = build_dir
+        return self.built[key]
+
+    def run(self, name: str, toplevel: str, module: str, config: dict,
+            parameters: dict | None = None) -> dict:
+        build_dir = self.build(toplevel, parameters or {})
+        result_path = self.run_dir / f"{name}_result.json"
+        config_path = self.run_dir / f"{name}_config.json"
+        result_path.unlink(missing_ok=True)
+        config_path.write_text(json.dumps(dict(config, result=str(result_path)), indent=1))
+        os.environ["BLAMS_LOGIC_CONFIG"] = str(config_path)
+        log = self.run_dir / f"{name}.log"
+        xml = self.runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build_dir,
+                               test_dir=self.run_dir / name, results_xml="results.xml",
+                               log_file=log, seed=config.get("seed", SEED))
+        failures = []
+        if not Path(xml).is_file():
+            failures.append("no results file")
+        else:
+            for case in ElementTree.parse(xml).getroot().iter("testcase"):
+                for tag in ("failure", "error"):
+                    for item in case.iter(tag):
+                        failures.append(f"{case.get('name')}: {item.get('message', tag)}")
+        if failures or not result_path.is_file():
+            tail = log.read_text(errors="replace").splitlines()[-15:] if log.is_file() else []
+            raise BenchError(f"{name}: {'; '.join(failures) or 'no result written'}\n  "
+                             + "\n  ".join(tail))
+        return json.loads(result_path.read_text())
+
+
+def settle_words(params: dict) -> dict:
+    """Restart waits in words from the block settling times (plus two words)."""
+    settle = params["settle_ns"]
+    words = lambda ns: max(4, math.ceil(ns / 10.0) + 2)
+    restart = [settle[k] for k in ("pi", "cml2cmos", "term", "samplers")]
+    return {"BIAS_WAIT_WORDS": max(32, words(max(settle.values()))),
+            "WAKE_WAIT_WORDS": words(max(restart))}
+
+
+def main_config(params_path: Path, tracking_words: int, latency: bool, seed: int) -> dict:
+    words = 10_000 + tracking_words + 1000 + 400 + 500 + (100 if latency else 0)
+    return {"scenario": "main", "params": str(params_path), "seed": seed,
+            "ramp_ui_per_us": RAMP_UI_PER_US, "phase_ps": PHASE_PS, "training_words": 10_000,
+            "tracking_words": tracking_words, "latency": latency,
+            "idle_words": 1000, "wake_words": 400, "after_wake_words": 500,
+            "sim_limit_us": words * 0.01 + 20}
+
+
+# ---- judges: (pass, figures) from a scenario's result -----------------------------
+
+def judge_training(r):
+    t = r["training"]
+    return t["ok"] and t["training_us"] <= TRAINING_LIMIT_US, {"training_us": t["training_us"]}
+
+
+def judge_tracking(r):
+    t = r.get("tracking")
+    if not t:
+        return False, {"tracking_errors": None}
+    figures = {"tracking_errors": t["errors"], "tracking_bits": t["bits"],
+               "dither_codes_pp": round(t["dither_codes_pp"], 2),
+               "loop_dither_codes_pp": round(t["loop_dither_codes_pp"], 2),
+               "vote_bias": round(t["vote_bias"], 3),
+               "loop_latency_words": t.get("loop_latency_words"),
+               "tracking_slope_ui_per_us": round(t["slope_ui_per_us"], 4)}
+    low, high = LATENCY_RANGE_WORDS
+    ok = (t["errors"] == 0 and t["prbs_checker_errors"] == 0 and t["fifo_error"] == 0
+          and t["edge_code_errors"] == 0 and t["status"]["done"] == 1
+          and abs(t["slope_ui_per_us"] / RAMP_UI_PER_US - 1) <= SLOPE_TOLERANCE
+          and abs(t["vote_bias"]) <= VOTE_BIAS_LIMIT
+          and low <= t.get("loop_latency_words", 0) <= high)
+    return ok, figures
+
+
+def judge_wake(r):
+    w = r.get("wake")
+    if not w or "wake_us" not in w:
+        return False, {"wake_us": None}
+    ok = (w["done"] and w["wake_us"] <= WAKE_LIMIT_US and w["error_free_words"] >= 400
+          and abs(w["idle_follow_error_codes"]) <= FOLLOW_LIMIT_CODES
+          and not w["powered_in_idle"])
+    return ok, {"wake_us": round(w["wake_us"], 3),
+                "idle_follow_error_codes": round(w["idle_follow_error_codes"], 2)}
+
+
+def judge_cal_fail(r, bound_us):
+    s = r["status"]
+    ok = (s["cal_fail"] == 1 and not s["done"] and not s["lock_fail"] and not s["align_fail"]
+          and r["cal_fail_mask"] == 1 << ("t0d", "t0e", "t1d", "t1e").index(TRIM_SLICER)
+          and r["after_us"] is not None and r["after_us"] <= bound_us)
+    return ok, {"cal_fail_us": r["after_us"]}
+
+
+def judge_lock_fail(r, bound_us):
+    s = r["status"]
+    ok = (s["lock_fail"] == 1 and not s["done"] and not s["cal_fail"] and not s["align_fail"]
+          and r["after_us"] is not None and r["after_us"] <= bound_us)
+    return ok, {"lock_fail_us": r["after_us"]}
+
+
+def judge_align_fail(r, bound_us):
+    s = r["status"]
+    ok = (s["align_fail"] == 1 and not s["done"] and not s["cal_fail"] and not s["lock_fail"]
+          and r["after_us"] is not None and r["after_us"] <= bound_us)
+    return ok, {"align_fail_us": r["after_us"]}
+
+
+def judge_fifo(r):
+    runs = r["runs"]
+    slips = sum(x["slips"] for x in runs)
+    flags = sum(x["error_flag"] for x in runs)
+    ok = len(runs) >= 8 and slips == 0 and flags == 0 and min(x["words"] for x in runs) >= 1000
+    return ok, {"fifo_phases": len(runs), "fifo_words": sum(x["words"] for x in runs),
+                "fifo_slips": slips, "fifo_error_flags": flags}
+
+
+def judge_rotations(r):
+    runs = r["runs"]
+    good = [x for x in runs if x["trained"] and x.get("errors") == 0 and x["bits"] >= 1024]
+    latencies = {x.get("latency_words") for x in good}
+    ok = len(runs) == 16 and len(good) == 16 and len(latencies) == 1
+    return ok, {"rotations_aligned": len(good) if len(latencies) == 1 else 0,
+                "rotation_latency_words": latencies.pop() if len(latencies) == 1 else None}
+
+
+def judge_registers(r):
+    return r["register_errors"] == 0, {"register_errors": r["register_errors"],
+                                       "register_checks": r["register_checks"]}
+
+
+def judge_tx(r):
+    return r["tx_errors"] == 0 and r["tx_byte_aligned"], {"tx_errors": r["tx_errors"]}
+
+
+def trim_residual_lsb(params: dict, total_offset_mv: float, trim: int) -> float:
+    """Offset left after a trim, in LSB, with the model's trip-point shift against code."""
+    from model.params import TrimDac
+    shift_mv = 1e3 * TrimDac(params).trip_shift(trim)
+    return (total_offset_mv - shift_mv) / params["sampler"]["trim_lsb_mv"]
+
+
+def signed_trim(trim: int) -> int:
+    return (trim & 31) if trim & 32 else -(trim & 31)
+
+
+def judge_noise_cal(r, params):
+    """Each noisy search against the noiseless one of the same offsets (R9)."""
+    sampler = params["sampler"]
+    quiet = {json.dumps(x["offsets_mv"], sort_keys=True): x for x in r["runs"] if x["noise_mv"] == 0}
+    noisy = [x for x in r["runs"] if x["noise_mv"] > 0]
+    code_error, worst = 0, 0.0
+    for run in noisy:
+        reference = quiet[json.dumps(run["offsets_mv"], sort_keys=True)]
+        for slicer, trim in run["trims"].items():
+            code_error = max(code_error, abs(signed_trim(trim) - signed_trim(reference["trims"][slicer])))
+            base = sampler["offset_data_mv" if slicer.endswith("d") else "offset_edge_mv"]
+            residual = trim_residual_lsb(params, base + run["offsets_mv"].get(slicer, 0.0), trim)
+            worst = max(worst, abs(residual))
+    ok = (len(noisy) > 0 and all(x["finished"] and not x["status"]["cal_fail"] for x in r["runs"])
+          and code_error <= 1)
+    return ok, {"cal_noise_code_error": code_error, "cal_worst_residual_lsb": round(worst, 3)}
+
+
+# ---- the bench ---------------------------------------------------------------------
+
+def run_bench(run_dir: Path) -> int:
+    sim = Simulator(run_dir)
+    params_path = params_file()
+    params = json.loads(params_path.read_text())
+    print(f"model parameters: {params_path.relative_to(ROOT)} (corner {params['corner']})")
+    sampler = params["sampler"]
+    trim_range_mv = max(abs(v) for v in sampler["trim_trip_mv"])
+    base = {"params": str(params_path), "seed": SEED, "phase_ps": PHASE_PS}
+    cases, crashed = [], []
+
+    def scenario(name, toplevel, module, config, parameters=None):
+        try:
+            return sim.run(name, toplevel, module, config, parameters)
+        except BenchError as e:
+            crashed.append(name)
+            print(f"scenario {name} did not finish: {e}")
+            return None
+
+    def case(number, title, result, judge, *args):
+        if result is None:
+            ok, figures = False, {}
+        else:
+            try:
+                ok, figures = judge(result, *args)
+            except (KeyError, TypeError, ValueError) as e:
+                ok, figures = False, {}
+                print(f"case {number} {title}: result unreadable ({e!r})")
+        for key, value in figures.items():
+            print(f"{key} = {round(value, 3) if isinstance(value, float) else value}")
+        print(f"{'PASS' if ok else 'FAIL'} {number} {title}")
+        cases.append(ok)
+
+    regs = scenario("registers", "blams_top", "test_regs", dict(base, tx_words=200))
+    main = scenario("main", "blams_top", "test_lane", main_config(params_path, 2000, True, SEED))
+    case(1, "training from reset", main, judge_training)
+    case(2, "tracking a 0.05 UI/us ramp", main, judge_tracking)
+    case(3, "10 us idle in the drift, then wake", main, judge_wake)
+
+    calfail = scenario("cal_fail", "blams_top", "test_lane", dict(
+        base, scenario="failure", training_words=2000, sim_limit_us=40,
+        offsets_mv={TRIM_SLICER: 1.5 * trim_range_mv}))
+    case(4, "calibration that cannot succeed", calfail, judge_cal_fail, 5.12 + 0.5)
+
+    lockfail = scenario("lock_fail", "blams_top", "test_lane", dict(
+        base, scenario="failure", training_words=3000, sim_limit_us=60, dram_mode="ignore"))
+    case(5, "no data from the DRAM", lockfail, judge_lock_fail, 5.12 + 10.0 + 0.5)
+
+    fifo = scenario("fifo", "blams_rxfifo", "test_fifo", dict(base, fifo_words=2000))
+    case(6, "recovered clock at 18 phases", fifo, judge_fifo)
+
+    rotations = scenario("rotations", "blams_top", "test_lane", dict(
+        base, scenario="rotations", training_words=3000, rotation_words=80,
+        sim_limit_us=16 * 40 + 20))
+    case(7, "16 divider rotations aligned", rotations, judge_rotations)
+
+    wrongseed = scenario("wrong_seed", "blams_top", "test_lane", dict(
+        base, scenario="failure", training_words=3000, sim_limit_us=60,
+        dram_mode="prbs_seed:0x5f"))
+    case(8, "wrong burst seed", wrongseed, judge_align_fail, 5.12 + 10.0 + 1.28 + 0.5)
+
+    case(9, "register read and write", regs, judge_registers)
+
+    offsets = [{"t0d": 7.3, "t0e": -23.7, "t1d": 41.1, "t1e": -2.9},
+               {"t0d": -55.2, "t0e": 3.6, "t1d": -14.8, "t1e": 28.4}]
+    noisecal = scenario("noise_cal", "blams_top", "test_lane", dict(
+        base, scenario="noise_cal", training_words=2000, offset_sets_mv=offsets, noise_mv=1.0,
+        sim_limit_us=120))
+    case(10, "64-decision majority with 1 mV noise", noisecal, judge_noise_cal, params)
+
+    case(11, "16:8 stage bit order", regs, judge_tx)
+
+    unknown = regs["reset_unknown_outputs"] if regs else None
+    print(f"cases = {len(cases)}")
+    print(f"failures = {cases.count(False)}")
+    print(f"reset_unknown_outputs = {unknown if unknown is not None else 'none: reset test did not run'}")
+    print(f"cpu_s = {cpu_s():.1f}")
+    if crashed or unknown is None:
+        print(f"scenarios that did not finish: {', '.join(crashed) or 'registers'}")
+        return 2
+    return 0
+
+
+def run_corner(params: dict, workdir: Path, seed: int = 1) -> dict:
+    """Training, a 40 us ramp compared bit for bit, 10 us idle in the drift and wake."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    params_path = workdir / "params.json"
+    params_path.write_text(json.dumps(params))
+    sim = Simulator(workdir)
+    cpu0 = cpu_s()
+    config = main_config(params_path, 4000, False, seed)
+    r = sim.run("corner", "blams_top", "test_lane", config, settle_words(params))
+    if not r["training"]["ok"]:
+        raise BenchError(f"training did not end in done: {r['training']['status']}")
+    if "wake_us" not in r.get("wake", {}):
+        raise BenchError(f"no wake time: {r.get('wake')}")
+    trace = r["trace"]
+    return {
+        "training_us": r["training"]["training_us"],
+        "tracking_errors": r["tracking"]["errors"],
+        "tracking_bits": r["tracking"]["bits"],
+        "ramp_ui_per_us": RAMP_UI_PER_US,
+        "wake_us": r["wake"]["wake_us"],
+        "wake_error_free_words": r["wake"]["error_free_words"],
+        "dither_codes_pp": r["tracking"]["dither_codes_pp"],
+        "loop_dither_codes_pp": r["tracking"]["loop_dither_codes_pp"],
+        "code_d": r["code_d"],
+        "trims": r["trims"],
+        "trace": {"time_us": [t for t, _, _, _ in trace], "code_d": [c for _, c, _, _ in trace],
+                  "net_votes": [v for _, _, v, _ in trace]},
+        "cpu_s": cpu_s() - cpu0,
+    }
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run-dir", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs")) / "logic")
+    args = parser.parse_args()
+    soft, hard = resource.getrlimit(resource.RLIMIT_CPU)
+    limit = CPU_LIMIT_S if hard == resource.RLIM_INFINITY else min(CPU_LIMIT_S, hard)
+    resource.setrlimit(resource.RLIMIT_CPU, (limit, hard))
+    try:
+        return run_bench(args.run_dir)
+    except BenchError as e:
+        print(f"logic bench cannot run: {e}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,323 @@
+Logic: training, calibration, phase loop and data path -- design notes
+======================================================================
+
+Code: ``rtl/`` (synthesisable SystemVerilog, one module a file, listed in order in
+``rtl/sources.f``).  Synthesis check: ``make synth`` (``rtl/synth.ys``).  Bench:
+``benches/logic_bench.py`` with its cocotb modules in ``benches/logic/``, run by
+``make logic``.  Tests of the bench's measurements and of the synthesis check:
+``tests/test_logic_checks.py`` and ``tests/test_logic_synth.py``.  Every figure below is
+from the RTL in Icarus 13 closing its loops around the model's time-domain lane
+(``model/lane_td.py``), so it is a model figure, never a transistor one.
+
+The logic runs on the 100 MHz word clock clk100 of the TX divider.  The deserialised
+words arrive on the recovered word clock rck100 (ckd divided by eight) and cross into
+clk100 through a small FIFO.  Everything that decides (calibration, the phase loop,
+alignment, the checker, the sequencer and the registers) sits on clk100, and the 16:8
+stage for the write path runs on clk200.
+
+Modules
+-------
+
+============== ===========================================================================
+module         function
+============== ===========================================================================
+blams_top      ties the blocks, resets, trim and write-mode registers
+blams_seq      training sequencer, idle and wake, statuses
+blams_cal      SAR offset search of the four slicers in parallel
+blams_cdr      Alexander votes, second-order bang-bang loop, lock detector, pin decoder
+blams_rxfifo   8-word Gray-pointer FIFO from rck100 to clk100
+blams_burst    dram_train and the burst's start flag, on rck100
+blams_align    word alignment against the seeded generator, 32 candidates
+blams_prbs     PRBS-7 generator and self-synchronising checker
+blams_ser16    16:8 stage at clk200
+blams_regs     register block
+blams_sync     two-flop synchroniser
+blams_rstsync  reset synchroniser (asynchronous assert, synchronous release)
+blams_pkg      PRBS, popcount, Gray and interpolator-pin functions
+============== ===========================================================================
+
+``rst_n`` is synchronised into each of the three clock domains.  The rck100 domain is
+also held in reset by ``rst_rx``, so that the FIFO's writer and the burst logic restart
+with the lane's RX divider.
+
+Ports of blams_top
+------------------
+
+================================ ===== ======== ============================================
+port                             dir   domain   function
+================================ ===== ======== ============================================
+clk100, clk200                   in    clock    TX divider clocks, rising edges aligned
+rst_n                            in    async    reset, asynchronous assert
+rck100                           in    clock    recovered word clock
+rx_data[15:0], rx_edge[15:0]     in    rck100   deserialised data and edge words
+pd_sgn_i, pd_sgn_q, pd_th[15:0]  out   clk100   data interpolator pins (code_d)
+pe_sgn_i, pe_sgn_q, pe_th[15:0]  out   clk100   edge interpolator pins (code_d + 16)
+trim_t0d ... trim_t1e [5:0]      out   clk100   slicer trims, bit 5 = sign
+en_term, en_clk, en_samp         out   clk100   termination, clocks, slicers on
+cal                              out   clk100   slicer inputs at VREF
+rst_rx                           out   clk100   RX divider and deserialiser reset
+oe                               out   clk100   TX driver on (write mode)
+dram_train                       out   rck100   asks the DRAM for the training burst
+idle                             in    clk100   enter idle; its fall is the wake
+tx_word[15:0]                    in    clk100   write word from the core
+txd[7:0]                         out   clk200   bytes to the serialiser, bit 0 first
+rx_word[15:0], rx_valid          out   clk100   aligned read words
+reg_addr[7:0], reg_wdata[15:0]   in    clk100   register access
+reg_we                           in    clk100   register write strobe
+reg_rdata[15:0]                  out   clk100   addressed register (combinational)
+done, cal_fail, lock_fail        out   clk100   statuses
+align_fail, prbs_fail            out   clk100   statuses
+================================ ===== ======== ============================================
+
+The parameters of blams_top are ``READ_START_WORDS`` (6, see the alignment section),
+``BIAS_WAIT_WORDS`` (32), ``WAKE_WAIT_WORDS`` (8) and ``SEED`` (0x7F, the reset value
+of the seed register).  The two waits are the lane's restart times in words.  The
+model bench derives them from the corner's ``settle_ns`` (the slowest of all five
+blocks for the first start, the slowest of pi, cml2cmos, term and samplers for a wake,
+plus two words).
+
+Registers
+---------
+
+======= ============== ==== ==============================================================
+address name           type contents
+======= ============== ==== ==============================================================
+0x00    CONTROL        rw   [0] restart training (reads 0), [1] freeze the loop, [2] code
+                            override, [3] trim override, [4] write mode (oe on, term off)
+0x01    STATUS         ro   [0] done, [1] cal_fail, [2] lock_fail, [3] align_fail,
+                            [4] prbs_fail, [5] rx_valid, [6] locked, [7] FIFO error,
+                            [11:8] sequencer state, [15:12] slicers that failed calibration
+0x02    CODE           ro   [5:0] code_d, [13:8] code_e
+0x03    CODE_OVERRIDE  rw   [5:0] data code used while CONTROL[2] is set
+0x04    TRIM_T0D       rw   read: the trim on the pins; write: the override value
+0x05    TRIM_T0E       rw   as TRIM_T0D
+0x06    TRIM_T1D       rw   as TRIM_T0D
+0x07    TRIM_T1E       rw   as TRIM_T0D
+0x08    PRBS_ERRORS    ro   checker errors, saturating; a write clears it and 0x09
+0x09    PRBS_WORDS     ro   words checked, saturating; a write clears it and 0x08
+0x0A    FREQ           ro   frequency integrator, signed, 2^-12 code a word
+0x0B    ALIGN          ro   [3:0] bit shift, [4] word offset, [5] aligned
+0x0C    VOTES          ro   net votes of the last word, signed
+0x0D    SEED           rw   [6:0] seed of the burst generator (a write of 0 is ignored)
+======= ============== ==== ==============================================================
+
+Unmapped addresses read 0.  Statuses are sticky until a restart.
+
+Training sequence
+-----------------
+
+The sequencer counts every step in words (clk100 cycles) and ends a step that runs out
+of time in that step's fail status, after which it stays in FAIL with the lane powered
+until a restart.  ``idle`` is obeyed only once training is done.
+
+====== ============================================ =================== ===================
+step   what happens                                 leaves when         time-out (status)
+====== ============================================ =================== ===================
+BIAS   enables on, cal = 1, rst_rx for 4 words      32 words and FIFO   256 (cal_fail)
+                                                    delivering words
+CAL    SAR of the four slicers                      search ends         256 (cal_fail);
+                                                                        a saturated
+                                                                        slicer: cal_fail
+ACQ    cal = 0, dram_train, votes, gear for 50      a 32-word lock      1000 (lock_fail)
+       words, then the lock detector                window passes
+ALIGN  search over 32 candidates                    one matches 8 words 128 (align_fail)
+CHECK  checker over the aligned words               64 clean words      128 or an error
+                                                                        (prbs_fail)
+DONE   tracking; idle = 1 leads to IDLE             none                none
+IDLE   term, clocks, slicers off, rst_rx, loop      idle = 0            none
+       coasts on its frequency
+WAKE   enables on, rst_rx for 4 words               8 words and FIFO    256 (lock_fail)
+                                                    delivering words
+====== ============================================ =================== ===================
+
+A wake goes on through ACQ (with the gear) and ALIGN straight to DONE.  The check step
+is left out there because the checker keeps counting in DONE.
+
+In the main bench run at tt the steps took 0.34 us (BIAS), 0.98 us (CAL), 1.16 us (ACQ:
+the gear and two lock windows), 0.10 us (ALIGN) and 0.65 us (CHECK), 3.25 us from the
+reset release to done.  The wake after 10 us of idle took 0.13 us (WAKE), 0.84 us (ACQ,
+one lock window) and 0.10 us (ALIGN).
+
+Offset calibration
+------------------
+
+With cal = 1 both inputs of every slicer sit at VREF, so each decision is the sign of
+the slicer's offset against its trim.  A word carries eight decisions of each slicer
+(data bits 2i from t0d, 2i+1 from t1d, edge bits likewise from t0e and t1e), so all four
+searches run at once.  Every step waits 8 words for the new trims to reach the words
+(one word of settling in the lane, one of deserialiser and about five of FIFO and
+logic) and then takes the majority of 64 decisions over the next 8 words (more than 32
+ones decides 1).  Step 0 decides at trim 0, and that decision D0 becomes the sign: a
+slicer that says 1 at VREF has its trip point raised.  Steps 1 to 5 set magnitude bits
+4 down to 0 in turn and clear the bit again when the decision differs from D0.  A
+slicer that ends at magnitude 31 still deciding D0 cannot be cancelled and sets its bit
+of the fail mask.  The search takes 96 words.  The transistor offset bench runs the same
+search with one decision a step.
+
+Phase loop
+----------
+
+Votes.  At bit k of the stream, with data d[k], d[k+1] and the edge sample e[k] between
+them, a transition d[k] != d[k+1] votes early (raise the code) when e[k] == d[k] and
+late when e[k] == d[k+1].  Bit 15 of a word pairs with bit 0 of the next, so every word
+gives up to 16 votes.  The sign of the word's net vote, s in {-1, 0, +1}, drives the
+filter.
+
+Filter.  The phase accumulator P holds 6 integer and 12 fractional bits of a code and
+the frequency integrator F is signed with 12 fractional bits.  Every word
+
+    F <- F + K_I s        (K_I = 2^-12 code a word per word; held during the gear)
+    P <- P + F + K_P s    (K_P = 1/16 code, 1/2 code during the gear)
+
+and code_d = floor(P) mod 64, code_e = code_d + 16.  F is added every word, also when no
+votes come, which is what carries the code through idle.  The pins are registered from
+the next code through the same decoder as ``blams/picode.py``.
+
+The 0.05 UI/us ramp is 1.6 codes/us, 0.016 code a word, about 66 steps of F.  With
+K_I = 1 LSB it takes F a few hundred words to learn the ramp after training, while the
+proportional path carries it with a lag of about a tenth of a code.  The stability
+factor K_P / (K_I D) with the latency D = 8 is 32.
+
+Latency.  Counted along the loop from a change of the pins: one word for the lane's
+settling, one of deserialiser, the FIFO (4 words stored at the read, plus the write
+edge), and one clk100 edge in which the votes, the filter and the decoder act together.
+The bench measures 8 words (a step of the code override, counting clk100 edges until the
+first vote of the new sign reaches the filter).
+
+Dither.  A bang-bang loop swings about K_P D either side of lock, and the random
+jitter (0.64 codes rms) adds its own wander.  With the plan's K_P of 1/8 code the
+accumulator's peak-to-peak about its trend was 3.41 codes at tt, and the code at the
+pins, which adds the floor's one code, 3.77 codes (3.2 to 3.9 over eight more runs).
+K_P = 1/16 code brings these to 2.44 and 2.79 codes, and 1/32 code only to 1.97 and 2.61
+while wake grows from 1.40 to 1.72 us, so K_P is 1/16 code.  That is still above the
++-1 code of the sampling placement budget, and the model bench takes the height over the
+dither that the logic shows at its corner (half the pins' peak-to-peak), not the budget's.
+
+Lock.  Over windows of 32 words the detector counts words with at least one transition
+and sums the signs.  The loop is taken as locked when at least 24 words had transitions
+and the sum is within +-12.  A slewing loop sums to about 32, and a pad without data
+has no transitions, so the DRAM's silence ends in lock_fail.  The first window starts
+when the gear ends.
+
+Receive FIFO
+------------
+
+The FIFO has 8 entries with 4-bit Gray pointers.  The writer stores {start flag, edge,
+data} at every rck100 edge and never stalls.  The reader sees the write pointer two of
+its own edges late, so it starts at a seen fill of 2.  At the first read 4 words are
+stored, and from then on one word leaves every clk100 cycle.  The read word is taken
+straight from the addressed entry, which is at least two reader cycles old.  Both
+clocks run at 100 MHz, so the fill stays where the start left it: the bench found 4
+words stored at every read at 17 fixed phases and 3 to 4 while the phase slid by 2 ns,
+which leaves 3 words of margin to either end for the recovered clock's drift with the
+code (one word per 8 turns of the code).  The sticky FIFO error is set when the reader
+sees the FIFO empty (2 words or fewer really stored) or the writer sees it two words
+over full (8 stored).  ``rst_rx`` clears the reader synchronously and the writer
+asynchronously.  It must last three cycles, so that the pointer synchroniser flushes.
+
+Burst start and word alignment
+------------------------------
+
+PRBS-7 repeats every 127 bits, and every shift of it obeys the same recurrence, so the
+received bits alone cannot show where the words start.  The logic therefore compares
+them with a generator started at a known time.  ``dram_train`` is launched on rck100,
+the clock that writes the FIFO, so the word in which the DRAM's burst begins is a fixed
+count of recovered words later whatever the phase against clk100.  The word written
+``READ_START_WORDS`` words after the launch carries a start flag through the FIFO, and
+the generator loads the seed when it comes out.  With the model's read latency of 4
+words, one word of deserialiser and one from the launch to the write, the burst's first
+bit falls in the flagged word or the one before, so ``READ_START_WORDS`` = 6.
+
+The aligner cuts the stream at each of 16 bit shifts across the previous and the
+present word and compares every cut with the generator's word for this word and for the
+one before.  The first of the 32 candidates to match 8 words in a row is kept.  For the
+burst's own seed only the true candidate can match, since seven bits fix the PRBS-7
+state.  A cut that matched the present word leaves one word later, so the read latency
+is the same at every rotation (2 words after the start flag leaves the FIFO, at all 16
+rotations and five phases).
+
+The window of 32 shifts also limits what a wrong seed shows.  A seed whose sequence is
+more than 31 bits away from the expected one finds no candidate and ends in
+align_fail (0x5F, 56 bits away, does in the bench).  A seed within the window aligns at
+a shifted boundary instead, and the self-synchronising checker cannot see that.  The
+project's other seeds are that close to 0x7F: 0x55 is 6 bits before it, 0x2A 7 and
+0x33 14.
+
+PRBS checker and 16:8 stage
+---------------------------
+
+The checker tests every aligned bit against b[n] = b[n-6] xor b[n-7] over the previous
+seven bits.  It needs no alignment of its own and counts a single bit error up to three
+times.  The counts saturate at 0xFFFF.
+
+The 16:8 stage takes the word and a toggle at clk100 and the clk200 edge half a word
+later sees the toggle change.  That edge launches the low byte and the next launches the
+high byte, so txd carries bit 0 first with a fixed latency.
+
+Synthesis
+---------
+
+``make synth`` runs yosys (read_slang, generic ``synth``) and fails on a latch or on a
+problem that ``check`` finds.  The top has about 880 flops and 5700 generic cells, of
+which 264 flops are the FIFO's storage.
+
+Bench
+-----
+
+``python3 benches/logic_bench.py`` builds the RTL in its run folder (``build/runs/logic``,
+or ``$SIGNOFF_DIR/logic``) and runs seven cocotb simulations on blams_top and one on
+the FIFO alone.  The bench drives clk100 and clk200 and the recovered clock rck100 at a set
+phase, which moves 19.5 ps with every code step as the real one does.  At each rck100
+edge it reads the pins, steps the model lane one word and puts the returned words on
+rx_data and rx_edge half a word later.  Each case has a limit in simulated words and
+prints its figures and a PASS or FAIL line.  A simulation that does not finish fails its
+cases and makes the script exit non-zero.  It also ends with cases, failures,
+reset_unknown_outputs and the CPU seconds.
+
+Run of ``python3 benches/logic_bench.py`` with ``model/params_tt.json`` (the block
+parameters measured on transistors at tt), seed 1, K_P = 1/16 code, 22.8 CPU s:
+
+==== ============================================ ===========================================
+case what                                         figures
+==== ============================================ ===========================================
+1    training from reset to done                  training_us 3.25
+2    0.05 UI/us ramp over 2000 words, bits        tracking_errors 0 of 32000 bits,
+     compared with those sent                     dither_codes_pp 2.79 (loop 2.44),
+                                                  loop_latency_words 8, vote_bias -0.006
+3    10 us idle in the drift, then wake           wake_us 1.40, idle_follow_error_codes 3.21
+4    114 mV extra offset on t1e (1.5 trim ranges) cal_fail after 1.33 us, t1e flagged
+5    DRAM silent                                  lock_fail after 11.34 us
+6    FIFO alone at 18 phases, 2000 words each     0 words dropped or repeated of 35920
+7    16 divider rotations, 80 words each          16 aligned bit for bit, same latency
+8    burst from seed 0x5F                         align_fail after 3.78 us
+9    registers                                    0 errors in 41 checks
+10   8 slicers calibrated without noise and with  same codes (0 codes apart), worst
+     1 mV rms                                     residual 0.90 LSB
+11   16:8 stage                                   200 words, bit 0 first, 0 errors
+R    reset test: output bits x or z after reset   0
+==== ============================================ ===========================================
+
+The pass conditions beyond "no error" are these.  Case 1 needs done within 100 us.
+Case 2 also needs the checker, the FIFO and the edge pins clean, the code's slope within
+10 % of the ramp, a latency of 6 to 10 words and a mean vote sign within 0.06 over the
+second half (a loop without its frequency path leans about 0.13 on this ramp).  Case 3
+needs wake_us <= 2, at least 400 clean words after it, en_term, en_clk, en_samp, oe and
+dram_train low in the middle of the idle, and the code within 8 codes of the drift
+after the idle (the interpolator's INL and F's own dither moved it up to 3.2 codes at
+tt, a loop that stood would be 16 off).  Case 10 needs every noisy search within one
+code of the noiseless search of the same offsets.  The SAR truncates, so a noiseless
+residual lies between 0 and one step, and a noisy one within a step more.  Cases 4, 5 and 8 need exactly their own status, within the
+sequencer's time-outs.  The dither is printed and not judged.
+
+``run_corner(params, workdir, seed)`` in the same script is what the model bench calls
+at each corner.  It trains from reset, compares 4000 words (64,000 bits) of a 0.05
+UI/us ramp, idles 10 us in the drift and wakes, and returns training_us,
+tracking_errors, tracking_bits, ramp_ui_per_us, wake_us, the dither, code_d and trims
+at the end of training and a trace of time, code and net votes a word.  With the
+tt parameters it took 8.4 CPU s: training 3.25 us, 0 errors in 64,000 bits, wake
+1.40 us, all four trims at code +0 (the tt offset is 0.008 mV).
+
+The planted fault ``tests/faults/logic_idle_coast.patch`` makes the filter hold its
+phase whenever it has no votes.  Wake then still takes 1.40 us at tt, because the gear
+pulls the 16 codes back within the acquisition, but idle_follow_error_codes reads -15.8
+and case 3 fails.

@@ -1,0 +1,205 @@
+Read model: time-domain lane and statistical eye -- design notes
+================================================================
+
+Code: ``model/params.py`` (the block parameters and what is derived from them),
+``model/lane_td.py`` (``ModelLane``, the time-domain lane the logic bench drives) and
+``model/stateye.py`` (the statistical eye of a byte).  Tests: ``tests/test_model_lane.py``
+and ``tests/test_model_eye.py``.  Every figure the model gives is an estimate from the
+block parameters of one corner, with 1 mV rms Gaussian noise at the slicer input and
+0.02 UI rms Gaussian jitter on every sampling instant unless a line says otherwise.
+
+Both parts read one parameter set per corner, in the schema that the block runs write
+(``python3 -m blams.blocks --corner C``): the victim's rise and fall responses at the
+slicer input to one DRAM edge at t = 0, the two neighbours' crosstalk responses, VREF,
+the slicers' v*, aperture centres, offsets and trim table, each sampler clock pin's
+phase against WCK I at every code, and the enable-to-settled times.  A missing or
+garbled key stops both with ``ModelError``; nothing has a default.
+``tests/cases/model_params_synthetic.json`` is a self-made set in that schema (the
+exact RLGC channel between linear terminations, the datasheet's tt sampler and
+interpolator figures typed in) for tests and for the logic bench until measured sets
+exist; its figures below are not the design's.
+
+Edge responses and the tail
+---------------------------
+
+The waveform is a superposition of edges.  With the pad settled at level(b) before the
+window and bit k leaving the DRAM at t_k,
+
+    v(t) = level(b) + sum_k [b_k > b_(k-1)] r(t - t_k) + [b_k < b_(k-1)] f(t - t_k)
+
+where r goes from 0 to the swing v_high - v_low and f from 0 to minus the swing.  Rise
+and fall are measured separately (the termination and the DRAM driver are not linear),
+which is what "double-edge" means here.  Each neighbour adds the same sum over its own
+edges through its crosstalk responses.
+
+The skin loss leaves the step short of the swing long after the arrays end.  On the
+exact RLGC line the residual is still about 39 mV at 32 ns and falls about as t^-0.5 to
+t^-0.6; in the transistor responses at tt (through the ladder) it is 22 mV at 32 ns and
+falls as t^-1.09.  We fit res(t) = res(t_end) (t / t_end)^-alpha over the last half of
+the span and carry both responses on until a tail cursor, UI alpha res / t, is below
+10 uV (at most 1 us; 215 ns at tt, 381 ns for the synthetic set).  Transitions older
+than that count as settled in the time-domain lane; in the statistical eye the rest is
+lumped as its mean, -(b - 1/2) res(t_tail) for the oldest bit b.  On the exact channel
+the fitted power law overstates the residual by about 30 % at 100 to 300 ns, which
+widens the ISI a little.  A residual below 1 mV at the end of the span is taken as settled.
+
+Time-domain lane
+----------------
+
+One ``step`` is one word of the recovered 100 MHz clock, 16 UI.  DRAM bit k leaves at
+0.5 ns + k UI (a WCK I edge) plus the data's own phase and drift,
+UI (phase_ui + ramp_ui_per_us t).  Sample j of word n is sample i = 16 n + r_even + j
+(r_even is the rotation rounded down to even); group g = j mod 2 samples on the WCK
+edge 0.5 ns + (i - g) UI, delayed by its clock pin (ckd, ckdb for data; cke, ckeb for
+edge at code_d + 16) and its slicer's aperture centre.  The pin phases come from the
+tables; the data clock's phase is unwrapped over code changes (a step of more than
+half a turn is taken the short way), so a full turn of the code slips two UI as the
+silicon does.  Each instant gets its own jitter and each decision its own noise, all
+from ``numpy.random.default_rng(seed)``:
+
+    decision = [ v(t) - VREF + offset - trip_shift(trim) + noise > 0 ]
+
+with the offset positive for a slicer that says 1 too readily and trip_shift read from
+the trim table against the signed code (sign bit 1 = +m, which raises the trip point),
+relative to code 0; the edge slicers use their own table where the block runs give one.
+A table whose trip point at code 0 is not minus the slicer's offset (within 1 mV) is
+refused as a swapped sign.  In cal mode v(t) is VREF.
+
+Stated parameters of the lane:
+
+=====================================  ===================================================
+read latency                           a mode set by ``dram()`` starts at the next word
+                                       boundary + 4 words (``READ_LATENCY_WORDS``)
+deserialiser latency                   1 word: ``step`` returns the previous word
+settling of inputs                     code, trims, cal and enables act one word after
+                                       the call
+clocks after en_clk rises              max(pi, cml2cmos) of ``settle_ns``
+termination after en_term rises        ``settle_ns`` term
+slicers after en_samp rises            ``settle_ns`` samplers
+VREF                                   on from t = 0, settled after ``settle_ns`` vref
+undefined input                        a random decision while clocks, slicers or VREF
+                                       settle, and outside cal while the termination is
+                                       off or settling (the unterminated pad is not in
+                                       the parameters)
+slicers off                            each keeps its last decision (the SR latch)
+clocks off                             no word: ``step`` returns the last word again and
+                                       ``word_clock_running`` is false
+odd rotation                           the data sits one UI early against WCK, so word
+                                       bit 2i stays on the phase-0 slicers
+``restart()``                          a new even part of the rotation from the seed; the
+                                       parity stays (it follows the code); words in
+                                       flight are dropped
+neighbours                             PRBS-7 from 0x2A and 0x33 from bit 0, on the
+                                       victim's boundaries; idle high before
+=====================================  ===================================================
+
+A 40 us run (4000 words) takes about 1.5 CPU s on the synthetic set.  Swept over the
+code at 1 mV and 0.02 UI on that set (4480 bits a code), the lane reads PRBS-7 without
+error from code 11 to 36; the transistor lane's scan at tt (64 bits a code, in steps of
+4) reads none from 13 to 37.
+
+Statistical eye
+---------------
+
+For a phase t after bit n's leading edge leaves the DRAM we need the distribution of
+v(t) over random bits.  The double-edge sum makes the bits a Markov chain (a boundary
+adds r, f or nothing depending on the pair), so the densities are carried with the last
+bit as state, boundary by boundary from the oldest:
+
+    p'_1 = (p_1 + p_0 shifted by r(tau)) / 2,   p'_0 = (p_0 + p_1 shifted by f(tau)) / 2
+
+and split by b_n and b_n+1 where those boundaries pass.  Boundaries older than the span
+go in residual form (a rise adds -rho_r(tau), a fall +rho_f(tau), on top of the level of
+the newest far bit) on a 2 uV grid, built at four phases a UI and reused by the nearest
+phase; the rest runs on a 50 uV grid at each of 128 phases a UI.  Densities move by whole
+grid steps: splitting each move between two steps widens them at every boundary (see
+Design failures, Model).  Each neighbour's crosstalk is carried the same way over its
+own random bits, and the two and the noise are convolved in.  Jitter averages the densities
+over the phase with Gaussian weights.  The variance of the result matches the sum of the
+squared cursors, and its quantiles match a 10^6-pattern Monte Carlo to 1e-5.
+
+The 1e-12 contour counts errors per bit: at phase t the ones lie below v_upper and the
+zeros above v_lower each with probability 1e-12 of all bits.
+
+Where the loop locks.  At a transition n -> n+1 an edge sample that still shows bit n
+votes early (the code goes up).  With E_g(t) the share of early votes of group g's edge
+slicer at its own threshold (VREF + its residual offset), the loop stops where
+E_0(t_0e) + E_1(t_1e) = 1, the two groups' edge instants being set by one code: pin
+phase of cke and ckeb at code + 16 plus the edge aperture centre, minus the bit's arrival
+skew.  This is the median crossing for one group; a duty-cycle error of group 1 is split
+between the groups.  Every code where the balance falls through zero is a lock (two a
+turn, 32 codes apart); we take the worse.  The data slicers then sit where ckd and ckdb
+put them at that code, so the relative error of the two interpolators, the aperture skew
+and group 1's duty-cycle error all move the data sample off the edge + 0.5 UI.
+
+The slicer window is 2 v* / s, with s the smaller of the rise's and the fall's slopes at
+VREF in the lane's own responses (0.79 mV/ps on the synthetic set, against the sampler
+bench's 2 mV/ps); for v* = 7.8 mV it is 19.7 ps.
+
+What is counted.
+
+- ``model.eye_height_mv``: for each bit of the byte and each of its two data slicers,
+  2 x the smaller distance from the slicer's threshold (VREF + its residual offset) to the
+  inner 1e-12 contours, at the worst phase of the range the data sample can take: the
+  lock code +- the dither (1 code unless the logic bench's dither is given), widened by
+  half the slicer window each side (inside the window the edge votes carry no
+  information, so the loop may rest anywhere in it).  The figure is the worst bit.
+- ``model.eye_width_ui``: for each bit and data slicer, the horizontal opening of the
+  1e-12 contour at the slicer's threshold, less the slicer window; the worst bit.  It
+  does not depend on where the loop locks.
+
+The byte.  Eight bits share the corner's responses; each has its own two neighbours,
+which carry independent random bits and so give the same crosstalk density.  Bit 0 is
+the lane as measured.  Bits 1 to 7 draw an arrival skew uniform over one WCK period, so
+their interpolators lock at other codes and meet the measured tables' errors there.
+Every slicer of every bit draws a residual offset uniform within +- half the trim DAC's
+largest measured step (1.24 mV on the synthetic set).  The draw uses
+``numpy.random.default_rng(8)``.  No mismatch of the interpolators or of the aperture
+centres between bits is drawn: the blocks give one instance of each.
+
+``noiseless_eye_height(params, bits, neighbour_bits, phase_ui)`` superposes the given
+bits (and the neighbours' on the same boundaries) and returns the lowest one minus the
+highest zero, each bit sampled phase_ui after its edge leaves the DRAM.  It is the
+model's side of the agreement with the transistor lane's 64 read bits.
+
+Results
+-------
+
+Command: ``python3 -m model.stateye PARAMS.json --plot PNG``, 1 mV rms noise, 0.02 UI
+rms jitter, 1e-12, dither +-1 code.  The tt column reads the parameters that
+``python3 -m blams.blocks --corner tt`` measured on the schematic (ngspice 45); the
+synthetic column is the self-made set, not the design.  Picture:
+``doc/img/model_eye_tt.png`` (tt, with the worst bit's sampling range).
+
+=====================================  ===========  ===========  ==========
+figure (model)                         tt           synthetic    limit
+=====================================  ===========  ===========  ==========
+eye height, byte worst                 105.4 mV     144.7 mV     >= 100 mV
+eye width, byte worst, less window     0.480 UI     0.532 UI     >= 0.4 UI
+best height at VREF (any phase)        179.8 mV     219.5 mV     --
+opening at VREF                        0.522 UI     0.566 UI     --
+slicer window 2 v* / s                 25.2 ps      19.7 ps      --
+slope s at VREF                        0.61 mV/ps   0.79 mV/ps   --
+lock code of bit 0 (two a turn)        24.4 / 56.4  23.3 / 55.2  --
+CPU of ``eyes()``                      3.6 s        5.1 s        --
+=====================================  ===========  ===========  ==========
+
+The eye of the lossy channel is a triangle leaning to the right: the latest crossings
+are those of settled edges, the earliest those of an edge after a short run, so the
+crossings spread by about 0.3 UI and the edge + 0.5 UI sampling point (0.32 to 0.43 UI
+after the settled crossing at tt, dither and window included) lands before the eye's
+tallest phase (0.54 UI).  The height there is 74 mV under the best height at VREF.
+Bit 0 locks at code 24.4; the transistor lane's read scan at tt is error-free from code
+13 to 37.
+
+The tt height holds the row by 5 mV only.  Its sensitivities (model, tt): a threshold
+12 mV below VREF (the residual-offset budget, which a mismatch run would set; the draw
+above uses the trim step only) gives 84 mV, 12 mV above 132 mV; a dither of +-2 codes
+gives 87 mV, +-0.5 code 113 mV; without noise and jitter the height is 125 mV and the
+width 0.63 UI.
+
+For the lane's own 64 read bits after its 12-bit preamble, both neighbours as in the
+lane bench, the noiseless height at the slicer input is 299 mV (t0d) and 301 mV (t1d) at
+the sampling phases of code 24, and 338 mV at the best phase; the lane bench reports
+344 mV at the pad at its best phase.  The agreement row compares the two at the
+lane's sampling phase on the same node; it is not computed here.

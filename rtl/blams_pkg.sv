@@ -1,0 +1,68 @@
+// Shared functions of the Blams logic
+package blams_pkg;
+
+  localparam int EDGE_OFFSET = 16;
+
+  // PRBS-7, b[n] = b[n-6] ^ b[n-7]; bit 0 of a word is the earliest bit
+  // last7[i] = b[n-7+i], the seven bits before the word
+  function automatic logic [15:0] prbs7_next16(input logic [6:0] last7);
+    logic [22:0] b;
+    b = {16'b0, last7};
+    for (int i = 7; i < 23; i++) b[i] = b[i-6] ^ b[i-7];
+    return b[22:7];
+  endfunction
+
+  // first word of a burst: seed[i] = b[i]
+  function automatic logic [15:0] prbs7_first16(input logic [6:0] seed);
+    logic [15:0] b;
+    b = {9'b0, seed};
+    for (int i = 7; i < 16; i++) b[i] = b[i-6] ^ b[i-7];
+    return b;
+  endfunction
+
+  // self-synchronising check: one bit per violated recurrence
+  function automatic logic [15:0] prbs7_violations(input logic [15:0] word, input logic [6:0] last7);
+    logic [22:0] b;
+    logic [15:0] v;
+    b = {word, last7};
+    for (int j = 0; j < 16; j++) v[j] = b[j+7] ^ b[j+1] ^ b[j];
+    return v;
+  endfunction
+
+  function automatic logic [4:0] popcount16(input logic [15:0] x);
+    logic [4:0] n;
+    n = '0;
+    for (int i = 0; i < 16; i++) n = n + 5'(x[i]);
+    return n;
+  endfunction
+
+  function automatic logic [3:0] popcount8(input logic [7:0] x);
+    logic [3:0] n;
+    n = '0;
+    for (int i = 0; i < 8; i++) n = n + 4'(x[i]);
+    return n;
+  endfunction
+
+  // interpolator pins {sgn_i, sgn_q, th[15:0]}; quadrant by polarity, th0 switches first
+  function automatic logic [17:0] pi_pins(input logic [5:0] code);
+    logic [1:0] quadrant;
+    logic [4:0] on_q;
+    logic [15:0] th;
+    quadrant = code[5:4];
+    on_q = quadrant[0] ? 5'd16 - {1'b0, code[3:0]} : {1'b0, code[3:0]};
+    for (int j = 0; j < 16; j++) th[j] = (5'(j) < on_q);
+    return {quadrant[1] ^ quadrant[0], quadrant[1], th};
+  endfunction
+
+  function automatic logic [3:0] bin2gray(input logic [3:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  function automatic logic [3:0] gray2bin(input logic [3:0] g);
+    logic [3:0] b;
+    b[3] = g[3];
+    for (int i = 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+endpackage

@@ -1,0 +1,280 @@
+"""Measurements and judges of the logic bench (benches/logic/checks.py, benches/logic_bench.py)."""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import checks  # noqa: E402
+import logic_bench  # noqa: E402
+from blams.picode import pins  # noqa: E402
+
+
+def pin_word(code):
+    p = pins(code)
+    return p["sgn_i"], p["sgn_q"], sum(p[f"th{j}"] << j for j in range(16))
+
+
+def burst(seed, first, count):
+    bits = checks.prbs_bits(seed)
+    return [checks.prbs_word(bits, m) for m in range(first, first + count)]
+
+
+# ---- pins -------------------------------------------------------------------------
+
+def test_code_from_pins_every_code():
+    for code in range(64):
+        assert checks.code_from_pins(*pin_word(code)) == code
+
+
+def test_code_from_pins_quadrants_not_swapped():
+    assert checks.code_from_pins(*pin_word(20)) == 20
+    assert checks.code_from_pins(*pin_word(44)) == 44
+
+
+@pytest.mark.parametrize("sgn_i, sgn_q, th", [(0, 0, 0b1011), (0, 0, 0xFFFF), (1, 0, 0),
+                                              (2, 0, 1), (0, 0, 1 << 16)])
+def test_code_from_pins_garbled(sgn_i, sgn_q, th):
+    with pytest.raises(ValueError):
+        checks.code_from_pins(sgn_i, sgn_q, th)
+
+
+def test_edge_code():
+    assert checks.edge_code_ok(50, 2)
+    assert not checks.edge_code_ok(2, 50)
+
+
+# ---- words ------------------------------------------------------------------------
+
+def test_burst_start_words():
+    # seed 0x7F: seven ones, then b7..b12 = 0, b13 = 1
+    assert checks.prbs_word(checks.prbs_bits(0x7F), 0) == 0x207F
+
+
+def test_word_errors_known():
+    words = burst(0x7F, 5, 40)
+    assert checks.compare_words(0x7F, words) == {"bits": 640, "errors": 0}
+    words[30] ^= 0b101
+    assert checks.word_errors(0x7F, words)[30] == 2
+    assert checks.compare_words(0x7F, words)["errors"] == 2
+
+
+def test_word_errors_dropped_word():
+    words = burst(0x7F, 0, 40)
+    del words[20]
+    errors = checks.word_errors(0x7F, words)
+    assert sum(errors[:20]) == 0 and all(e > 0 for e in errors[20:24])
+
+
+def test_word_errors_fit_at_the_end():
+    words = burst(0x7F, 3, 10) + burst(0x7F, 60, 30)
+    assert sum(checks.word_errors(0x7F, words, from_end=True)[10:]) == 0
+    assert sum(checks.word_errors(0x7F, words)[:10]) == 0
+
+
+def test_word_errors_other_pattern():
+    # every seed's burst is a shift of the same sequence; a counter is not
+    assert checks.compare_words(0x7F, burst(0x5F, 0, 20))["errors"] == 0
+    assert checks.compare_words(0x7F, list(range(100, 120)))["errors"] > 50
+
+
+def test_first_index():
+    assert checks.first_index(0x7F, burst(0x7F, 77, 10)) == 77
+    with pytest.raises(ValueError):
+        checks.first_index(0x7F, [0] * 10)
+
+
+@pytest.mark.parametrize("words", [[1, 2], [0x10000] * 10, [-1] * 10])
+def test_word_errors_garbled(words):
+    with pytest.raises(ValueError):
+        checks.word_errors(0x7F, words)
+
+
+# ---- codes ------------------------------------------------------------------------
+
+def ramp_with_square(n, amplitude, slope=0.016, start=60.0):
+    t = np.arange(n)
+    return [int(np.floor(start + slope * k + amplitude * (1 if k % 16 < 8 else -1))) % 64 for k in t]
+
+
+def test_dither_known_and_doubled():
+    one = checks.dither_pp(ramp_with_square(2000, 1.0))
+    two = checks.dither_pp(ramp_with_square(2000, 2.0))
+    assert 2.0 <= one <= 3.1
+    assert 4.0 <= two <= 5.1
+
+
+def test_dither_across_the_wrap():
+    codes = [(62 + k // 4) % 64 for k in range(400)]
+    assert checks.dither_pp(codes) < 1.1
+
+
+def test_slope_sign_and_size():
+    up = [int(np.floor(10 + 0.016 * k)) % 64 for k in range(4000)]
+    down = [int(np.floor(10 - 0.016 * k)) % 64 for k in range(4000)]
+    assert checks.slope_ui_per_us(up) == pytest.approx(0.05, rel=0.02)
+    assert checks.slope_ui_per_us(down) == pytest.approx(-0.05, rel=0.02)
+
+
+def test_dither_too_few_codes():
+    with pytest.raises(ValueError):
+        checks.dither_pp([1, 2, 3])
+
+
+def test_vote_bias():
+    assert checks.vote_bias([3, -2, 5, 0]) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        checks.vote_bias([])
+
+
+def test_first_reaction():
+    assert checks.first_reaction([1, 1, 0, 1, -1, -1], -1) == 4
+    assert checks.first_reaction([-1, -1, 1], 1) == 2
+    with pytest.raises(ValueError):
+        checks.first_reaction([1, 1, 1], -1)
+    with pytest.raises(ValueError):
+        checks.first_reaction([1, 2], -1)
+
+
+def test_error_free_from():
+    assert checks.error_free_from([0, 1, 2, 3], [1, 0, 0, 0]) == 1
+    assert checks.error_free_from([0, 1, 2, 3], [0, 2, 0, 0]) == 2
+    assert checks.error_free_from([0, 1, 2], [0, 0, 0]) == 0
+    with pytest.raises(ValueError):
+        checks.error_free_from([0, 1], [0, 3])
+    with pytest.raises(ValueError):
+        checks.error_free_from([0, 1], [0])
+
+
+# ---- judges -----------------------------------------------------------------------
+
+def synthetic_params():
+    return json.loads((ROOT / "tests" / "cases" / "model_params_synthetic.json").read_text())
+
+
+def test_trim_residual_known():
+    params = synthetic_params()
+    lsb = params["sampler"]["trim_lsb_mv"]
+    # sign 1 raises the trip point: +16 codes cancel about +16 LSB of offset
+    shift = params["sampler"]["trim_trip_mv"][5] - params["sampler"]["trim_trip_mv"][3]
+    assert logic_bench.trim_residual_lsb(params, shift, 32 | 16) == pytest.approx(0.0, abs=1e-9)
+    assert logic_bench.trim_residual_lsb(params, shift, 16) == pytest.approx(2 * shift / lsb, rel=1e-6)
+
+
+def noise_result(code_pairs):
+    """Runs of two offset sets, each without and with noise, trims as signed codes."""
+    def pin(code):
+        return (32 | code) if code >= 0 else -code
+    runs = []
+    for k, (quiet, noisy) in enumerate(code_pairs):
+        offsets = {"t0d": 1.0 + k, "t0e": 2.0, "t1d": 3.0, "t1e": 4.0}
+        for noise, code in ((0.0, quiet), (1.0, noisy)):
+            runs.append({"offsets_mv": offsets, "noise_mv": noise,
+                         "trims": dict(dict.fromkeys(offsets, pin(0)), t1d=pin(code)),
+                         "finished": True, "status": {"cal_fail": 0}})
+    return {"runs": runs}
+
+
+def test_noise_cal_worst_in_both_orders():
+    params = synthetic_params()
+    for pairs in ([(5, 6), (-9, -11)], [(-9, -11), (5, 6)]):
+        ok, figures = logic_bench.judge_noise_cal(noise_result(pairs), params)
+        assert not ok and figures["cal_noise_code_error"] == 2
+    ok, figures = logic_bench.judge_noise_cal(noise_result([(5, 4), (-9, -9)]), params)
+    assert ok and figures["cal_noise_code_error"] == 1
+
+
+def test_noise_cal_sign_counts():
+    # +1 and -1 are two codes apart, not equal magnitudes
+    ok, figures = logic_bench.judge_noise_cal(noise_result([(1, -1)]), synthetic_params())
+    assert not ok and figures["cal_noise_code_error"] == 2
+
+
+def test_noise_cal_needs_its_reference():
+    result = noise_result([(5, 6)])
+    result["runs"] = [x for x in result["runs"] if x["noise_mv"] > 0]
+    with pytest.raises(KeyError):
+        logic_bench.judge_noise_cal(result, synthetic_params())
+
+
+def test_fifo_judge():
+    run = {"words": 2000, "slips": 0, "error_flag": 0}
+    ok, figures = logic_bench.judge_fifo({"runs": [run] * 8})
+    assert ok and figures["fifo_words"] == 16000
+    assert not logic_bench.judge_fifo({"runs": [run] * 7})[0]
+    assert not logic_bench.judge_fifo({"runs": [run] * 7 + [dict(run, slips=1)]})[0]
+    with pytest.raises(KeyError):
+        logic_bench.judge_fifo({"runs": [{"words": 5}]})
+
+
+def test_rotation_judge():
+    runs = [{"rotation": r, "trained": True, "bits": 1264, "errors": 0, "latency_words": 12}
+            for r in range(16)]
+    assert logic_bench.judge_rotations({"runs": runs})[0]
+    runs[9] = dict(runs[9], latency_words=13)
+    ok, figures = logic_bench.judge_rotations({"runs": runs})
+    assert not ok and figures["rotations_aligned"] == 0
+    assert not logic_bench.judge_rotations({"runs": runs[:15]})[0]
+
+
+def test_failure_judges():
+    status = {"done": 0, "cal_fail": 1, "lock_fail": 0, "align_fail": 0, "prbs_fail": 0}
+    result = {"status": status, "after_us": 1.3, "cal_fail_mask": 0b1000}
+    assert logic_bench.judge_cal_fail(result, 5.0)[0]
+    assert not logic_bench.judge_cal_fail(dict(result, cal_fail_mask=0b0001), 5.0)[0]
+    assert not logic_bench.judge_cal_fail(dict(result, after_us=None), 5.0)[0]
+    assert not logic_bench.judge_lock_fail(result, 5.0)[0]
+    locked = dict(status, cal_fail=0, lock_fail=1)
+    assert logic_bench.judge_lock_fail({"status": locked, "after_us": 11.0}, 15.0)[0]
+    assert not logic_bench.judge_lock_fail({"status": locked, "after_us": 16.0}, 15.0)[0]
+
+
+def test_settle_words():
+    settle = {"pi": 17.5, "cml2cmos": 25.0, "term": 5.0, "vref": 126.0, "samplers": 15.0}
+    assert logic_bench.settle_words({"settle_ns": settle}) == {"BIAS_WAIT_WORDS": 32,
+                                                               "WAKE_WAIT_WORDS": 5}
+    slow = dict(settle, vref=400.0, pi=200.0)
+    assert logic_bench.settle_words({"settle_ns": slow}) == {"BIAS_WAIT_WORDS": 42,
+                                                             "WAKE_WAIT_WORDS": 22}
+    with pytest.raises(KeyError):
+        logic_bench.settle_words({"settle_ns": {"pi": 1.0}})
+
+
+# ---- missing inputs ---------------------------------------------------------------
+
+def test_missing_rtl_listing(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.rtl_sources()
+
+
+def test_missing_rtl_file(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "sources.f").write_text("blams_top.sv\n")
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.rtl_sources()
+
+
+def test_missing_parameters(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.params_file()
+
+
+def test_missing_simulator(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda name: None)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.Simulator(tmp_path)
+
+
+def test_unreadable_result_fails_the_case():
+    ok, figures = logic_bench.judge_training({"training": {"ok": True, "training_us": 150.0}})
+    assert not ok and figures == {"training_us": 150.0}
+    with pytest.raises(KeyError):
+        logic_bench.judge_wake({"wake": {"wake_us": 1.0}})

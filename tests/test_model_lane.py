@@ -1,0 +1,163 @@
+"""Tests of the time-domain lane model (model/lane_td.py)."""
+from __future__ import annotations
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from blams.prbs import prbs7
+from model.lane_td import READ_LATENCY_WORDS, ModelLane
+from model.params import UI_S, WCK_PERIOD_S, Interpolators, ModelError, load
+
+CASES = Path(__file__).resolve().parent / "cases"
+SYNTHETIC = CASES / "model_params_synthetic.json"
+NO_TRIM = {"t0d": 0, "t0e": 0, "t1d": 0, "t1e": 0}
+ON = dict(cal=False, en_term=True, en_clk=True, en_samp=True)
+
+
+@pytest.fixture(scope="module")
+def synthetic():
+    return load(SYNTHETIC)
+
+
+def ideal_channel(params, delay=300e-12, ramp=50e-12):
+    """Zero-ISI responses: a linear ramp from one level to the other after `delay`."""
+    p = copy.deepcopy(params)
+    r = p["read"]
+    t = np.arange(len(r["rise_v"])) * r["dt_s"]
+    x = np.clip((t - delay) / ramp, 0, 1)
+    r["rise_v"] = (r["v_low"] + x * (r["v_high"] - r["v_low"])).tolist()
+    r["fall_v"] = (r["v_high"] - x * (r["v_high"] - r["v_low"])).tolist()
+    for k in ("a_rise_v", "a_fall_v", "b_rise_v", "b_fall_v"):
+        p["fext"][k] = [0.0] * len(t)
+    return p
+
+
+def bits_of(word):
+    return [(word >> j) & 1 for j in range(16)]
+
+
+def centre_code(params, delay, ramp):
+    """The data code whose sample lands nearest the middle of the ideal channel's bit, and
+    the bit offset K of the sample: sample i decides DRAM bit i + K."""
+    pi = Interpolators(params)
+    ap = params["sampler"]["aperture_data_ps"] * 1e-12
+    middle = delay + ramp / 2 + UI_S / 2
+    best = None
+    for code in range(64):
+        t = pi.pin_phase("ckd", code) / 360.0 * WCK_PERIOD_S + ap
+        off = (t - middle + UI_S / 2) % UI_S - UI_S / 2
+        if best is None or abs(off) < abs(best[1]):
+            best = (code, off, t)
+    code, _, t = best
+    return code, math.floor((t - delay - ramp / 2) / UI_S)
+
+
+@pytest.mark.parametrize("rotation", [0, 1, 6, 15])
+def test_pattern_through_ideal_channel_at_rotation(synthetic, rotation):
+    delay, ramp = 300e-12, 50e-12
+    p = ideal_channel(synthetic, delay, ramp)
+    code, k_off = centre_code(p, delay, ramp)
+    lane = ModelLane(p, seed=3, rotation=rotation, noise_mv=0.0, rj_ui=0.0)
+    seq = prbs7(0x7F, 127)
+    k0 = 16 * (0 + 1 + READ_LATENCY_WORDS)       # dram() in the first call
+    got = []
+    for m in range(60):
+        if m == 0:
+            lane.dram("prbs")
+        got.append(lane.step(code, NO_TRIM, **ON)[0])
+    checked = 0
+    for m in range(20, 60):
+        n = m - 1                                # one word of deserialiser latency
+        for j, b in enumerate(bits_of(got[m])):
+            k = 16 * n + j + rotation + k_off
+            want = 1 if k < k0 else seq[(k - k0) % 127]
+            assert b == want, f"word {m} bit {j}"
+            checked += 1
+    assert checked == 640
+
+
+def test_rotation_shifts_the_stream_by_its_bits(synthetic):
+    streams = {}
+    for rotation in (0, 3):
+        lane = ModelLane(synthetic, seed=4, rotation=rotation, noise_mv=0.0, rj_ui=0.0)
+        lane.dram("prbs")
+        words = [lane.step(26, NO_TRIM, **ON)[0] for _ in range(40)]
+        streams[rotation] = sum((bits_of(w) for w in words[25:]), [])
+    assert streams[3][:-3] == streams[0][3:]
+    assert streams[3] != streams[0]
+
+
+def cal_words(params, trims, offsets=None):
+    lane = ModelLane(params, seed=5, noise_mv=0.0, offsets_mv=offsets)
+    for _ in range(20):
+        data, edge = lane.step(26, trims, cal=True, en_term=False, en_clk=True, en_samp=True)
+    d, e = bits_of(data), bits_of(edge)
+    return {"t0d": set(d[0::2]), "t1d": set(d[1::2]), "t0e": set(e[0::2]), "t1e": set(e[1::2])}
+
+
+def test_trim_sign_moves_cal_decisions(synthetic):
+    # offsets: data +1.2 mV (says 1 too readily), edge -0.8 mV; LSB 2.49 mV
+    assert cal_words(synthetic, NO_TRIM) == {"t0d": {1}, "t1d": {1}, "t0e": {0}, "t1e": {0}}
+    # sign 1, magnitude 1 raises the data slicers' trip point past their offset
+    raised = dict(NO_TRIM, t0d=32 + 1, t1d=32 + 1)
+    assert cal_words(synthetic, raised)["t0d"] == {0}
+    assert cal_words(synthetic, raised)["t1d"] == {0}
+    # sign 0, magnitude 1 lowers the edge slicers' trip point below their offset
+    lowered = dict(NO_TRIM, t0e=1, t1e=1)
+    assert cal_words(synthetic, lowered)["t0e"] == {1}
+    # an extra offset on one slicer only, and the trim that cancels it
+    assert cal_words(synthetic, NO_TRIM, {"t1d": -10.0})["t1d"] == {0}
+    assert cal_words(synthetic, NO_TRIM, {"t1d": -10.0})["t0d"] == {1}
+    assert cal_words(synthetic, dict(NO_TRIM, t1d=5), {"t1d": -10.0})["t1d"] == {1}
+
+
+def test_slicers_off_hold_and_clock_off_holds_words(synthetic):
+    lane = ModelLane(synthetic, seed=6, noise_mv=0.0, rj_ui=0.0)
+    lane.dram("prbs")
+    for _ in range(20):
+        lane.step(26, NO_TRIM, **ON)
+    off = dict(ON, en_samp=False)
+    words = [lane.step(26, NO_TRIM, **off) for _ in range(5)]
+    assert words[2] == words[3] == words[4]
+    for w in words[2]:
+        b = bits_of(w)
+        assert len(set(b[0::2])) == 1 and len(set(b[1::2])) == 1
+    assert lane.word_clock_running
+    stopped = [lane.step(26, NO_TRIM, **dict(ON, en_clk=False)) for _ in range(3)]
+    assert stopped[-1] == stopped[-2] and not lane.word_clock_running
+
+
+def test_bad_inputs_fail(synthetic):
+    p = copy.deepcopy(synthetic)
+    del p["sampler"]["vstar_mv"]
+    with pytest.raises(ModelError):
+        ModelLane(p, seed=1)
+    lane = ModelLane(synthetic, seed=1)
+    with pytest.raises(ModelError):
+        lane.step(64, NO_TRIM, **ON)
+    with pytest.raises(ModelError):
+        lane.step(3, {"t0d": 0}, **ON)
+    with pytest.raises(ModelError):
+        lane.dram("prbs_seed:0x00")
+    with pytest.raises(ModelError):
+        ModelLane(synthetic, seed=1, rotation=16)
+
+
+def test_forty_microseconds_run_fast(synthetic):
+    import time
+    lane = ModelLane(synthetic, seed=7, ramp_ui_per_us=0.05)
+    lane.dram("prbs")
+    t = time.process_time()
+    for _ in range(4000):
+        lane.step(26, NO_TRIM, **ON)
+    assert time.process_time() - t < 30.0
+    assert lane.time_s == pytest.approx(40e-6)
+
+
+def test_synthetic_file_is_json():
+    json.loads(SYNTHETIC.read_text())
