@@ -69,10 +69,10 @@ class Simulator:
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
         from cocotb_tools.runner import get_runner
-        self.run_dir = run_dir
+        self.run_dir = Path(run_dir).resolve()
         self.runner = get_runner("icarus")
         self.built = {}
-        run_dir.mkdir(parents=True, exist_ok=True)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
 
     def build(self, toplevel: str, parameters: dict) -> Path:
         key = (toplevel, tuple(sorted(parameters.items())))
@@ -330,13 +330,14 @@ def run_bench(run_dir: Path) -> int:
 
 def run_corner(params: dict, workdir: Path, seed: int = 1) -> dict:
     """Training, a 40 us ramp compared bit for bit, 10 us idle in the drift and wake."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     params_path = workdir / "params.json"
     params_path.write_text(json.dumps(params))
     sim = Simulator(workdir)
     cpu0 = cpu_s()
     config = main_config(params_path, 4000, False, seed)
+    config["ramp_after_training"] = True
     r = sim.run("corner", "blams_top", "test_lane", config, settle_words(params))
     if not r["training"]["ok"]:
         raise BenchError(f"training did not end in done: {r['training']['status']}")

@@ -1,49 +1,51 @@
 #!/usr/bin/env python3
 """Bench `pi`: both phase interpolators, each through cml2cmos and two clkbufs (schematic).
 
-    python3 benches/pi_bench.py [--corner tt|slow|fast]
+    python3 benches/pi_bench.py [--corner tt|slow|fast] [--full]
 
-Three ngspice runs, at most two at a time, each in its own folder:
-
-1. pi_codes (transient): the data and the edge interpolator on one bench WCK
-   (blams.benchparts.wck: 800 MHz quadrature CML through 50 ohm, 250 ps ramps), each
-   followed by cml2cmos and two clkbufs (ck and ckb) into the lane's load: 30 fF of
-   sampler clock pin (estimate), 5 fF of retiming-flop clock, 15 fF for 100 um of wire,
-   and 5 fF more on the data ck for the RX divider chain (bench capacitors).  The code
-   pins come from bench sources with 50 ps edges through 100 ohm
-   (blams.benchparts.digital), levels from blams.picode.pins.  The data interpolator
-   starts at code 0 for T_INIT (not measured: operating point to steady clock), then
-   steps through codes 1..63 and back to 0, a new code every DWELL; the edge one runs
-   at (c + 16) % 64 alongside.  Each slot is measured over its last N_MEAS WCK periods,
-   so every code, the wrap 63 -> 0 included, is reached by a one-code step.
-   - phase: rising edge of the clkbuf output ck (vdd/2; the sampler clock pin) against
-     the rising zero crossing of the WCK I difference (wck_ip - wck_in), in degrees of
-     WCK, circular mean over the window.
-   - inl_deg: unwrap the characteristic by its wrapped steps, subtract c * 5.625 deg,
-     remove the mean, worst |.| over both interpolators.
-   - nonmonotonic_steps: each step phase(c+1) - phase(c), the wrap 63 -> 0 included,
-     wrapped into (-180, 180]; every step <= 0 counts, and a loop that does not sum to
-     +360 deg counts once more (wrap_sum_deg is printed then); sum over both.
-   - codes: the smaller number of codes measured on either interpolator.
-   - rel_inl_deg: (phase_e(c+16) - phase_d(c)) wrapped, minus 90, mean removed, worst |.|.
-   - duty_err_pct: duty = (ckb rise - ck rise) / period, the spacing that the second
-     sampler group sees; worst |duty - 50 %| over codes and both chains.
-   - ck_high_err_pct: the same for the high time of ck alone (ck rise to ck fall).
-   - pi_swing_mv: differential output amplitude of the interpolator, (max - min) / 2 of
-     outp - outn over the window; the smallest over codes and both interpolators.
-   - delay_code0_ps: phase of the data chain at code 0 in ps (absolute clock-path delay
-     from the WCK I crossing to the sampler clock pin, modulo one period).
-   - supply currents of each block (average over the stepping) and the energy per bit of
-     both interpolator paths at 1.6 Gb/s.
-2. pi_settle (transient): the data chain alone on the WCK at code 8, en of pi and
-   cml2cmos low, then high at T_EN through a bench source with a 50 ps edge.  settle_ns: from the en edge to the first ck edge after
-   which every edge is within 2 deg of the final phase (the mean of the last 8 edges,
-   whose own spread must stay below 0.5 deg).  The same run holds the TX clock: a
-   cml2cmos straight on WCK I (wck_ip/wck_in) and two clkbufs into 35 fF each (TX
-   divider and mux clocks, estimate, + 100 um of wire): tx_delay_ps (WCK I crossing to
-   the clkbuf output, modulo one period) and tx_duty_err_pct over the last 8 periods.
-3. pi_cin (ac, 800 MHz, enabled, code 0): input capacitance Im(Y)/(2 pi f) of one leg
-   of a pi (wck_ip) and of a cml2cmos input, each seen from a 50 ohm source.
+The codes and the settling come from the model bench's stepping deck
+benches/blocks/pi_codes.sp (blams.blocks), run alone in build/runs/pi_<corner>_pi_codes:
+the data and the edge interpolator on one bench WCK (blams.benchparts.wck: 800 MHz
+quadrature CML through 50 ohm, 250 ps ramps), each followed by cml2cmos and two clkbufs
+into the lane's clock loads (the deck's tt values of the cells' clock-pin charge, and
+100 um of wire).  An enable run (codes 0 and 16, en rising at 5 ns) gives settle_ns
+and places every code step of the main run on an edge of its own clock; the main run
+steps the data interpolator through codes 1..63, 0 and 1 (the edge one at c + 16) with
+three WCK periods a code and measures each code at its slot's last edge, 2.8 ns or
+more after the step (blams.blocks.pi_codes, which also requires the last two periods
+of ckd and cke to agree within 0.75 deg).  --full runs the former stepping bench
+instead (5 ns a code, measured over the last 1.5 periods of each slot, settling at
+code 8 in a run of its own), the reference that the deck was checked against.
+  - phase: rising edge of the clkbuf output ck (vdd/2; the sampler clock pin) against
+    the rising zero crossing of the WCK I difference (wck_ip - wck_in), in degrees of
+    WCK.
+  - inl_deg: unwrap the characteristic by its wrapped steps, subtract c * 5.625 deg,
+    remove the mean, worst |.| over both interpolators.
+  - nonmonotonic_steps: each step phase(c+1) - phase(c), the wrap 63 -> 0 included,
+    wrapped into (-180, 180]; every step <= 0 counts, and a loop that does not sum to
+    +360 deg counts once more (wrap_sum_deg is printed then); sum over both.
+  - codes: the smaller number of codes measured on either interpolator.
+  - rel_inl_deg: (phase_e(c+16) - phase_d(c)) wrapped, minus 90, mean removed, worst |.|.
+  - duty_err_pct: duty = (ckb rise - ck rise) / period, the spacing that the second
+    sampler group sees; worst |duty - 50 %| over codes and both chains.
+  - ck_high_err_pct: the same for the high time of ck alone (ck rise to ck fall; in the
+    stepping deck the cycle before the last one of each slot).
+  - pi_swing_mv: differential output amplitude of the interpolator, (max - min) / 2 of
+    outp - outn over the last period of each slot; the smallest over codes and both.
+  - delay_code0_ps: phase of the data chain at code 0 in ps (absolute clock-path delay
+    from the WCK I crossing to the sampler clock pin, modulo one period).
+  - supply currents (average over the stepping) and the energy per bit of both
+    interpolator paths at 1.6 Gb/s.
+  - settle_ns: from the enable to the first ck edge after which every edge is within
+    2 deg of the final phase (the mean of the last 8 edges, whose own spread must stay
+    below 0.5 deg); the worse of ckd and cke (blams.blocks.pi_enable; --full: ckd alone
+    at code 8).
+Two more runs: pi_tx (transient, 20 ns): a cml2cmos straight on WCK I (wck_ip/wck_in)
+and two clkbufs into 35 fF each (TX divider and mux clocks, estimate, + 100 um of
+wire): tx_delay_ps (WCK I crossing to the clkbuf output, modulo one period) and
+tx_duty_err_pct over the last 8 periods; pi_cin (ac, 800 MHz, enabled, code 0): input
+capacitance Im(Y)/(2 pi f) of one leg of a pi (wck_ip) and of a cml2cmos input, each
+seen from a 50 ohm source.
 
 Figures go to stdout as `name = number`; other lines start with "# ".  A failed
 simulation, a missing vector or an edge that cannot be measured raises, and the script
@@ -64,6 +66,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from blams import benchparts, picode, spice  # noqa: E402
+from blams import blocks  # noqa: E402
 from blams.raw import read_raw  # noqa: E402
 
 CODES = picode.CODES
@@ -77,6 +80,7 @@ N_MEAS = 1.5                     # periods measured at the end of each slot (1-2
                                  # 3.1 ns and more after the code step)
 T_EN = 10e-9                     # settle run: en rises here
 T_SETTLE_RUN = 100e-9            # settle run: simulated time after T_EN
+T_TX = 20e-9                     # TX run: length (the self-bias settles in about 10 ns)
 SETTLE_CODE = 8
 SETTLE_TOL_DEG = 2.0
 C_SAMPLER = 30e-15               # sampler clock pin (estimate until the samplers report)
@@ -336,7 +340,20 @@ def settle_deck(corner: str) -> str:
 {benchparts.digital("en", "en", [0.0, T_EN], [0, 1])}
 {pin_sources("d", [SETTLE_CODE])}
 {chain("d", "en", LOAD + C_DIV, LOAD)}
-* TX: a cml2cmos straight on WCK I, enabled throughout, and its clkbuf
+{tx_chain()}
+.control
+set num_threads=1
+save v(wck_ip) v(wck_in) v(ckd) v(ckdb) v(cktx) v(cktxb)
+tran 20p {t_end:.6g}
+set filetype=binary
+write out.raw v(wck_ip) v(wck_in) v(ckd) v(ckdb) v(cktx) v(cktxb)
+.endc
+.end
+"""
+
+
+def tx_chain() -> str:
+    return f"""* TX: a cml2cmos straight on WCK I, enabled throughout, and its clkbuf
 {benchparts.static("entx", "entx", True)}
 vtx vdd_tx_s 0 {{vdd}}
 rtx vdd_tx_s vdd_tx 0.1
@@ -346,12 +363,21 @@ xbftx2 tx_ckb cktxb vdd_tx 0 clkbuf
 * loads: the TX divider chain and mux clocks (estimate 20 fF) + 100 um of wire
 cltx1 cktx 0 35f
 cltx2 cktxb 0 35f
+"""
+
+
+def tx_deck(corner: str) -> str:
+    return f"""* pi bench: TX clock path on WCK I ({corner})
+{spice.header(corner)}
+{spice.netlist(only=["cml2cmos", "clkbuf"])}
+{benchparts.wck(T_WCK0)}
+{tx_chain()}
 .control
 set num_threads=1
-save v(wck_ip) v(wck_in) v(ckd) v(ckdb) v(cktx) v(cktxb)
-tran 20p {t_end:.6g}
+save v(wck_ip) v(wck_in) v(cktx) v(cktxb)
+tran 20p {T_TX:.6g}
 set filetype=binary
-write out.raw v(wck_ip) v(wck_in) v(ckd) v(ckdb) v(cktx) v(cktxb)
+write out.raw v(wck_ip) v(wck_in) v(cktx) v(cktxb)
 .endc
 .end
 """
@@ -432,15 +458,19 @@ def evaluate_codes(d: dict, vdd: float) -> dict:
     return res
 
 
-def main() -> int:
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt",
-                    choices=["tt", "slow", "fast"])
-    a = ap.parse_args()
-    corner = a.corner
-    cv = spice.corner_values(corner)
-    vdd = cv["vdd"]
+def tx_figures(d: dict, vdd: float, t_to: float) -> tuple[float, float]:
+    """(delay ps, |duty - 50| %) of the TX clock over the 8.5 periods before t_to."""
+    t = d["time"]
+    t_ref = crossings(t, d["v(wck_ip)"] - d["v(wck_in)"], 0.0, True)
+    t_from = t_to - 8.5 * PERIOD
+    ttx = crossings(t, d["v(cktx)"], vdd / 2, True)
+    ttxb = crossings(t, d["v(cktxb)"], vdd / 2, True)
+    delay = window_phase(t_ref, ttx, PERIOD, t_from, t_to) / 360 * PERIOD * 1e12
+    return delay, abs(duty_pct(ttx, ttxb, PERIOD, t_from, t_to) - 50.0)
 
+
+def full_run(corner: str, vdd: float) -> dict:
+    """The former stepping bench: 5 ns a code, its own settle run (with the TX chain)."""
     jobs = {
         "codes": (codes_deck(corner), spice.run_dir(f"pi_codes_{corner}")),
         "settle": (settle_deck(corner), spice.run_dir(f"pi_settle_{corner}")),
@@ -448,10 +478,86 @@ def main() -> int:
     with ThreadPoolExecutor(max_workers=2) as ex:
         fut = {k: ex.submit(spice.run, deck, folder, k) for k, (deck, folder) in jobs.items()}
         runs = {k: f.result() for k, f in fut.items()}
+    res = evaluate_codes(runs["codes"].raw(), vdd)
+    out = {"by_code": res}
+    cur = spice.measures(runs["codes"].log, ["i_pi_d", "i_cc_d", "i_bf_d",
+                                             "i_pi_e", "i_cc_e", "i_bf_e"])
+    out["currents_ua"] = {k: -v * 1e6 for k, v in cur.items()}
+    out["p_pi"] = -(cur["i_pi_d"] + cur["i_pi_e"] + cur["i_cc_d"] + cur["i_cc_e"]) * vdd
+    out["p_bf"] = -(cur["i_bf_d"] + cur["i_bf_e"]) * vdd
+    ds = runs["settle"].raw()
+    t = ds["time"]
+    t_ref = crossings(t, ds["v(wck_ip)"] - ds["v(wck_in)"], 0.0, True)
+    tck = crossings(t, ds["v(ckd)"], vdd / 2, True)
+    tck = tck[tck > T_EN]
+    phs = edge_phases(t_ref, tck, PERIOD, T_EN, T_EN + T_SETTLE_RUN)
+    tck = tck[tck <= T_EN + T_SETTLE_RUN]
+    out["settle_s"] = settle_time(tck, phs, T_EN, SETTLE_TOL_DEG)
+    out["tx"] = tx_figures(ds, vdd, T_EN + T_SETTLE_RUN)
+    return out
+
+
+def lean_run(corner: str, vdd: float) -> dict:
+    """The model bench's stepping deck (three periods a code) and a short TX run."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_codes = ex.submit(blocks.run_job, blocks.pi_job({}), corner, "pi")
+        f_tx = ex.submit(spice.run, tx_deck(corner), spice.run_dir(f"pi_tx_{corner}"), "tx")
+        folder, log, _ = f_codes.result()
+        tx_run = f_tx.result()
+    al = spice.measures(log, ["tsd", "tse"])
+    w = blocks._raw(folder, "out.raw")
+    ph = blocks.pi_codes(w, al["tsd"], al["tse"], vdd)["phase_deg"]
+    t = w["time"]
+    steps_at = {"d": al["tsd"] + np.arange(1, CODES + 1) * blocks.PI_DWELL,
+                "e": al["tse"] + np.arange(1, CODES + 1) * blocks.PI_DWELL}
+    res = {}
+    for p in ("d", "e"):
+        rise = crossings(t, w[f"v(ck{p})"], vdd / 2, True)
+        fall = crossings(t, w[f"v(ck{p})"], vdd / 2, False)
+        offset = 0 if p == "d" else picode.EDGE_OFFSET
+        by_code = {}
+        for k, t_step in enumerate(steps_at[p]):
+            code = (k + 2 + offset) % CODES
+            last = rise[(rise > t_step + 0.1e-9) & (rise <= t_step + blocks.PI_DWELL + 0.1e-9)]
+            if last.size < 2:
+                raise PiMeasureError(f"{p} code {code}: fewer than two edges in its slot")
+            high = duty_pct(rise, fall, PERIOD, last[-2], last[-2] + 0.6 * PERIOD)
+            sel = (t >= last[-1] - PERIOD) & (t <= last[-1])
+            vd = w[f"v(pi{p}_p)"][sel] - w[f"v(pi{p}_n)"][sel]
+            if vd.size < 10:
+                raise PiMeasureError("too few points in a window")
+            duty = float(np.mod(ph[f"ck{p}b"][code] - ph[f"ck{p}"][code], 360.0)) / 3.6
+            by_code[code] = (ph[f"ck{p}"][code], duty, (vd.max() - vd.min()) / 2 * 1e3, high)
+        res[p] = by_code
+    out = {"by_code": res}
+    t0, t1 = min(steps_at["d"][0], steps_at["e"][0]), float(t[-1])
+    i_pi = blocks.mean_current(t, w["i(vpi)"], t0, t1)
+    i_ck = blocks.mean_current(t, w["i(vck)"], t0, t1)
+    out["currents_ua"] = {"i_pi_cml2cmos": i_pi * 1e6, "i_clkbuf": i_ck * 1e6}
+    out["p_pi"], out["p_bf"] = i_pi * vdd, i_ck * vdd
+    en = blocks.pi_enable(blocks._raw(folder, "enable.raw"), vdd, blocks.PI_TEN,
+                          blocks.PI_TENRUN)
+    out["settle_s"] = en["settle_pi_s"]
+    out["tx"] = tx_figures(tx_run.raw(), vdd, T_TX)
+    return out
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt",
+                    choices=["tt", "slow", "fast"])
+    ap.add_argument("--full", action="store_true",
+                    help="the former stepping bench, 5 ns a code (about 3x the CPU)")
+    a = ap.parse_args()
+    corner = a.corner
+    cv = spice.corner_values(corner)
+    vdd = cv["vdd"]
+
+    run = full_run(corner, vdd) if a.full else lean_run(corner, vdd)
     cin_run = spice.run(cin_deck(corner), spice.run_dir(f"pi_cin_{corner}"), "cin")
 
     # ---- codes ----
-    res = evaluate_codes(runs["codes"].raw(), vdd)
+    res = run["by_code"]
     n_codes = min(len(res["d"]), len(res["e"]))
     print(f"codes = {n_codes}")
     if n_codes < CODES:
@@ -480,43 +586,27 @@ def main() -> int:
         print(f"# interpolator {p}: INL {inls[p]:.3f} deg, steps {np.min(st[p]):.3f}.."
               f"{np.max(st[p]):.3f} deg")
         print("# phase " + p + " by code: " + " ".join(f"{x:.2f}" for x in ph[p]))
-    cur = spice.measures(runs["codes"].log, ["i_pi_d", "i_cc_d", "i_bf_d",
-                                             "i_pi_e", "i_cc_e", "i_bf_e"])
-    for k, v in cur.items():
-        print(f"{k}_ua = {-v * 1e6:.1f}")
-    p_pi = -(cur["i_pi_d"] + cur["i_pi_e"] + cur["i_cc_d"] + cur["i_cc_e"]) * vdd
-    p_bf = -(cur["i_bf_d"] + cur["i_bf_e"]) * vdd
-    print(f"pi_cml2cmos_pj_per_bit = {p_pi / BITRATE * 1e12:.3f}")
-    print(f"clkbuf_pj_per_bit = {p_bf / BITRATE * 1e12:.3f}")
+    for k, v in run["currents_ua"].items():
+        print(f"{k}_ua = {v:.1f}")
+    print(f"pi_cml2cmos_pj_per_bit = {run['p_pi'] / BITRATE * 1e12:.3f}")
+    print(f"clkbuf_pj_per_bit = {run['p_bf'] / BITRATE * 1e12:.3f}")
 
-    # ---- settle ----
-    ds = runs["settle"].raw()
-    t = ds["time"]
-    t_ref = crossings(t, ds["v(wck_ip)"] - ds["v(wck_in)"], 0.0, True)
-    tck = crossings(t, ds["v(ckd)"], vdd / 2, True)
-    tck = tck[tck > T_EN]
-    phs = edge_phases(t_ref, tck, PERIOD, T_EN, T_EN + T_SETTLE_RUN)
-    tck = tck[tck <= T_EN + T_SETTLE_RUN]
-    print(f"settle_ns = {settle_time(tck, phs, T_EN, SETTLE_TOL_DEG) * 1e9:.2f}")
-    t_to = T_EN + T_SETTLE_RUN
-    t_from = t_to - 8.5 * PERIOD
-    ttx = crossings(t, ds["v(cktx)"], vdd / 2, True)
-    ttxb = crossings(t, ds["v(cktxb)"], vdd / 2, True)
-    print(f"tx_delay_ps = {window_phase(t_ref, ttx, PERIOD, t_from, t_to) / 360 * PERIOD * 1e12:.1f}")
-    print(f"tx_duty_err_pct = {abs(duty_pct(ttx, ttxb, PERIOD, t_from, t_to) - 50.0):.3f}")
-
-    # ---- input capacitance ----
+    # ---- settle, TX, input capacitance ----
+    print(f"settle_ns = {run['settle_s'] * 1e9:.2f}")
+    print(f"tx_delay_ps = {run['tx'][0]:.1f}")
+    print(f"tx_duty_err_pct = {run['tx'][1]:.3f}")
     cin = spice.measures(cin_run.log, ["cpi", "ccc"])
     print(f"cin_pi_ff = {cin['cpi'] * 1e15:.1f}")
     print(f"cin_cml2cmos_ff = {cin['ccc'] * 1e15:.1f}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice CPU time {ru.ru_utime + ru.ru_stime:.0f} s (three runs, corner {corner})")
+    print(f"# ngspice CPU time {ru.ru_utime + ru.ru_stime:.0f} s "
+          f"({'full' if a.full else 'stepping deck'}, corner {corner})")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PiMeasureError, spice.SpiceError, OSError, KeyError) as e:
+    except (PiMeasureError, blocks.BlockError, spice.SpiceError, OSError, KeyError) as e:
         print(f"# pi bench failed: {e}")
         sys.exit(1)

@@ -170,3 +170,131 @@ def receive(t, v, vref: float, t_ref: float, ui: float, nbits: int, t0: float, t
     ts = t_ref + (np.arange(nbits) + ph + 0.5) * ui
     x = value_at(t, v, ts)
     return (x > vref).astype(int), ts
+
+
+def opening_at(t, v, t_first: float, ui: float, bits, phase: float) -> float:
+    """Noiseless eye opening at one phase: the lowest sample of the ones minus the
+    highest sample of the zeros, bit k sampled at t_first + (k + phase) * ui.
+
+    Negative when the eye is closed at that phase (or the bits do not match v).
+    """
+    b = _bits(bits, "bits")
+    if not (np.any(b == 1) and np.any(b == 0)):
+        raise MeasureError("opening needs both ones and zeros")
+    if not (ui > 0 and np.isfinite(ui) and np.isfinite(t_first)):
+        raise MeasureError("bad unit interval or start time")
+    if not (0.0 <= phase < 1.0):
+        raise MeasureError(f"phase {phase} outside [0, 1)")
+    x = value_at(t, v, t_first + (np.arange(b.size) + phase) * ui)
+    return float(np.min(x[b == 1]) - np.max(x[b == 0]))
+
+
+def clock_phase(t, v, level: float, t_ref: float, period: float, t0: float, t1: float) -> float:
+    """Mean phase (0..1 of period, circular) of the rising crossings of v through level
+    in [t0, t1], relative to t_ref.  Crossings that do not keep one phase (spread of
+    more than about 0.07 period rms) are no clock and raise."""
+    if not (period > 0 and np.isfinite(period)):
+        raise MeasureError("bad period")
+    c = crossings(t, v, level, rising=True)
+    c = c[(c >= t0) & (c <= t1)]
+    if c.size < 4:
+        raise MeasureError(f"only {c.size} rising crossings in the window")
+    z = np.mean(np.exp(2j * np.pi * (c - t_ref) / period))
+    if abs(z) < 0.9:
+        raise MeasureError(f"rising crossings spread over the period (|mean| {abs(z):.2f})")
+    return float((np.angle(z) / (2 * np.pi)) % 1.0)
+
+
+def wrap_deg(x):
+    """Angles in degrees wrapped into (-180, 180]."""
+    y = np.mod(np.asarray(x, dtype=float) + 180.0, 360.0) - 180.0
+    y = np.where(y == -180.0, 180.0, y)
+    return float(y) if np.ndim(y) == 0 else y
+
+
+def circular_mean_deg(deg) -> float:
+    """Circular mean of angles in degrees, in [0, 360)."""
+    a = np.asarray(deg, dtype=float).ravel()
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise MeasureError("circular mean: no angle, or a non-finite one")
+    r = np.radians(a)
+    m = float(np.degrees(np.arctan2(np.mean(np.sin(r)), np.mean(np.cos(r)))) % 360.0)
+    return 0.0 if m >= 360.0 else m
+
+
+def phase_deg(t_ref, t_edges, period: float) -> np.ndarray:
+    """Phase in degrees, [0, 360), of each edge against the latest reference edge at or
+    before it.  An edge with no reference edge within 1.5 periods before it raises."""
+    r = np.asarray(t_ref, dtype=float)
+    e = np.asarray(t_edges, dtype=float)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    if r.ndim != 1 or r.size == 0 or e.ndim != 1 or e.size == 0:
+        raise MeasureError("phase_deg: no reference or no edge")
+    if np.any(np.diff(r) <= 0):
+        raise MeasureError("phase_deg: reference edges not increasing")
+    k = np.searchsorted(r, e, side="right") - 1
+    if np.any(k < 0):
+        raise MeasureError("phase_deg: an edge comes before every reference edge")
+    lag = e - r[k]
+    if np.any(lag > 1.5 * period):
+        raise MeasureError("phase_deg: reference edges missing before an edge")
+    return np.mod(lag / period * 360.0, 360.0)
+
+
+def settle_time(t, dev, tol: float, t_start: float, interpolate: bool = True) -> float:
+    """Time from t_start until |dev| stays within tol for good.
+
+    dev is the deviation from the final value, sampled at times t (a waveform, or one
+    value per clock edge with interpolate=False, when the settling instant is the first
+    sample that is within tol).  A deviation beyond tol at the last sample, or no
+    sample after t_start, raises.
+    """
+    t, d = _time(t), np.abs(_vec(dev, "deviation"))
+    if t.size != d.size:
+        raise MeasureError("time and deviation differ in length")
+    if not tol > 0:
+        raise MeasureError("tolerance must be positive")
+    sel = t >= t_start
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("too few samples after the start")
+    ts, ds = t[sel], d[sel]
+    if ds[-1] > tol:
+        raise MeasureError("not settled at the end of the run")
+    out = np.nonzero(ds > tol)[0]
+    if out.size == 0:
+        return 0.0
+    i = int(out[-1])
+    if not interpolate:
+        return float(ts[i + 1] - t_start)
+    f = (ds[i] - tol) / (ds[i] - ds[i + 1])
+    return float(ts[i] + f * (ts[i + 1] - ts[i]) - t_start)
+
+
+def c2q(t, x, y, t_clock: float, vdd: float, window: float):
+    """Clock-to-output delay of a clocked comparator with a precharged output pair x, y.
+
+    From the clock edge t_clock to |x - y| reaching vdd/2; the decision is 1 when y is
+    above x.  Returns (seconds, decision), or (inf, None) when the pair does not part
+    by vdd/2 within `window` (an unresolved trial).  A pair already apart at the clock
+    edge (no precharge) raises.
+    """
+    t = _time(t)
+    x, y = _vec(x, "x"), _vec(y, "y")
+    if not (t.size == x.size == y.size):
+        raise MeasureError("c2q: vectors of unequal length")
+    if not (t[0] <= t_clock and t_clock + window <= t[-1]):
+        raise MeasureError("c2q: the window lies outside the waveform")
+    sel = (t >= t_clock) & (t <= t_clock + window)
+    ts, ds = t[sel], (y - x)[sel]
+    if ts.size < 2:
+        raise MeasureError("c2q: no samples after the clock edge")
+    hit = np.nonzero(np.abs(ds) >= vdd / 2)[0]
+    if hit.size == 0:
+        return float("inf"), None
+    i = int(hit[0])
+    if i == 0:
+        raise MeasureError("c2q: output pair already apart at the clock edge")
+    a, b = abs(ds[i - 1]), abs(ds[i])
+    tq = ts[i - 1] + (vdd / 2 - a) / (b - a) * (ts[i] - ts[i - 1])
+    return float(tq - t_clock), (1 if ds[i] > 0 else 0)

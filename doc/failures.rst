@@ -150,3 +150,64 @@ Lane
     keeper give a metastable DC solution with high-gain nodes.  Fix: the bench falls
     back to ngspice's transient operating point (300 ns with the sources held at
     their t = 0 values, in which vref settles).
+
+Logic
+-----
+
+43. Word alignment ended in align_fail on the first run.  Cause: the burst-start flag
+    came two words early, because the deserialiser's word and the FIFO's write edge
+    were not counted.  Fix: the read start is the model's read latency plus two words.
+44. Starting the FIFO read at a seen fill of 4 stored 6 of 8 words.  Cause: the reader
+    sees the write pointer two cycles late.  Fix: start at a seen fill of 2 (4 stored
+    at every phase of the recovered clock, cocotb case 6).
+45. Loop latency of 9 words with a registered FIFO output.  Fix: the votes read the
+    FIFO entry directly: 8 words.
+46. Wake took 2.04 us.  Cause: the lock detector counted only words with a non-zero
+    net vote, so tied words failed its windows.  Fix: count words with any transition
+    over 32-word windows (wake 1.08 to 1.40 us).
+47. Dither of 3.2 to 3.9 codes peak-to-peak at the pins with the planned proportional
+    step of 1/8 code a word (the random jitter adds its own wander to the limit
+    cycle).  Fix: 1/16 code (2.8 to 3.2 codes); 1/32 gained little more and slowed
+    wake to 1.72 us.  Still above the placement budget's +-1 code: the model takes
+    the height over the dither the logic shows.
+48. The bench's first alignment check timed the latency from the training request,
+    which moved a word with the recovered clock's phase.  Fix: time it from the
+    burst-start flag.
+49. The calibration-with-noise case judged the residual against one LSB and failed at
+    1.03 LSB.  Cause: the SAR truncates, so a 64-decision majority with 1 mV of noise
+    can land one code low.  Fix: the case compares the noisy search with the same
+    search without noise (within one code).
+
+Model
+-----
+
+50. The first statistical eye came out 8 mV under the closed form of a single-pole
+    channel.  Cause: splitting each density shift between two grid steps adds variance
+    at each of about 600 tail cursors, and the 1e-12 contour sits 7 sigma out.  Fix:
+    whole-step shifts on fine grids (2 uV for the far tail, 50 uV per phase).
+51. The self-made test set's rising edge started above the low level.  Cause: the exact
+    line model's constant loss tangent is not causal (about 1 mV before the edge).
+    Fix: its generator subtracts it.
+
+Offset bench
+------------
+
+52. The first trip-point search ran at the last trial code of the SAR, not the code
+    reached (one LSB off at tt).  Fix: the code is applied at the end of every step; a
+    known-answer test on stand-in slicers checks it.
+53. ``>`` and ``<`` in ngspice control lines redirect output and input.  Fix: ``gt`` and
+    ``lt`` throughout.
+54. 49 CPU s a sample at tt with gear at reltol 1e-4 and a 5 ps step limit.  Fix:
+    trapezoidal integration at default tolerances, 17 to 23 s, the same codes and trip
+    points within 0.05 mV.
+
+Crossed corners
+---------------
+
+55. The pi and pad benches refused every crossed corner.  Cause: their corner argument
+    was limited to tt, slow and fast.  Fix: the choices come from the corner tables.
+56. The serdes bench's input-capacitance deck stopped at every corner on an unknown
+    subcircuit.  Cause: it included des1to8 without the leaf cells demux2, dout_inv
+    and dout_buf.  Fix: they are listed.
+57. VREF settled in 200.5 ns at ff devices with wcs passives and -40 C (200 ns budget).
+    Cause: rhigh is highest there, not at the slow corner.  Fix: decap 9.6 pF (191 ns).

@@ -115,6 +115,7 @@ class ModelLane:
         self.noise_v = 1e-3 * noise_mv
         self.rj_s = rj_ui * UI_S
         self.ramp_ui_per_s = ramp_ui_per_us * 1e6
+        self.ramp_from_s = 0.0
         self.phase_ui = float(phase_ui)
         self.rng = np.random.default_rng(seed)
         self.rotation = int(rotation)
@@ -138,16 +139,26 @@ class ModelLane:
     def time_s(self) -> float:
         return self.word * WORD_BITS * UI_S
 
+    def start_ramp(self, ui_per_us: float) -> None:
+        """From now on the data drifts by ui_per_us against WCK (the phase so far is kept)."""
+        self.phase_ui += self.ramp_ui_per_s * max(self.time_s - self.ramp_from_s, 0.0)
+        self.ramp_ui_per_s = ui_per_us * 1e6
+        self.ramp_from_s = self.time_s
+
+    def _shift_ui(self, t):
+        """Data phase against WCK at time t (UI): offset, bit parity and the ramp."""
+        drift = self.ramp_ui_per_s * np.maximum(np.asarray(t) - self.ramp_from_s, 0.0)
+        return self.phase_ui - (self.rotation % 2) + drift
+
     def boundaries(self, k: np.ndarray) -> np.ndarray:
         """Leading edge of DRAM bit k at the source.  An odd rotation has the data one UI
         early against WCK, so the word boundary lands on either bit parity."""
         t = T_BIT0_S + k * UI_S
-        return t + UI_S * (self.phase_ui - (self.rotation % 2) + self.ramp_ui_per_s * t)
+        return t + UI_S * self._shift_ui(t)
 
     def _bit_at(self, t: float) -> int:
         """Index of the DRAM bit whose edge leaves last before t (boundaries inverted)."""
-        shift = self.phase_ui - (self.rotation % 2) + self.ramp_ui_per_s * t
-        return int(np.floor((t - T_BIT0_S) / UI_S - shift))
+        return int(np.floor((t - T_BIT0_S) / UI_S - self._shift_ui(t)))
 
     def dram(self, mode: str) -> None:
         """Mode change at the next word boundary + READ_LATENCY_WORDS."""

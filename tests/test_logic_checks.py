@@ -1,4 +1,4 @@
-"""Measurements and judges of the logic bench (benches/logic/checks.py, benches/logic_bench.py)."""
+"""Measurements and judges of the logic bench (benches/logic/loop_measure.py, benches/logic_bench.py)."""
 import json
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
-import checks  # noqa: E402
+import loop_measure as checks  # noqa: E402
 import logic_bench  # noqa: E402
 from blams.picode import pins  # noqa: E402
 

@@ -202,3 +202,77 @@ def test_raw_missing_and_truncated(tmp_path):
     q.write_bytes(b"Title: x\nNo. Variables: 2\n")
     with pytest.raises(RawError):
         read_raw(q)
+
+
+# ---- opening at a phase, clock phase ----------------------------------------------
+
+def test_opening_at_known_answer():
+    bits = prbs.prbs7(0x7F, 64)
+    ui = 625e-12
+    t, v = nrz(bits, ui, 1e-9, 0.5, 1.2, 0.4)
+    assert m.opening_at(t, v, 1e-9, ui, bits, 0.5) == pytest.approx(0.7, abs=1e-3)
+    # 0.1 UI after a boundary a 0.4 UI edge is 0.75 of the way: lowest one
+    # 0.5 + 0.75 * 0.7, highest zero 1.2 - 0.75 * 0.7; 0.05 UI after it, 0.625 of the way
+    assert m.opening_at(t, v, 1e-9, ui, bits, 0.1) == pytest.approx(0.35, abs=2e-3)
+    assert m.opening_at(t, v, 1e-9, ui, bits, 0.05) == pytest.approx(0.175, abs=2e-3)
+    assert m.opening_at(t, v, 1e-9, ui, bits, 0.9) == pytest.approx(0.35, abs=2e-3)
+    # bit k is sampled after its own boundary, not before it (that reads bit k - 1)
+    assert m.opening_at(t, v, 1e-9, ui, bits, 0.3) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_opening_at_swapped_bits():
+    bits = prbs.prbs7(0x7F, 64)
+    ui = 625e-12
+    t, v = nrz(bits, ui, 1e-9, 0.5, 1.2, 0.2)
+    assert m.opening_at(t, v, 1e-9, ui, [1 - b for b in bits], 0.5) == \
+        pytest.approx(-0.7, abs=1e-3)
+    # a waveform one bit late against its bits: closed
+    assert m.opening_at(t, v, 1e-9 - ui, ui, bits[1:] + [0], 0.5) < 0
+
+
+def test_opening_at_rejects_bad_input():
+    t = np.linspace(0, 1e-8, 1001)
+    v = np.full_like(t, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.opening_at(t, v, 0.0, 625e-12, [1, 1, 1], 0.5)          # no zeros
+    with pytest.raises(m.MeasureError):
+        m.opening_at(t, v, 0.0, 625e-12, [1, 0, 2], 0.5)          # not a bit
+    with pytest.raises(m.MeasureError):
+        m.opening_at(t, v, 0.0, 625e-12, [1, 0, 1], 1.0)          # phase outside
+    with pytest.raises(m.MeasureError):
+        m.opening_at(t, v, 0.0, 625e-12, [1, 0] * 20, 0.5)        # beyond the waveform
+    with pytest.raises(m.MeasureError):
+        m.opening_at(t, v[:-1], 0.0, 625e-12, [1, 0, 1], 0.5)     # lengths differ
+    w = v.copy()
+    w[10] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.opening_at(t, w, 0.0, 625e-12, [1, 0, 1], 0.5)
+
+
+def test_clock_phase_known_answer():
+    t = np.linspace(0, 20e-9, 200001)
+    period = 1.25e-9
+    for delay in (0.3e-9, 1.0e-9):
+        v = np.sin(2 * np.pi * (t - delay) / period)        # rises through 0 at delay + k P
+        ph = m.clock_phase(t, v, 0.0, 0.0, period, 1e-9, 19e-9)
+        assert ph == pytest.approx(delay / period, abs=1e-3)
+    # the falling crossings are not taken: a clock inverted reads half a period later
+    ph = m.clock_phase(t, -np.sin(2 * np.pi * (t - 0.3e-9) / period), 0.0, 0.0, period,
+                       1e-9, 19e-9)
+    assert ph == pytest.approx(0.3 / 1.25 + 0.5, abs=1e-3)
+    # against half the period (the UI), the same clock
+    ph = m.clock_phase(t, np.sin(2 * np.pi * (t - 0.3e-9) / period), 0.0, 0.2e-9,
+                       period / 2, 1e-9, 19e-9)
+    assert ph == pytest.approx(0.1 / 0.625, abs=1e-3)
+
+
+def test_clock_phase_rejects_bad_input():
+    t = np.linspace(0, 20e-9, 20001)
+    with pytest.raises(m.MeasureError):
+        m.clock_phase(t, np.zeros_like(t), 0.5, 0.0, 1.25e-9, 0, 20e-9)   # no crossings
+    rng = np.random.default_rng(1)
+    noise = rng.standard_normal(t.size)
+    with pytest.raises(m.MeasureError):
+        m.clock_phase(t, noise, 0.0, 0.0, 1.25e-9, 0, 20e-9)              # no clock
+    with pytest.raises(m.MeasureError):
+        m.clock_phase(t, np.sin(t * 5e9), 0.0, 0.0, 0.0, 0, 20e-9)       # no period

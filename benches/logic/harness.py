@@ -11,7 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from checks import code_from_pins, edge_code_ok
+from loop_measure import code_from_pins, edge_code_ok
 
 WORD_PS = 10_000
 CODE_PS = 1250.0 / 64          # one interpolator code of WCK

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
-from checks import (UI_CODES, dither_pp, error_free_from, first_index, first_reaction,
+from loop_measure import (UI_CODES, dither_pp, error_free_from, first_index, first_reaction,
                     slope_ui_per_us, vote_bias, word_errors)
 from harness import (A_CODE_OVERRIDE, A_CONTROL, A_ERRORS, A_STATUS, SLICERS, Bench, config,
                      now_us, write_result)
@@ -18,7 +18,8 @@ PARAMS = json.loads(Path(CFG["params"]).read_text())
 
 
 def lane(rotation=None, **options):
-    kwargs = dict(noise_mv=1.0, rj_ui=0.02, ramp_ui_per_us=CFG.get("ramp_ui_per_us", 0.0))
+    ramp = 0.0 if CFG.get("ramp_after_training") else CFG.get("ramp_ui_per_us", 0.0)
+    kwargs = dict(noise_mv=1.0, rj_ui=0.02, ramp_ui_per_us=ramp)
     kwargs.update(options)
     return ModelLane(PARAMS, CFG["seed"], CFG.get("rotation", 0) if rotation is None else rotation,
                      **kwargs)
@@ -76,6 +77,9 @@ async def main_scenario(dut):
     result["trims"] = {s: int(getattr(dut, "trim_" + s).value) for s in SLICERS}
     if not result["training"]["ok"]:
         return result
+    if CFG.get("ramp_after_training"):
+        # codes found on a still phase, as the transistor lane sees the data
+        bench.lane.start_ramp(CFG["ramp_ui_per_us"])
 
     # tracking
     first = len(bench.trace)

@@ -7,7 +7,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from checks import code_from_pins
+from loop_measure import code_from_pins
 from harness import (A_CODE, A_CODE_OVERRIDE, A_CONTROL, A_ERRORS, A_SEED, A_STATUS, A_TRIM,
                      OUTPUTS, config, read_register, unknown_bits, write_register,
                      write_result)

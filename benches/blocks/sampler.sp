@@ -1,0 +1,122 @@
+* blocks: one sampler phase, C2Q against the data edge's time and input, trim trip points
+* Run folder: corner.sp and cells.sp beside this deck.
+.include corner.sp
+.include cells.sp
+
+* t0: first clock ramp at the bench sources; per: WCK period; pin: bench source to
+* clock pin (the clkbuf, nominal); sweep: nsweep data edges from ta before the clock
+* pins, each dte later than the last; code: trim code of both slicers (DC runs)
+.param t0=1n per=1.25n pin=100p ta=-206p dte=4p nsweep=42 code=0
+.param vr={0.7*vddq} mag={abs(code)} tau0={t0+(6+nsweep)*per+pin}
+.csparam vr_c={vr} tend_c={t0+(6+nsweep+8)*per+pin+0.7n}
+
+vdd vdd 0 {vdd}
+vdds vdds 0 {vdd}
+* VREF as the vref block: 0.70 VDDQ behind 2.2 kohm, 10.1 pF
+vrefs vref_src 0 {vr}
+rrefs vref_src vref 2.2k
+crefs vref 0 10.1p
+vcal cal_src 0 0
+rcal cal_src cal 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* both slicers clocked at the same instant, so that one data edge is a trial of both
+* (the sampler bench clocks them half a period apart), each through its clkbuf, with
+* the retiming flop's clock (5 fF) and 100 um of wire
+vckd ckd_src 0 pulse(0 {vdd} {t0} 50p 50p {per/2-50p} {per})
+rckd ckd_src ckd_a 100
+vcke cke_src 0 pulse(0 {vdd} {t0} 50p 50p {per/2-50p} {per})
+rcke cke_src cke_a 100
+xbd ckd_a ckd vdd 0 clkbuf
+xbe cke_a cke vdd 0 clkbuf
+cflop_d ckd 0 5f
+cw_ckd ckd 0 15f
+cflop_e cke 0 5f
+cw_cke cke 0 15f
+
+* trim pins: sign + 5-bit magnitude of `code`, through 100 ohm
+.subckt trimpin out bit=0
+v1 src 0 {vdd*(floor(mag/2**bit) - 2*floor(mag/2**(bit+1)))}
+r1 src out 100
+.ends trimpin
+.subckt trimsign out
+v1 src 0 {code > 0 ? vdd : 0}
+r1 src out 100
+.ends trimsign
+xtd0 trimd0 trimpin bit=0
+xtd1 trimd1 trimpin bit=1
+xtd2 trimd2 trimpin bit=2
+xtd3 trimd3 trimpin bit=3
+xtd4 trimd4 trimpin bit=4
+xtd5 trimd5 trimsign
+xte0 trime0 trimpin bit=0
+xte1 trime1 trimpin bit=1
+xte2 trime2 trimpin bit=2
+xte3 trime3 trimpin bit=3
+xte4 trime4 trimpin bit=4
+xte5 trime5 trimsign
+
+xs inp vref ckd cke cal en trimd0 trimd1 trimd2 trimd3 trimd4 trimd5 trime0 trime1
++ trime2 trime3 trime4 trime5 qd qe vdds 0 samplers
+cqd qd 0 8f
+cqe qe 0 8f
+
+* data, 100 ps linear edges through 30 ohm: two sources in series.
+* vsweep: the edges of clocks 6 .. 5+nsweep, alternately rising and falling about
+* VREF +- 100 mV, each dte later against its clock than the one before (setup trials
+* while it leads the aperture, hold trials once it lags; each decision is the
+* opposite of the last one)
+vsweep dat_a 0 pulse(-0.1 0.1 {t0+6*per+pin+ta-50p} 100p 100p {per+dte-100p}
++ {2*(per+dte)} {nsweep/2})
+* vrest: VREF, then clocks 0 .. 5 with the data settled 300 ps before the clock pin
+* (two warm-up trials, then C2Q0 of either decision twice), then the static trials of
+* tau, set 935 ps before their clock: -8 mV (preset), +-4, +-2, +-1, +-0.5 mV
+vrest dat_b dat_a pwl(0 {vr}
++ {t0+pin-400p} {vr} {t0+pin-300p} {vr+0.2}
++ {t0+per+pin-400p} {vr+0.2} {t0+per+pin-300p} {vr}
++ {t0+2*per+pin-400p} {vr} {t0+2*per+pin-300p} {vr+0.2}
++ {t0+3*per+pin-400p} {vr+0.2} {t0+3*per+pin-300p} {vr}
++ {t0+4*per+pin-400p} {vr} {t0+4*per+pin-300p} {vr+0.2}
++ {t0+5*per+pin-400p} {vr+0.2} {t0+5*per+pin-300p} {vr}
++ {tau0-per+265p} {vr} {tau0-per+365p} {vr+0.1-8m}
++ {tau0+265p} {vr+0.1-8m} {tau0+365p} {vr+0.1+4m}
++ {tau0+per+265p} {vr+0.1+4m} {tau0+per+365p} {vr+0.1-4m}
++ {tau0+2*per+265p} {vr+0.1-4m} {tau0+2*per+365p} {vr+0.1+2m}
++ {tau0+3*per+265p} {vr+0.1+2m} {tau0+3*per+365p} {vr+0.1-2m}
++ {tau0+4*per+265p} {vr+0.1-2m} {tau0+4*per+365p} {vr+0.1+1m}
++ {tau0+5*per+265p} {vr+0.1+1m} {tau0+5*per+365p} {vr+0.1-1m}
++ {tau0+6*per+265p} {vr+0.1-1m} {tau0+6*per+365p} {vr+0.1+0.5m}
++ {tau0+7*per+265p} {vr+0.1+0.5m} {tau0+7*per+365p} {vr+0.1-0.5m})
+rdat dat_b inp 30
+
+* gear with 10 ps steps: C2Q and boundaries within 0.3 ps of reltol 1e-4 at 5 ps
+.options method=gear
+
+.control
+set num_threads=1
+
+* trip points against trim code: DC zero of each slicer's limiting-chain output
+* (StrongARM input) with the clocks low; the clocked offset at code 0 comes from
+* the tau trials below
+let vlo = vr_c - 0.03
+let vhi = vr_c + 0.23
+foreach c -31 -16 -1 0 1 16 31
+  alterparam code = $c
+  reset
+  dc vrest $&vlo $&vhi 2m
+  meas dc zd when v(xs.xd.o3p)=v(xs.xd.o3n)
+  meas dc ze when v(xs.xe.o3p)=v(xs.xe.o3n)
+  let tripd = zd - 0.1 - vr_c
+  let tripe = ze - 0.1 - vr_c
+  echo trim_trip $c $&tripd $&tripe
+end
+alterparam code = 0
+reset
+
+save v(ckd) v(cke) v(xs.xd.x) v(xs.xd.y) v(xs.xe.x) v(xs.xe.y) v(inp) v(vref)
+tran 1p $&tend_c 0 10p
+set filetype=binary
+write out.raw v(ckd) v(cke) v(xs.xd.x) v(xs.xd.y) v(xs.xe.x) v(xs.xe.y) v(inp) v(vref)
+.endc
+.end
