@@ -545,7 +545,7 @@ def lean_run(corner: str, vdd: float) -> dict:
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt",
-                    choices=["tt", "slow", "fast"])
+                    choices=sorted(spice.corners()))
     ap.add_argument("--full", action="store_true",
                     help="the former stepping bench, 5 ns a code (about 3x the CPU)")
     a = ap.parse_args()
