@@ -314,7 +314,11 @@ def device_counts() -> dict[str, int]:
 # ---- decks -----------------------------------------------------------------------
 
 def _ctl(tstop: float, saves: list[str], extra: str = "") -> str:
-    return (".control\nset num_threads=1\nset filetype=binary\n"
+    # A clocked-inverter latch that holds at t = 0 leaves its storage node tied to the
+    # rails through off devices only; with ss devices at -40 C their leakage is too small
+    # for a DC solution (gmin and source stepping fail).  1 Tohm to ground from every
+    # node (1 pA at 1 V, a 2 ms time constant on 2 fF) defines it and moves nothing else.
+    return (".option rshunt=1e12\n.control\nset num_threads=1\nset filetype=binary\n"
             f"save {' '.join(saves)}\n"
             f"tran {TSTEP:.3g} {tstop:.6g} 0 {TMAX:.3g}\n{extra}"
             f"write out.raw {' '.join(saves)}\n.endc\n.end\n")

@@ -211,3 +211,8 @@ Crossed corners
     and dout_buf.  Fix: they are listed.
 57. VREF settled in 200.5 ns at ff devices with wcs passives and -40 C (200 ns budget).
     Cause: rhigh is highest there, not at the slow corner.  Fix: decap 9.6 pF (191 ns).
+58. The serdes bench found no operating point for the TX deck with ss devices at -40 C
+    (slow and cold).  Cause: a clocked-inverter latch holding at t = 0 ties its storage
+    node to the rails through off devices only, whose leakage is then too small for a
+    DC solution.  A smaller pivot threshold did not help.  Fix: 1 Tohm from every node
+    to ground in the serdes decks (figures at tt moved by under 1 ps).
