@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Lane bench: the whole Blams lane in one ngspice transient at one corner.
 
-    python3 benches/lane_bench.py [--corner tt] [--standin CELL,...] [--code-d N]
+    python3 benches/lane_bench.py [--corner tt] [--code-d N] [--trims T0D,T0E,T1D,T1E]
+                                  [--aperture-ps A] [--standin CELL,...]
 
 Preamble, a 64-bit PRBS-7 read burst (seed 0x7F) driven by the DRAM bench through the
 channel into the IP's pad, termination and samplers, deserialised; a turnaround; then a
@@ -10,7 +11,11 @@ pad into the DRAM bench, whose receiver samples the pad against its VREF at each
 centre.  Both neighbours carry PRBS-7 (seeds 0x2A, 0x33) in both bursts.  Every bit is
 compared with those sent.  Figures (bench `lane`): errors, read_errors, write_errors,
 bits, read_energy_pj_per_bit and the read energy of each block group, termination and
-driver resistance seen in the lane, the noiseless eyes at the two pads.
+driver resistance seen in the lane, the noiseless eyes at the two pads, the data
+clock's phase against the DRAM's bit boundaries and the pad's eye, the noiseless eye at
+each data slicer's input at its sampling phase, and whether the operating point needed
+the transient fallback (op_fallback) or the transient a rerun with gear (gear_rerun).
+run_lane() does the same for a caller with its own codes.
 
 The run fails (exit 1) on any simulation error, missing waveform or failed measure.
 --standin swaps a leaf cell (or a level: ser8to2, des1to8, rxclk) for its behavioural
@@ -65,6 +70,14 @@ STANDIN_LEAVES = ROOT / "benches" / "standins" / "standins.sp"
 STANDIN_LEVELS = ROOT / "benches" / "standins" / "levels.sp"
 LEVELS = ["ser8to2", "des1to8", "rxclk"]
 
+# Operating point.  At DC each cml2cmos has its self-biased stages at their trip point,
+# where the keeper's balance (cp = cn, ck and ckb both high) is a solution as well: the
+# .ic holds cp low (ck low, ckb high, as with WCK I low at t = 0) until t = 0.  Source
+# stepping then converges at every corner with a relative pivot threshold of 1e-6; at
+# the default 1e-3 it fails at fast, where some 570 nodes are held by leakage alone.
+OP_OPTIONS = ".option pivrel=1e-6\n"
+OP_START = ".ic v(xlane.xc2cd.cp)=0 v(xlane.xc2ce.cp)=0 v(xlane.xc2ct.cp)=0\n"
+
 GROUPS_VDD = ["vdd_pi", "vdd_ck", "vdd_samp", "vdd_des", "vdd_tx"]
 GROUPS_VDDQ = ["vddq_term", "vddq_drv", "vddq_vref"]
 
@@ -93,16 +106,53 @@ def write_schedule():
     return launches, bytes_, wbits
 
 
+def check_trims(trims: dict[str, int] | None) -> dict[str, int]:
+    """The four slicers' trim codes, each -31..31; None gives the defaults."""
+    if trims is None:
+        return dict(TRIMS)
+    if set(trims) != set(TRIMS):
+        raise ValueError(f"trims must name exactly {sorted(TRIMS)}, got {sorted(trims)}")
+    out = {}
+    for k in TRIMS:
+        v = trims[k]
+        if isinstance(v, bool) or int(v) != v:
+            raise ValueError(f"trim {k}: {v!r} is not an integer")
+        trim_bits(int(v))
+        out[k] = int(v)
+    return out
+
+
+def parse_trims(text: str) -> dict[str, int]:
+    """'T0D,T0E,T1D,T1E' (four integers, -31..31) to the trims dict."""
+    parts = [x.strip() for x in text.split(",")]
+    if len(parts) != 4 or not all(parts):
+        raise ValueError(f"--trims needs four codes t0d,t0e,t1d,t1e, got {text!r}")
+    try:
+        vals = [int(x) for x in parts]
+    except ValueError:
+        raise ValueError(f"--trims: {text!r} holds a code that is not an integer") from None
+    return check_trims(dict(zip(TRIMS, vals)))
+
+
 def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
-               channel: Path | None = None, cell_files: dict[str, Path] | None = None) -> str:
+               channel: Path | None = None, cell_files: dict[str, Path] | None = None,
+               trims: dict[str, int] | None = None, method: str = "trap") -> str:
+    if not 0 <= code_d <= 63:
+        raise ValueError(f"data interpolator code {code_d} outside 0..63")
+    trims = check_trims(trims)
     cells = spice.leaf_cells()
     cell_files = cell_files or {}
     leaf_real = [c for c in cells if c not in standins and c not in cell_files]
     parts = [f"* Blams lane transient, corner {corner}\n", spice.header(corner)]
     # trapezoidal integration: at tt it takes 7525 + 1275 rejected steps against gear's
     # 9763 + 2258 (886 against 1129 CPU s) for the same bits and energy (within 0.01 %)
-    # and eyes (within 1.3 mV); doc/failures.rst item 35
-    parts.append(".option method=trap reltol=1e-3 klu\n")
+    # and eyes (within 1.3 mV); doc/failures.rst item 35.  Gear is the rerun after a
+    # trapezoidal step collapse (item 43).
+    if method not in ("trap", "gear"):
+        raise ValueError(f"integration method {method!r}")
+    parts.append(f".option method={method} reltol=1e-3 klu\n")
+    # operating point: doc/failures.rst item 42
+    parts.append(OP_OPTIONS + ("" if "cml2cmos" in standins else OP_START))
     parts.append(spice.netlist(only=leaf_real) if leaf_real else "")
     for c, f in cell_files.items():
         if c not in cells or not Path(f).is_file():
@@ -176,7 +226,7 @@ def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
     for pre_, code in (("pd", code_d), ("pe", code_e)):
         for pin, lv in picode.pins(code).items():
             s += bp.static(f"{pre_}_{pin}", f"{pre_}_{pin}", bool(lv))
-    for key, code in TRIMS.items():
+    for key, code in trims.items():
         for i, lv in enumerate(trim_bits(code)):
             s += bp.static(f"{key}{i}", f"{key}{i}", bool(lv))
     launches, bytes_, _ = write_schedule()
@@ -204,16 +254,17 @@ def build_deck(corner: str, code_d: int, standins: list[str], t_end: float,
         s += f"cl_{n} {n} 0 5f\n"
 
     saves = ["v(pad)", "v(pad_dr)", "v(rck100)", "v(clk200)", "v(xlane.vref)",
-             "v(xlane.ckd)", "v(xlane.txq)"] + [f"v({n})" for n in outs.split()]
+             "v(xlane.ckd)", "v(xlane.ckdb)", "v(xlane.txq)", "v(xlane.xs0.sd)",
+             "v(xlane.xs1.sd)"] + [f"v({n})" for n in outs.split()]
     saves += [f"i(v{g})" for g in GROUPS_VDD + GROUPS_VDDQ] + ["i(vvddq_dram)"]
     s += f"""
 .control
 set num_threads=1
 set filetype=binary
 save {' '.join(saves)}
-* operating point: Newton, gmin and source stepping first; if all fail (fast corner),
-* a 300 ns transient with the sources held at their t = 0 values (vref settles in it)
-optran 1 1 1 100p 300n 0
+* operating point by source stepping alone: Newton fails at every corner and gmin
+* stepping at tt and fast; the 300 ns transient behind it is a fallback (op_fallback)
+optran 0 0 1 100p 300n 0
 tran 10p {t_end:.6g} 0 50p
 write lane.raw {' '.join(saves)}
 rusage all
@@ -250,7 +301,8 @@ def bp_standin_subset(path: Path, names: list[str]) -> str:
     return out
 
 
-def analyse(r: dict, corner: str, code_d: int, t_end: float, read_only: bool = False) -> dict:
+def analyse(r: dict, corner: str, code_d: int, t_end: float, read_only: bool = False,
+            aperture_s: float = 0.0) -> dict:
     cv = spice.corner_values(corner)
     vdd, vddq = cv["vdd"], cv["vddq"]
     t = r["time"]
@@ -292,7 +344,7 @@ def analyse(r: dict, corner: str, code_d: int, t_end: float, read_only: bool = F
 
     launches, bytes_, wbits = write_schedule()
     if read_only:
-        return _read_figures(r, fig, vdd, vddq, rbits, t)
+        return _read_figures(r, fig, vdd, vddq, rbits, t, aperture_s)
 
     # -- write: the DRAM receiver at the far end
     vr_dram = 0.7 * vddq
@@ -305,7 +357,7 @@ def analyse(r: dict, corner: str, code_d: int, t_end: float, read_only: bool = F
 
     fig["errors"] = fig["read_errors"] + fig["write_errors"]
     fig["bits"] = 2 * NBITS
-    _read_figures(r, fig, vdd, vddq, rbits, t)
+    _read_figures(r, fig, vdd, vddq, rbits, t, aperture_s)
 
     # -- the write's noiseless eye at the DRAM pad, and the driver's pull-down
     t_w0 = t_ref + woff * UI
@@ -331,7 +383,16 @@ def _mid_zero_run(bits, t_first: float) -> float:
     return t_first + (k_best + 1 - best / 2) * UI
 
 
-def _read_figures(r, fig, vdd, vddq, rbits, t):
+def slicer_eye(t, v, w0: float, t_off: float, bits) -> float:
+    """Noiseless opening seen by a half-rate slicer that decides at w0 + t_off + 2k UI
+    (t_off in [0, 2 UI)): bit 2k at t_off < 1 UI, else bit 2k + 1."""
+    if not 0 <= t_off < 2 * UI:
+        raise ms.MeasureError(f"slicer offset {t_off} outside one clock period")
+    n = int(t_off // UI)
+    return ms.opening_at(t, v, w0 + n * UI, 2 * UI, list(bits)[n::2], (t_off - n * UI) / (2 * UI))
+
+
+def _read_figures(r, fig, vdd, vddq, rbits, t, aperture_s=0.0):
     # -- channel delay and the read window at the IP pad
     vr = float(np.median(ms.value_at(t, r["v(xlane.vref)"], [T_READ0, T_TA])))
     fig["vref_mv"] = vr * 1e3
@@ -344,18 +405,34 @@ def _read_figures(r, fig, vdd, vddq, rbits, t):
     fig["channel_delay_ps"] = t_ch * 1e12
     w0, w1 = T_READ0 + t_ch, T_READ0 + t_ch + NBITS * UI
 
-    # -- where the data clock samples, against the middle of the pad's read eye
-    #    (the sampler's own aperture offset is not included)
-    h_, w_, ph_eye, _ = ms.eye(t, r["v(pad)"], w0, UI, rbits, vr)
-    if "v(xlane.ckd)" not in r:
-        raise ms.MeasureError("v(xlane.ckd) missing")
-    cks = ms.crossings(t, r["v(xlane.ckd)"], vdd / 2, rising=True)
-    cks = cks[(cks > w0) & (cks < w1)]
-    if cks.size < 8:
-        raise ms.MeasureError("the data clock does not toggle in the read burst")
-    ang = np.exp(2j * np.pi * ((cks - w0) / UI))
-    ph_ck = float((np.angle(np.mean(ang)) / (2 * np.pi)) % 1.0)
-    fig["read_sample_offset_ui"] = ((ph_ck - ph_eye + 0.5) % 1.0) - 0.5
+    # -- sampling phase.  Reference: the DRAM's bit boundaries, T_READ0 + k UI at its
+    #    driver.  read_clock_phase_ui is where the data clock pin (ckd) rises, mid-rail;
+    #    read_eye_centre_ui the middle of the pad's noiseless read eye; their difference
+    #    is read_sample_offset_ui.  The slicers decide aperture_s after their clock pin
+    #    (negative: before it), which the sample phase and the slicer eyes include.
+    h_pad, w_pad, ph_eye, _ = ms.eye(t, r["v(pad)"], w0, UI, rbits, vr)
+    ph_ck = {}
+    for pin in ("ckd", "ckdb"):
+        if f"v(xlane.{pin})" not in r:
+            raise ms.MeasureError(f"v(xlane.{pin}) missing")
+        ph_ck[pin] = ms.clock_phase(t, r[f"v(xlane.{pin})"], vdd / 2, T_READ0, 2 * UI, w0, w1)
+    fig["read_clock_phase_ui"] = (2 * ph_ck["ckd"]) % 1.0
+    fig["read_eye_centre_ui"] = (t_ch / UI + ph_eye) % 1.0
+    fig["read_sample_offset_ui"] = \
+        ((fig["read_clock_phase_ui"] - fig["read_eye_centre_ui"] + 0.5) % 1.0) - 0.5
+    fig["aperture_ps"] = aperture_s * 1e12
+    fig["read_sample_phase_ui"] = (fig["read_clock_phase_ui"] + aperture_s / UI) % 1.0
+
+    # -- noiseless eye at each data slicer's input (after its mux), over the bits that
+    #    slicer decides, at its own clock's phase plus the aperture
+    eyes = []
+    for pin, node in (("ckd", "v(xlane.xs0.sd)"), ("ckdb", "v(xlane.xs1.sd)")):
+        if node not in r:
+            raise ms.MeasureError(f"{node} missing")
+        t_off = (ph_ck[pin] * 2 * UI + T_READ0 - w0 + aperture_s) % (2 * UI)
+        eyes.append(slicer_eye(t, r[node], w0, t_off, rbits))
+    fig["read_slicer_eye_d0_mv"], fig["read_slicer_eye_d180_mv"] = eyes[0] * 1e3, eyes[1] * 1e3
+    fig["read_slicer_eye_mv"] = min(eyes) * 1e3
 
     # -- read energy, by block group
     tot = 0.0
@@ -370,8 +447,7 @@ def _read_figures(r, fig, vdd, vddq, rbits, t):
     fig["read_energy_pj_per_bit"] = tot / NBITS * 1e12
 
     # -- the read's noiseless eye at the IP pad (schematic, crosstalk included)
-    h, w, ph, _ = ms.eye(t, r["v(pad)"], w0, UI, rbits, vr)
-    fig["read_pad_eye_mv"], fig["read_pad_eye_ui"] = h * 1e3, w
+    fig["read_pad_eye_mv"], fig["read_pad_eye_ui"] = h_pad * 1e3, w_pad
 
     # -- termination resistance, mid of the longest run of zeros of the read
     tz = _mid_zero_run(rbits, T_READ0 + t_ch)
@@ -383,11 +459,60 @@ def _read_figures(r, fig, vdd, vddq, rbits, t):
     return fig
 
 
+def op_fallback(log: str) -> int:
+    """1 when the operating point came from the transient fallback, 0 when source
+    stepping found it; a start state on a node that does not exist raises."""
+    if "IC on non-existent node" in log:
+        raise spice.SpiceError("a start-state .ic names a node the lane does not have")
+    if "Transient op started" in log:
+        return 1
+    if "Source stepping completed" in log:
+        return 0
+    raise spice.SpiceError("the log reports no operating point")
+
+
+def run_lane(corner: str = "tt", code_d: int = CODE_D, trims: dict[str, int] | None = None,
+             *, name: str = "lane", aperture_s: float = 0.0, read_only: bool = False,
+             standins: list[str] | None = None, cell_files: dict[str, Path] | None = None,
+             channel: Path | None = None) -> dict[str, float]:
+    """Build the lane deck with these codes, run it in its run folder and return the
+    figures, ngspice CPU seconds (both runs if gear ran again) as cpu_s.  Raises on any
+    failure."""
+    standins = list(standins or [])
+    launches, _, _ = write_schedule()
+    t_end = launches[-1] + T_TAIL if not read_only else T_TA + 25e-9
+    folder = spice.run_dir(f"{name}_{corner}")
+    t0 = os.times()
+    for method in ("trap", "gear"):
+        deck = build_deck(corner, code_d, standins, t_end, channel, cell_files, trims, method)
+        try:
+            run = spice.run(deck, folder, "lane")
+            break
+        except spice.SpiceError as e:
+            # a trapezoidal run whose step collapsed is run again with gear; the failed
+            # log stays beside it
+            if method == "gear" or "timestep too small" not in str(e).lower():
+                raise
+            (folder / "lane.log").rename(folder / "lane_trap.log")
+    t1 = os.times()
+    fig = analyse(read_raw(folder / "lane.raw"), corner, code_d, t_end, read_only, aperture_s)
+    fig["op_fallback"] = op_fallback(run.log)
+    fig["gear_rerun"] = int(method == "gear")
+    fig["cpu_s"] = (t1.children_user + t1.children_system) - \
+        (t0.children_user + t0.children_system)
+    return fig
+
+
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     ap.add_argument("--standin", default="", help="comma-separated cells to run as stand-ins")
     ap.add_argument("--code-d", type=int, default=CODE_D)
+    ap.add_argument("--trims", default=",".join(str(v) for v in TRIMS.values()),
+                    help="trim codes t0d,t0e,t1d,t1e, each -31..31 (sign + 5 bits)")
+    ap.add_argument("--aperture-ps", type=float, default=0.0,
+                    help="the slicers' aperture centre against their clock pin, for the "
+                         "sample phase and the slicer eyes (negative: before the clock)")
     ap.add_argument("--name", default="lane")
     ap.add_argument("--cell-file", action="append", default=[],
                     help="CELL=PATH: take a leaf cell from another file (design studies only)")
@@ -397,24 +522,19 @@ def main() -> int:
                     help="another channel subcircuit file (design studies only)")
     a = ap.parse_args()
     standins = [x for x in a.standin.split(",") if x]
-    launches, _, _ = write_schedule()
-    t_end = launches[-1] + T_TAIL if not a.read_only else T_TA + 25e-9
     cell_files = dict(x.split("=", 1) for x in a.cell_file)
-    deck = build_deck(a.corner, a.code_d, standins, t_end, a.channel, cell_files)
-    folder = spice.run_dir(f"{a.name}_{a.corner}")
     cpu0 = time.process_time()
-    t0 = os.times()
     try:
-        spice.run(deck, folder, "lane")
-        r = read_raw(folder / "lane.raw")
-        fig = analyse(r, a.corner, a.code_d, t_end, a.read_only)
+        trims = parse_trims(a.trims)
+        fig = run_lane(a.corner, a.code_d, trims, name=a.name, aperture_s=a.aperture_ps * 1e-12,
+                       read_only=a.read_only, standins=standins, cell_files=cell_files,
+                       channel=a.channel)
     except Exception as e:  # any failure is a failed bench
         print(f"# lane bench failed: {e}")
         return 1
-    t1 = os.times()
-    cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
+    cpu = fig.pop("cpu_s")
     print(f"# lane at {a.corner}: code_d {a.code_d}, code_e {picode.edge_code(a.code_d)}, "
-          f"trims {TRIMS}; stand-ins: {', '.join(standins) if standins else 'none'}"
+          f"trims {trims}; stand-ins: {', '.join(standins) if standins else 'none'}"
           + (f"; cells from other files: {cell_files}" if cell_files else ""))
     print(f"# ngspice CPU {cpu:.0f} s, python {time.process_time() - cpu0:.1f} s")
     for k, v in fig.items():

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Read sampling-phase scan: the lane's read burst over data-interpolator codes.
 
-    python3 benches/margin_scan.py [--corner tt] [--codes 0:64:4] [--jobs 4]
+    python3 benches/margin_scan.py [--corner tt] [--codes 0:64:4] [--jobs 4] [--trims A,B,C,D]
 
 Runs benches/lane_bench.py --read-only once per code (each in its own run folder,
 one ngspice thread each, `--jobs` at a time) and prints, per code, the read errors of
@@ -53,10 +53,14 @@ def main() -> int:
                     help="a CSV of an earlier scan at the same corner to merge in (plot)")
     ap.add_argument("--cell-file", action="append", default=[],
                     help="CELL=PATH passed to the lane bench (design studies only)")
+    ap.add_argument("--trims", default=None,
+                    help="trim codes t0d,t0e,t1d,t1e passed to the lane bench")
     a = ap.parse_args()
     codes = parse_codes(a.codes)
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         extra = [f"--cell-file={x}" for x in a.cell_file]
+        if a.trims is not None:
+            extra.append(f"--trims={a.trims}")
         res = list(ex.map(lambda c: one(a.corner, c, extra), codes))
     bad = [r for r in res if r["rc"] != 0 or "read_errors" not in r]
     for r in res:

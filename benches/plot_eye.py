@@ -54,7 +54,14 @@ def main() -> int:
     x, y = fold(t, r["v(pad)"], r0, r1, ui, -0.5 * ui)
     axs[0].plot(x, y, ",", color="tab:blue")
     axs[0].axhline(vr, color="gray", lw=0.5)
-    axs[0].set_title(f"read, IP pad, 64 bits ({a.corner})", fontsize=9)
+    # data clock pins' rising edges (mid-rail): ckd and ckdb, one UI apart
+    for pin in ("ckd", "ckdb"):
+        key = f"v(xlane.{pin})"
+        if key in r:
+            ph = ms.clock_phase(t, r[key], cv["vdd"] / 2, r0, 2 * ui, r0, r1)
+            axs[0].axvline(((ph * 2 * ui + 0.5 * ui) % (2 * ui)) / ui, color="tab:green",
+                           lw=0.8, ls="--")
+    axs[0].set_title(f"read, IP pad, 64 bits ({a.corner}); -- data clock", fontsize=9)
     x, y = fold(t, r["v(pad_dr)"], w0, t[-1], ui, (ph_w - 0.5) * ui + (launches[0] - w0))
     axs[1].plot(x, y, ",", color="tab:orange")
     axs[1].axhline(0.7 * cv["vddq"], color="gray", lw=0.5)

@@ -451,7 +451,7 @@ def both_clocks(n: int) -> str:
 def pin_edges(w: dict, s: str, vdd: float, plan: list[float], tol: float = 20e-12) -> list[float]:
     """Clock-pin crossings of slicer s nearest each planned time (within tol, else raise)."""
     t, ck, _, _ = outs(w, s)
-    tc = crossings(t, ck, vdd / 2)
+    tc = crossings(t, ck, vdd / 2, rising=True)
     if tc.size == 0:
         raise MeasureError(f"no clock edge on ck{s}")
     out = []
@@ -477,7 +477,7 @@ def run_pins(corner: str) -> dict:
     res = {}
     for s, first in (("d", T0), ("e", T0 + H)):
         t, ck, _, _ = outs(w, s)
-        tc = crossings(t, ck, cv["vdd"] / 2)
+        tc = crossings(t, ck, cv["vdd"] / 2, rising=True)
         if tc.size < 2:
             raise MeasureError(f"pins: {tc.size} clock edges on ck{s}")
         res[s] = float(np.median(tc[:2] - (first + np.arange(2) * P)))

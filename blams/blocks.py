@@ -113,13 +113,13 @@ def _need(w: dict, names: list[str]) -> None:
 
 # ---- interpolators ------------------------------------------------------------------
 
-PI_DWELL = 3 * PERIOD + PERIOD / CODES     # as pi_codes.sp
+PI_DWELL = 4 * PERIOD + PERIOD / CODES     # as pi_codes.sp
 PI_TEN = 5e-9
-PI_TENRUN = 55e-9
+PI_TENRUN = 95e-9
 SETTLE_TOL_DEG = 2.0             # interpolator phase settled
 DUTY_TOL_PCT = 0.5               # converter's clock duty settled
 SLOT_TOL_DEG = 0.75              # a code's last two periods agree within this
-SLOT_LATE_S = 2.8e-9             # measured edges come at least this long after a step
+SLOT_LATE_S = 3.8e-9             # measured edges come at least this long after a step
 FINAL_EDGES = 8
 
 
@@ -244,7 +244,7 @@ def pi_enable(w: dict, vdd: float, t_en: float, t_end: float) -> dict:
     if n_idle < 2:
         raise BlockError("enable comes too early for an idle current")
     i0, i1 = t_en - n_idle * PERIOD, t_en
-    a0, a1 = t_end - FINAL_EDGES * PERIOD, t_end
+    a0, a1 = t_end - FINAL_EDGES * PERIOD, min(t_end, float(t[-1]))
     return {
         "settle_pi_s": max(s_pi), "settle_cml2cmos_s": max(s_cc),
         "idle": {"vdd_pi": mean_current(t, w["i(vpi)"], i0, i1),

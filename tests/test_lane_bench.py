@@ -87,3 +87,69 @@ def test_standin_subset_picks_blocks(tmp_path):
     assert ".subckt bar" not in out
     with pytest.raises(Exception):
         lb.bp_standin_subset(f, ["nokit_cell"])
+
+
+def test_trims_from_outside():
+    assert lb.parse_trims("0,0,0,0") == {"t0d": 0, "t0e": 0, "t1d": 0, "t1e": 0}
+    assert lb.parse_trims("-5, 31,-31,1") == {"t0d": -5, "t0e": 31, "t1d": -31, "t1e": 1}
+    for bad in ("0,0,0", "0,0,0,0,0", "0,x,0,0", "0,,0,0", "0,32,0,0", "1.5,0,0,0"):
+        with pytest.raises(ValueError):
+            lb.parse_trims(bad)
+    with pytest.raises(ValueError):
+        lb.check_trims({"t0d": 0, "t0e": 0, "t1d": 0})
+    with pytest.raises(ValueError):
+        lb.check_trims({"t0d": 0, "t0e": 0, "t1d": 0, "t1e": 0.5})
+
+
+def test_deck_carries_codes_and_trims():
+    deck = lb.build_deck("tt", 7, [], 1e-7, trims={"t0d": -5, "t0e": 0, "t1d": 0, "t1e": 2})
+    level = {}
+    for line in deck.splitlines():
+        parts = line.split()
+        if len(parts) == 5 and parts[0].startswith("v") and parts[3] == "dc":
+            level[parts[1][:-4]] = parts[4] != "0"
+    assert [level[f"t0d{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 1]     # -5
+    assert [level[f"t1e{i}"] for i in range(6)] == [0, 1, 0, 0, 0, 0]     # +2
+    assert not any(level[f"t0e{i}"] for i in range(6))
+    pins = picode.pins(7)
+    assert all(level[f"pd_{k}"] == bool(v) for k, v in pins.items())
+    pins_e = picode.pins(picode.edge_code(7))
+    assert all(level[f"pe_{k}"] == bool(v) for k, v in pins_e.items())
+    with pytest.raises(ValueError):
+        lb.build_deck("tt", 64, [], 1e-7)
+
+
+def test_slicer_eye_takes_its_own_bits():
+    ui = lb.UI
+    bits = prbs.prbs7(0x7F, 64)
+    # odd bits are sent inverted: only the slicer on the even bits sees an open eye
+    sent = [b if k % 2 == 0 else 1 - b for k, b in enumerate(bits)]
+    t = np.linspace(0, 70 * ui, 70 * 100 + 1)
+    k = np.clip(np.floor(t / ui - 2).astype(int), 0, 63)
+    v = np.array([0.5, 1.2])[np.array(sent)[k]]
+    assert lb.slicer_eye(t, v, 2 * ui, 0.5 * ui, bits) == pytest.approx(0.7)
+    assert lb.slicer_eye(t, v, 2 * ui, 1.5 * ui, bits) == pytest.approx(-0.7)
+    with pytest.raises(ms.MeasureError):
+        lb.slicer_eye(t, v, 2 * ui, 2.0 * ui, bits)
+
+
+def test_op_fallback_read_from_log():
+    assert lb.op_fallback("Note: Starting source stepping\nNote: Source stepping completed\n") == 0
+    assert lb.op_fallback("Warning: source stepping failed\nNote: Transient op started\n"
+                          "Note: Transient op finished successfully\n") == 1
+    with pytest.raises(Exception):
+        lb.op_fallback("Warning : IC on non-existent node - xlane.nokit.cp, ignored\n"
+                       "Note: Source stepping completed\n")
+    with pytest.raises(Exception):
+        lb.op_fallback("")
+
+
+def test_deck_start_state():
+    deck = lb.build_deck("fast", 24, [], 1e-7)
+    assert lb.OP_START in deck and "pivrel=1e-6" in deck
+    assert "optran 0 0 1" in deck
+    # a stand-in converter has no keeper node to hold
+    assert lb.OP_START not in lb.build_deck("fast", 24, ["cml2cmos"], 1e-7)
+    assert ".option method=gear" in lb.build_deck("fast", 24, [], 1e-7, method="gear")
+    with pytest.raises(ValueError):
+        lb.build_deck("fast", 24, [], 1e-7, method="euler")

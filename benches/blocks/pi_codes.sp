@@ -4,12 +4,12 @@
 .include cells.sp
 .include wck.sp
 
-* dwell: three WCK periods a code plus one code of phase, so that every code step
+* dwell: four WCK periods a code plus one code of phase, so that every code step
 * lands at the same point of its own clock's cycle; tmin: code 0 from the operating
 * point; tstart_d/_e: first code step of each interpolator (none in the enable run,
 * then set from it); en0 = 0: en_clk low until ten, then high
-.param dwell={3*1.25n+1.25n/64} tmin=10n tstart_d=1 tstart_e=1
-.param en0=0 ten=5n tenrun=55n
+.param dwell={4*1.25n+1.25n/64} tmin=10n tstart_d=1 tstart_e=1
+.param en0=0 ten=5n tenrun=95n
 .csparam dwell_c={dwell} tmin_c={tmin} vdd_c={vdd} tenrun_c={tenrun}
 
 * code pin: high from code `first` for `width` codes, again every `period` codes
