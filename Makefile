@@ -1,23 +1,33 @@
 # Blams: one DQ bit slice of a GDDR-style memory PHY, IHP SG13G2, ngspice.
-#   make lane      set up, then the lane transient at typical (the main job)
+#   make lane      set up, then the lane at typical, trained by its own logic (the main job)
 #   make test      set up, then the project's tests
 # Block benches take CORNER=tt|slow|fast.  Every run goes to build/runs/.
 PYTHON ?= python3
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane eyes test tables channel sampler pi pad serdes vref margin signoff clean
+.PHONY: setup lane model offset eyes test tables channel sampler pi pad serdes vref margin signoff clean
 
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is required"; exit 1; }
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "Icarus Verilog is required"; exit 1; }
 	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit || { echo "IHP SG13G2 kit not found under $(PDK_ROOT)"; exit 1; }
 	@mkdir -p build && touch $@
 
 setup: build/.setup
 
+# blocks -> model -> logic under cocotb -> the whole lane on the codes the logic found
 lane: build/.setup
-	$(PYTHON) benches/lane_bench.py --corner $(CORNER)
+	$(PYTHON) benches/model_lane.py lane --corner $(CORNER)
+
+# blocks -> model -> logic, and the pictures doc/img/model_eye_<corner>.png, training_<corner>.png
+model: build/.setup
+	$(PYTHON) benches/model_lane.py model --corner $(CORNER) --plot
+
+# residual offset after the SAR trim, 20 mismatch samples (CORNER=slow or fast)
+offset: build/.setup
+	signoff sim signoff/blams.toml offset --corner $(CORNER) --samples 20 -j 2
 
 # eye pictures of the last `make lane` run (doc/img/eyes_<corner>.png)
 eyes: build/.setup

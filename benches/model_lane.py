@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Benches `model` and `lane`: blocks on transistors, the model, the logic, the lane.
 
-    python3 benches/model_lane.py model [--corner C]
+    python3 benches/model_lane.py model [--corner C] [--plot]
     python3 benches/model_lane.py lane  [--corner C]
-    python3 benches/model_lane.py trace [--corner C]     training trace PNG (doc/img)
+
+--plot writes the model's eye and the training trace of the run to
+doc/img/model_eye_<corner>.png and doc/img/training_<corner>.png.
 
 At one corner: the lean block runs (blams.blocks) give the model its parameters; the
 logic trains from reset on the model's time-domain lane under cocotb, tracks a 0.05
@@ -16,6 +18,7 @@ instants.
 from __future__ import annotations
 
 import argparse
+import io
 import json
 import os
 import sys
@@ -54,12 +57,14 @@ def signed_trim(code6: int) -> int:
 
 # ---- model, logic ----------------------------------------------------------------------
 
-def model_figures(params: dict, workdir: Path) -> tuple[dict, dict]:
+def model_figures(params: dict, workdir: Path, plot: Path | None = None) -> tuple[dict, dict]:
     """Training, tracking and wake from the logic on the model lane, then the byte's eye
     over the dither the logic showed."""
     loop = logic_bench.run_corner(params, workdir)
     dither = 0.5 * loop["dither_codes_pp"]
-    eye = stateye.eyes(params, dither_codes=dither)
+    eye, picture = stateye.corner_eye(params, dither_codes=dither)
+    if plot is not None:
+        stateye.plot(eye, picture, plot)
     fig = {
         "eye_height_mv": eye["eye_height_mv"],
         "eye_width_ui": eye["eye_width_ui"],
@@ -157,16 +162,19 @@ def cpu_s() -> float:
     return t.user + t.system + t.children_user + t.children_system
 
 
-def run(bench: str, corner: str) -> dict:
+def run(bench: str, corner: str, plot: bool = False) -> dict:
     folder = spice.run_dir(f"model_{corner}")
     cpu0 = cpu_s()
     params = blocks.measure(corner)
     (folder / "params.json").write_text(json.dumps(params))
     cpu_blocks = cpu_s() - cpu0
-    fig, loop = model_figures(params, folder / "logic")
+    eye_png = ROOT / "doc" / "img" / f"model_eye_{corner}.png" if plot else None
+    fig, loop = model_figures(params, folder / "logic", eye_png)
     fig["cpu_blocks_s"] = cpu_blocks
     fig["cpu_model_s"] = cpu_s() - cpu0 - cpu_blocks
     (folder / "loop.json").write_text(json.dumps(loop))
+    if plot:
+        trace_plot(loop, corner, ROOT / "doc" / "img" / f"training_{corner}.png")
     if bench == "lane":
         trims = {s: fig[f"trim_{s}"] for s in SLICERS}
         aperture = params["sampler"]["aperture_data_ps"] * 1e-12
@@ -177,12 +185,11 @@ def run(bench: str, corner: str) -> dict:
     return fig
 
 
-def trace_plot(corner: str, path: Path) -> None:
+def trace_plot(loop: dict, corner: str, path: Path) -> None:
     """Code and net votes against time over training, tracking and wake (PNG)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    loop = json.loads((spice.run_dir(f"model_{corner}") / "loop.json").read_text())
     tr = loop["trace"]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.0, 3.6), dpi=100, sharex=True)
     a1.plot(tr["time_us"], tr["code_d"], lw=0.6)
@@ -194,22 +201,23 @@ def trace_plot(corner: str, path: Path) -> None:
     a1.set_title(f"training, 0.05 UI/us ramp, idle and wake at {corner} (model lane, "
                  f"logic under cocotb)", fontsize=8)
     fig.tight_layout()
-    fig.savefig(path)
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png")
     plt.close(fig)
+    # a 16-colour palette keeps the picture small in the repository
+    from PIL import Image
+    Image.open(buf).convert("RGB").quantize(16).save(path, optimize=True)
 
 
 def main() -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["model", "lane", "trace"])
+    ap.add_argument("bench", choices=["model", "lane"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
-    ap.add_argument("--out", type=Path, default=None, help="trace: the PNG to write")
+    ap.add_argument("--plot", action="store_true", help="write the eye and trace PNGs")
     a = ap.parse_args()
-    if a.bench == "trace":
-        trace_plot(a.corner, a.out or ROOT / "doc" / "img" / f"training_{a.corner}.png")
-        return 0
     t0 = time.time()
     try:
-        fig = run(a.bench, a.corner)
+        fig = run(a.bench, a.corner, a.plot)
     except Exception as e:  # any failure is a failed bench
         print(f"# {a.bench} bench failed at {a.corner}: {type(e).__name__}: {e}")
         return 1

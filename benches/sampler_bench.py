@@ -82,7 +82,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from blams import benchparts, spice  # noqa: E402
-from blams.measure import MeasureError, crossings  # noqa: E402
+from blams.measure import MeasureError, crossings, nearest_edges  # noqa: E402
+from blams.measure import c2q as shared_c2q  # noqa: E402
 from blams.raw import RawError, read_raw  # noqa: E402
 
 P = 1.25e-9                 # WCK period: one decision per slicer per period
@@ -134,21 +135,8 @@ def c2q(t: np.ndarray, ck: np.ndarray, x: np.ndarray, y: np.ndarray, vdd: float,
     k = int(np.argmin(np.abs(tc - t_near)))
     if abs(tc[k] - t_near) > P / 4:
         raise MeasureError(f"c2q: no clock edge near {t_near * 1e9:.3f} ns")
-    t_ck = tc[k]
-    d = np.asarray(y, dtype=float) - np.asarray(x, dtype=float)
-    sel = (t >= t_ck) & (t <= t_ck + window)
-    ts, ds = t[sel], d[sel]
-    if ts.size < 2:
-        raise MeasureError("c2q: no samples after the clock edge")
-    hit = np.nonzero(np.abs(ds) >= vdd / 2)[0]
-    if hit.size == 0:
-        return math.inf, None
-    i = hit[0]
-    if i == 0:
-        raise MeasureError("c2q: output pair already apart at the clock edge (no precharge)")
-    a, b = abs(ds[i - 1]), abs(ds[i])
-    tq = ts[i - 1] + (vdd / 2 - a) / (b - a) * (ts[i] - ts[i - 1])
-    return tq - t_ck, (1 if ds[i] > 0 else 0)
+    # a trial near the end of the run looks only as far as the waveform goes
+    return shared_c2q(t, x, y, float(tc[k]), vdd, min(window, float(t[-1] - tc[k])))
 
 
 def bisect_step(lo: float, hi: float, passed: bool, pass_low: bool) -> tuple[float, float]:
@@ -451,17 +439,7 @@ def both_clocks(n: int) -> str:
 def pin_edges(w: dict, s: str, vdd: float, plan: list[float], tol: float = 20e-12) -> list[float]:
     """Clock-pin crossings of slicer s nearest each planned time (within tol, else raise)."""
     t, ck, _, _ = outs(w, s)
-    tc = crossings(t, ck, vdd / 2, rising=True)
-    if tc.size == 0:
-        raise MeasureError(f"no clock edge on ck{s}")
-    out = []
-    for tp in plan:
-        k = int(np.argmin(np.abs(tc - tp)))
-        if abs(tc[k] - tp) > tol:
-            raise MeasureError(f"ck{s}: pin edge {abs(tc[k] - tp) * 1e12:.1f} ps off plan "
-                               f"at {tp * 1e9:.3f} ns")
-        out.append(float(tc[k]))
-    return out
+    return [float(x) for x in nearest_edges(t, ck, vdd / 2, plan, tol)]
 
 
 # ---------------------------------------------------------------- run 0: clock pins

@@ -285,18 +285,8 @@ def sampler_instants(p: dict) -> dict:
 
 
 def pin_edges(t, ck, vdd: float, planned, tol: float) -> np.ndarray:
-    """The clock-pin crossing nearest each planned time (within tol, else BlockError)."""
-    tc = ms.crossings(t, ck, vdd / 2, rising=True)
-    if tc.size == 0:
-        raise BlockError("no clock edge at the sampler")
-    out = []
-    for tp in planned:
-        k = int(np.argmin(np.abs(tc - tp)))
-        if abs(tc[k] - tp) > tol:
-            raise BlockError(f"no clock-pin edge within {tol * 1e12:.0f} ps of "
-                             f"{tp * 1e9:.3f} ns")
-        out.append(tc[k])
-    return np.array(out)
+    """The clock-pin crossing nearest each planned time (within tol, else raise)."""
+    return ms.nearest_edges(t, ck, vdd / 2, planned, tol)
 
 
 def boundary(te, c2q, limit: float, rising_c2q: bool) -> float:

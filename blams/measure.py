@@ -298,3 +298,19 @@ def c2q(t, x, y, t_clock: float, vdd: float, window: float):
     a, b = abs(ds[i - 1]), abs(ds[i])
     tq = ts[i - 1] + (vdd / 2 - a) / (b - a) * (ts[i] - ts[i - 1])
     return float(tq - t_clock), (1 if ds[i] > 0 else 0)
+
+
+def nearest_edges(t, v, level: float, planned, tol: float) -> np.ndarray:
+    """The rising crossing of level nearest each planned time; one farther than tol
+    from its planned time raises."""
+    tc = crossings(t, v, level, rising=True)
+    if tc.size == 0:
+        raise MeasureError("no rising edge at all")
+    out = []
+    for tp in np.atleast_1d(np.asarray(planned, dtype=float)):
+        k = int(np.argmin(np.abs(tc - tp)))
+        if abs(tc[k] - tp) > tol:
+            raise MeasureError(f"edge {abs(tc[k] - tp) * 1e12:.1f} ps off plan at "
+                               f"{tp * 1e9:.3f} ns (more than {tol * 1e12:.0f} ps)")
+        out.append(float(tc[k]))
+    return np.array(out)

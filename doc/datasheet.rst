@@ -3,83 +3,193 @@ Blams datasheet
 
 One DQ bit slice, read and write, of a GDDR-style memory-controller PHY at 1.6 Gb/s
 NRZ, IHP SG13G2 1.2 V CMOS (sg13_lv devices, rppd, rhigh, cap_cmim, the kit's ESD
-diodes).  Every figure below is from ngspice 45 on the kit's models and names its run;
-all are schematic-level (no layout has been drawn or extracted yet) unless a line says
-"model".  The specification's limits are in signoff/blams.limits.toml; rows not yet
-met stand in signoff/pending.
+diodes).  Circuit figures are from ngspice 45 on the kit's models and are
+schematic-level (no layout has been drawn or extracted yet).  Figures marked "model"
+come from the NumPy model, whose parameters are measured on transistors at the same
+corner, with the logic (SystemVerilog, cocotb on Icarus) closing its loops around it.
+Each table names its run.  The specification's limits are in signoff/blams.limits.toml;
+rows not yet met stand in signoff/pending.
 
 Corners (the locked limits): tt (tt, 1.20 V, 27 C); slow (ss, res/cap wcs, 1.14 V,
 125 C); fast (ff, res/cap bcs, 1.26 V, -40 C).  VDDQ = VDD at each corner.
 
-The lane
---------
+The lane, trained by its own logic
+----------------------------------
 
-Run: ``make lane`` (``python3 benches/lane_bench.py --corner tt``), one ngspice
-transient of the whole lane on transistors (no stand-in), the bench channel, the DRAM
-bench and both neighbours; data interpolator code 24 (edge 40), trims 0.  Preamble,
-64-bit PRBS-7 read burst (seed 0x7F), turnaround, 64-bit PRBS-7 write burst (seed 0x55).
-Runs of record: bench ``lane`` of ``signoff run signoff/blams.toml`` (CI, a clean
-clone, 2026-12-20), one transient per corner; the tt run is the same deck as
-``make lane``.  Eye picture (tt): ``doc/img/eyes_tt.png``, made by
-``benches/plot_eye.py`` from that run's waveforms.
+Run: ``make lane`` (``python3 benches/model_lane.py lane --corner C``), the same script
+as bench ``lane`` of the sign-off.  At each corner the lean block runs on transistors
+give the model its parameters, the logic trains from reset on the model's time-domain
+lane, and the codes it found (data interpolator code_d, edge code_d + 16, four trims)
+drive one ngspice transient of the whole lane: the bench channel, the DRAM bench, both
+neighbours, a preamble, a 64-bit PRBS-7 read burst (seed 0x7F), turnaround, a 64-bit
+PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs of
+2026-12-20 on this machine; schematic except the codes (model and logic).
 
-=====================================  ==========  ==========  ==========  ==============
-figure                                 tt          slow        fast        limit
-=====================================  ==========  ==========  ==========  ==============
-lane.errors (read + write)             0           0           0           0
-lane.read_errors / write_errors        0 / 0       0 / 0       0 / 0       0
-lane.bits compared                     128         128         128         >= 128
-lane.read_energy_pj_per_bit            8.45        6.95        10.37       <= 18 at tt
-read eye at the IP pad (mV / UI)       344 / 0.78  358 / 0.84  327 / 0.69  --
-write eye at the DRAM pad (mV / UI)    286 / 0.70  290 / 0.64  337 / 0.81  --
-data clock vs read eye middle (UI)     +0.03       +0.30       -0.17       --
-term_ohm (read, low level)             58.95       66.91       51.99       51 .. 69
-drv_pd_ohm (write, low level)          39.11       45.61       33.19       34 .. 46
-vref_mv                                839.7       798.6       881.6       0.70 VDDQ
-channel delay (ps)                     657         625         700         --
-ngspice CPU (s)                        1014        847         1280        900 (plan)
-=====================================  ==========  ==========  ==========  ==============
+=======================================  ==========  ==========  ==========  ==============
+figure                                   tt          slow        fast        limit
+=======================================  ==========  ==========  ==========  ==============
+code_d found by the logic (edge +16)     56          50          63          --
+trims t0d, t0e, t1d, t1e                 0, 0, 0, 0  0, 0, 0, 0  0, 0, 0, 0  --
+lane.errors (read + write, 128 bits)     0           0           0           0
+lane.read_energy_pj_per_bit              8.44        6.91        10.28       <= 18 at tt
+read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  327 / 0.69  --
+read eye at the slicer input (mV)        299         319         292         --
+model's eye at the same instants (mV)    300         320         292         --
+lane.eye_height_error_pct                0.26        0.57        0.22        <= 20
+data clock vs read eye middle (UI)       +0.03       +0.11       +0.03       --
+write eye at the DRAM pad (mV / UI)      286 / 0.70  287 / 0.64  336 / 0.81  --
+term_ohm (read, low level)               58.95       66.91       51.99       51 .. 69
+drv_pd_ohm (write, low level)            39.10       45.60       33.19       34 .. 46
+vref_mv                                  839.7       798.6       881.6       0.70 VDDQ
+channel delay (ps)                       657         625         700         --
+lane transient CPU (s)                   312         247         338         900 (plan)
+block runs, model and logic CPU (s)      163         148         166         300 (plan)
+=======================================  ==========  ==========  ==========  ==============
 
-The CPU figures are those of the first CI run, in which the lane's three corners ran
-beside the pi and sampler benches on one machine; a second CI run on the same code gave
-853 / 723 / 1082 s (every other figure the same); the tt deck alone took 886 s
-(trapezoidal integration, doc/failures.rst item 35).  At fast 250 s of it is the
-operating point (the transient fallback, item 41).
+The slicer-input eye is the noiseless opening at each data slicer's input (after its
+mux) over the bits it decides, at its own clock's rising edges plus the aperture
+centre from the same run's block measurement (-116, -126, -107 ps); the model's is
+taken at the same instants over the same bits with the same neighbours' bits, and the
+error row compares the two.  The trims are all zero because the schematic has no
+systematic offset beyond 0.1 mV; with mismatch the offset bench shows codes from -10 to
++11.  The trained code puts the data clock within 0.11 UI of the pad eye's middle at
+every corner, where the fixed code 24 of the first lane sat 0.35 UI early at fast.  The
+operating point comes from source stepping at every corner (1.2 to 1.9 CPU s; the
+transient fallback of the first lane is gone, doc/failures.rst item 41).  A short run
+proves no low error rate.
 
-At fast the driver's pull-down reads 33.2 ohm at the write's low level (about 0.45 V at
-the pad), 2 % under the -15 % bound; the pad bench's figure at mid-swing, the one the
-plan binds, is 34.4 ohm.  The data clock's place against the eye moves by +0.27 UI at
-slow and -0.21 UI at fast (the clock path's delay); code 24 keeps every corner inside
-the tt scan's error-free codes.  The offset is taken at the data clock's pin; the
-slicers' aperture centre sits 119 / 130 / 110 ps (0.19 / 0.21 / 0.18 UI) before it at
-tt / slow / fast (sampler bench), so the decision is taken about -0.16, +0.09 and
--0.35 UI from the eye's middle.  At fast that is close to the early edge of the
-0.69 UI noiseless eye: the lane reads no error there, but the fixed code leaves little
-margin at fast until the logic's training sets the code at each corner (no scan was run
-at slow or fast).
-
-Read energy by block group (tt, same run; the plan's section 9 budget in brackets):
+Read energy by block group (the same runs; the plan's section 9 budget in brackets):
 
 ==================================  ======  ======  ======  ===========
 group (supply pin)                  tt      slow    fast    plan (tt)
 ==================================  ======  ======  ======  ===========
 termination (vddq_term)             4.45    3.73    5.25    4.5
-interpolators + cml2cmos (vdd_pi)   2.01    1.56    2.66    2.2
+interpolators + cml2cmos (vdd_pi)   2.01    1.53    2.58    2.2
 clock buffers (vdd_ck)              0.24    0.21    0.27    0.3
-samplers + DACs (vdd_samp)          1.18    0.94    1.51    0.5
+samplers + DACs (vdd_samp)          1.17    0.93    1.50    0.5
 deserialisers + dividers (vdd_des)  0.15    0.14    0.18    1.0
 vref (vddq_vref)                    0.09    0.08    0.11    0.1
-TX clocks idle, ser, mux (vdd_tx)   0.33    0.29    0.39    0.6
+TX clocks idle, ser, mux (vdd_tx)   0.33    0.29    0.40    0.6
 driver and ESD (vddq_drv)           0.00    0.00    0.00    --
-total                               8.45    6.95    10.37   9.2 (18)
+total                               8.44    6.91    10.28   9.2 (18)
 ==================================  ======  ======  ======  ===========
 
 The samplers' line exceeds the plan's 0.5 pJ/bit (the limiting preamplifiers of the
 third sampler design); the total meets the row (18) and the stretch (12) at tt.
 
-The read figures are counts of 64 bits each: a short run proves no low error rate.
-The eyes at the pads are noiseless (no noise source in a transient); the statistical
-eye at 1e-12 belongs to the model, which is not built yet.
+Idle and wake
+-------------
+
+In idle the logic lowers en_term, en_clk and en_samp: the termination, both
+interpolators with their converters and both sampler groups switch off, and the
+frequency integrator keeps the code moving with the drift.  VREF stays on.  Supply
+currents and enable-to-settled times from the model bench's block runs (``make model``,
+schematic, 2026-12-20):
+
+==============================  ============  ============  ============
+figure                          tt            slow          fast
+==============================  ============  ============  ============
+interpolators off / on (uA)     14.1 / 2573   14.8 / 2095   7.5 / 3234
+samplers off / on (uA)          0.06 / 1377   0.72 / 1123   0.01 / 1695
+termination off (uA)            0.013         0.14          0.005
+PI / cml2cmos settle (ns)       25.1 / 16.1   37.8 / 19.1   13.7 / 11.2
+term / samplers settle (ns)     1.1 / 14.4    1.1 / 18.3    0.9 / 11.7
+VREF settle, if switched (ns)   121           128           99
+model.wake_us (model)           1.72          1.40          1.40
+==============================  ============  ============  ============
+
+In idle the IP draws about 20 uW plus VREF's 143 uW at tt, 1.2 % of the 13.5 mW of a
+read.  model.wake_us is the time from the idle input falling to the first of 500
+error-free words on the model's lane, with restart waits derived from the settle
+times above; the loop re-acquires with its gear and re-aligns the words.
+
+The model: statistical eye of a byte
+------------------------------------
+
+Run: ``make model CORNER=C`` (``python3 benches/model_lane.py model --corner C
+--plot``), the same script as bench ``model``; model, 2026-12-20.  The eye is built
+from the read edge responses measured at the slicer input (double-edge, the skin
+tail carried until its cursors fall under 10 uV), both neighbours' crosstalk, 1 mV rms
+noise and 0.02 UI rms random jitter, at a bit error rate of 1e-12; these are the
+model's assumptions, so a rate from it is an estimate.  Eight DQ bits are drawn with a
+fixed seed, each with its own arrival phase against WCK (so its own interpolator codes
+and their measured errors) and its own residual offsets (uniform within half the trim
+DAC's largest step).  Height: the worst bit, twice the smaller distance from its
+threshold to the inner contours, over the loop's dither (half the peak-to-peak code
+the logic showed in the same run) and the slicers' window 2 v* / slope around the lock
+point.  Width: the worst bit, the contour's opening at its threshold less that window.
+doc/notes/model.rst has the equations.
+
+====================================  ========  ========  ========  ==========
+figure                                tt        slow      fast      limit
+====================================  ========  ========  ========  ==========
+model.eye_height_mv (worst bit)       84.6      126.8     22.7      >= 100
+model.eye_width_ui (worst bit)        0.457     0.456     0.356     >= 0.4
+tallest opening at VREF (mV)          172       201       113       --
+dither used (codes, +-)               1.48      1.39      1.78      1 (plan)
+slicer window (ps)                    23.0      27.1      22.6      --
+v* (mV)                               7.7       10.4      6.2       --
+model.training_us                     3.25      3.57      3.25      <= 100
+model.tracking_errors / bits          0/64000   0/64000   0/64000   0, >= 64000
+model.ramp_ui_per_us                  0.05      0.05      0.05      >= 0.05
+model.wake_us                         1.72      1.40      1.40      <= 2
+block runs (CPU s)                    155       145       159       --
+====================================  ========  ========  ========  ==========
+
+Pictures: ``doc/img/model_eye_tt.png``, ``model_eye_slow.png``, ``model_eye_fast.png``
+(the eye with its contours at 1e-3, 1e-6 and 1e-12 and the data sample's range) and
+``doc/img/training_tt.png`` (code and net votes against time: training, the ramp,
+idle, wake).  The height misses at tt and fast and the width at fast: the loop centres
+the data sample in time, about 0.1 UI before the tallest point of the lopsided eye, and
+at fast VREF sits under the eye's centre (doc/failures.rst item 66, signoff/pending).
+
+The logic
+---------
+
+Run: ``make logic`` (``python3 benches/logic_bench.py``, bench ``logic``): the logic
+under cocotb on Icarus 13 with the model's lane at tt (model/params_tt.json, generated
+by ``python3 -m blams.blocks --corner tt``), 2026-12-20, about 25 CPU s.  RTL and model.
+
+==== ============================================ ===========================================
+case what                                         figures
+==== ============================================ ===========================================
+1    training from reset to done                  3.2 to 3.6 us
+2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 2.8 to 3.1 codes p-p,
+                                                  loop latency 8 words
+3    10 us idle in the drift, then wake           wake 1.4 to 1.7 us, code within 3.2 codes
+4    offset beyond the trim range on one slicer   cal_fail after 1.33 us
+5    DRAM silent                                  lock_fail after 11.34 us
+6    recovered clock at 18 phases against clk100  0 words dropped or repeated of 35920
+7    16 divider rotations                         16 aligned bit for bit
+8    burst from another seed (0x5F)               align_fail after 3.78 us
+9    registers                                    0 errors in 41 checks
+10   calibration with 1 mV rms noise              same codes as without noise
+11   16:8 stage                                   0 errors, bit 0 first
+R    reset test                                   0 output bits x or z
+==== ============================================ ===========================================
+
+logic.failures = 0, logic.cases = 11, logic.reset_unknown_outputs = 0.  ``make
+synth``: Yosys (read_slang, generic synthesis) finds no latch.  The register map, the
+sequencer's time-outs and the loop's equations are in doc/notes/logic.rst.
+
+Residual offset after trim
+--------------------------
+
+Run: bench ``offset`` (``make offset CORNER=C``, ``signoff sim signoff/blams.toml
+offset --samples 20``): both sampler phases from the vref cell, the calibration's SAR on
+transistors with one decision a step, then each slicer's trip point at the code reached;
+20 mismatch samples (the kit's mismatch libraries, seeds 1 to 20), schematic,
+2026-12-20.
+
+==============================  ======  ======  ======
+figure                          slow    fast    limit
+==============================  ======  ======  ======
+offset.residual_mv (worst)      2.3     3.1     <= 12
+codes reached                   -10..11 -7..8   +-31
+CPU a sample (s)                16      23      60 (plan)
+==============================  ======  ======  ======
+
+The residual is about one trim step at most, since the SAR truncates.
 
 Read sampling-phase scan
 ------------------------
@@ -104,61 +214,67 @@ code      read errors   data clock vs eye middle (UI)
 41        3             -0.44 (+0.56)
 ========  ============  ================================
 
-Codes 13 to 37 read no error (0.75 UI of sampling phase); the middle is 25.  The
-clock path moves the sampling phase by about +8.7 codes at slow and -6.7 at fast, so
-the lane bench's fixed CODE_D is 24 (about 4 codes from either end of the tt window at
-every corner) until the logic's training exists.  The scan ran with the samplers'
-third design.
+Codes 13 to 37 read no error (0.75 UI of sampling phase); the middle is 25, next to
+the 24.4 (and 56.4, one UI on) where the model's loop locks at tt and the 56 the logic
+found.  The scan ran with the samplers' third design and the fixed code of the first
+lane; ``make lane`` now runs on the logic's codes.
 
 Samplers (one phase: data and edge slicers)
 -------------------------------------------
 
-Run: ``make sampler CORNER=c`` (``benches/sampler_bench.py``), schematic; the plan's
-section 5 definitions (100 ps bench edge, VREF +- 100 mV, C2Q at the StrongARM outputs
-after an opposite decision, 10 % push-out).  Design: input mux, three-stage limiting CML
-preamplifier with the trim DAC on its first stage, StrongARM, NOR SR latch.
+Run: ``make sampler CORNER=c`` (``benches/sampler_bench.py``), schematic, 2026-12-20,
+with the enable pin high; the plan's section 5 definitions (100 ps bench edge, VREF +-
+100 mV, C2Q at the StrongARM outputs after an opposite decision, 10 % push-out).
+Design: input mux, three-stage limiting CML preamplifier with the trim DAC on its first
+stage, StrongARM, NOR SR latch; an enable opens the bias reference and pulls the tail
+line low.
 
 =====================  ===========  ===========  ===========  ======================
 figure                 tt           slow         fast         limit / budget
 =====================  ===========  ===========  ===========  ======================
-deadzone_ps (edge)     46.8         65.6         37.8         <= 30 at slow: missed
-setup_ps / hold_ps     142.7/-90.9  163.0/-91.5  128.8/-87.4  small, equal: missed
-aperture_centre_ps     -119.3       -130.2       -109.9       --
-aperture_skew_ps       0.20         0.11         0.13         <= 15 at slow
-c2q0_ps                84.8         115.5        64.4         <= 250 at slow
-tau_ps                 33.8         55.3         22.7         --
-c2q0_over_tau          2.51         2.09         2.83         >= 14 at slow: missed
-threshold_mv (v*)      7.8          11.2         6.4          --
+deadzone_ps (edge)     47.3         66.3         38.1         <= 30 at slow: missed
+setup_ps / hold_ps     143.1/-90.9  163.6/-91.5  129.1/-87.4  small, equal: missed
+aperture_centre_ps     -119.5       -130.5       -110.0       --
+aperture_skew_ps       0.19         0.07         0.12         <= 15 at slow
+c2q0_ps                84.8         115.4        64.4         <= 250 at slow
+tau_ps                 33.8         55.4         22.8         --
+c2q0_over_tau          2.51         2.08         2.83         >= 14 at slow: missed
+threshold_mv (v*)      7.9          11.4         6.5          --
 qout_c2q_ps            219.9        304.3        161.6        ~300 at slow
-trim_lsb_mv            2.49         2.24         2.98         <= 4
-trim_range_mv          74.5         66.8         90.6         >= 5 sigma (~38, est.)
-inp cap (fF)           36.3         34.2         38.8         <= 40 (plan)
-vref / clock pin (fF)  47.2 / 7.5   45.6 / 7.1   49.4 / 7.8   --
-power_uw (one phase)   962          764          1222         --
+trim_lsb_mv            2.48         2.24         2.98         <= 4
+trim_range_mv          74.3         66.6         90.4         >= 5 sigma (~38, est.)
+inp cap (fF)           36.3         34.1         38.8         <= 40 (plan)
+vref / clock pin (fF)  47.2 / 7.5   45.5 / 7.1   49.4 / 7.8   --
+power_uw (one phase)   956          758          1216         --
 =====================  ===========  ===========  ===========  ======================
 
 The dead zone misses after three recorded attempts (doc/failures.rst, items 1 to 3:
-about 75, 134.5 and 65.6 ps at slow); the row stays pending with the best figure.
+about 75, 134.5 and 65.6 ps at slow); the enable's reference switch (10 mV at 28 uA)
+added 0.7 ps at slow.  The row stays pending with the best figure.
 
 Interpolators and clock path
 ----------------------------
 
-Run: ``make pi CORNER=c`` (``benches/pi_bench.py``): both interpolators through
-cml2cmos and clkbuf, all 64 codes, phase at the clkbuf output against WCK I;
-monotonicity with each step wrapped into (-180, 180] deg and the 64 steps summing to
-+360 deg (design review R12).  Schematic.
+Run: ``make pi CORNER=c`` (``benches/pi_bench.py``), schematic, 2026-12-20: both
+interpolators through cml2cmos and clkbuf into their lane loads, stepped through all 64
+codes in one transient (four WCK periods a code, the model's block deck); phase at the
+clkbuf output against WCK I; monotonicity with each step wrapped into (-180, 180] deg
+and the 64 steps summing to +360 deg (design review R12).  ``--full`` runs the first
+bench (one settled slot a code, 109 CPU s at tt here, INL 4.13 deg); the short one took
+110 CPU s at tt.
 
 ==========================  ========  ========  ========  ==================
 figure                      tt        slow      fast      limit / budget
 ==========================  ========  ========  ========  ==================
 codes                       64        64        64        64
 nonmonotonic_steps          0         0         0         0
-inl_deg                     4.13      3.95      4.52      15 at slow (8 design)
-rel_inl_deg                 0.21      0.19      0.27      4 (design)
-duty_err_pct                0.26      0.36      0.18      1.6 (design)
-pi_swing_mv                 377       308       446       300 (design)
-settle_ns                   17.5      26.4      17.3      200 at slow (design)
-delay at code 0 (ps)        524       697       396       --
+inl_deg                     3.95      3.91      4.37      15 at slow (8 design)
+rel_inl_deg                 0.19      0.16      0.33      4 (design)
+step min / max (deg)        4.1/6.9   4.3/7.8   3.7/7.6   > 0
+duty_err_pct                0.40      0.49      0.31      1.6 (design)
+pi_swing_mv                 375       306       444       300 (design)
+settle_ns                   23.8      37.8      13.7      200 at slow (design)
+delay at code 0 (ps)        517       685       390       --
 ==========================  ========  ========  ========  ==================
 
 Pad node, termination, driver
@@ -187,7 +303,8 @@ Serialiser, deserialisers, VREF
 
 Run: ``make serdes CORNER=c`` (``benches/serdes_bench.py``), schematic: TX 96 bits
 through ser8to2 and mux2to1, RX 4 words through four des1to8 and rxclk, with bench
-clocks.  ``make vref CORNER=c``.
+clocks.  ``make vref CORNER=c``; the VREF settling row is of 2026-12-20, with the
+9.6 pF decap (doc/failures.rst item 57).
 
 ==============================  ========  ========  ========  ===================
 figure                          tt        slow      fast      budget
@@ -200,9 +317,35 @@ RX power (uW)                   274       244       311       1.0 pJ/bit (1.6 mW
 TX idle power (uW)              90        79        103       0.6 pJ/bit
 vref (mV)                       839.7     798.6     881.6     0.70 VDDQ
 vref / VDDQ                     0.6997    0.7005    0.6997    0.70
-vref settle to 1 mV (ns)        126       135       103       < 200
+vref settle to 1 mV (ns)        120       128       98        < 200
 vref power (uW)                 142.5     --        --        0.1 pJ/bit
 ==============================  ========  ========  ========  ===================
+
+Crossed corners
+---------------
+
+Run: ``make crossed`` (``benches/crossed.py``), each block bench once at four crossings
+the specification's ranges allow, outside CI, with the project's own corner table;
+schematic, 2026-12-20, 1220 CPU s.  doc/notes/crossed.rst has every figure.
+
+=============  ==============================  ==============================================
+crossing       corner                          result
+=============  ==============================  ==============================================
+slow_cold      ss, wcs, 1.14 V, -40 C          pre-driver skew 52.2 ps (15); dead zone 48.2 ps
+fast_hot_lowv  ff, bcs, 1.14 V, 125 C          pre-driver skew 23.4 ps (15), termination
+                                               off-leakage 5.7 uA (1); dead zone 64.5 ps
+ss_bcs         ss, bcs, 1.14 V, 125 C          dead zone 67.9 ps, the widest of all corners
+ff_wcs         ff, wcs, 1.26 V, -40 C          dead zone 40.8 ps
+=============  ==============================  ==============================================
+
+Everything else passes at every crossing: interpolator INL 3.0 to 7.9 deg and no
+backward step, serialiser and deserialisers without error (retiming margins 369 ps and
+more), termination 54 to 65 ohm, driver 36 to 44 ohm, pad node 467 to 490 fF, VREF
+settling 66 to 191 ns.  Mended on the way: VREF's decap (200.5 ns at ff_wcs), the
+serdes decks' operating point at ss and -40 C, and the interpolator deck's dwell; the
+two crossings that a locked corner can state (slow at -40 C; fast at 125 C and 1.14 V)
+are project rows of the sign-off, and the pre-driver skew and the termination's
+leakage there stand in signoff/pending.
 
 Channel (bench part)
 --------------------
@@ -225,7 +368,5 @@ Picture: ``channel/channel.png`` (loss and FEXT against frequency, model and lad
 Not built yet
 -------------
 
-The logic (SystemVerilog), the model (NumPy, a byte of 8 DQ bits), the cocotb loops,
-the offset (mismatch) bench, the sampler group's layout and extraction, idle mode and
-wake, the OpenROAD flow of the logic and the four planted faults: each stands in
-signoff/pending with its reason.
+The sampler group's layout and extraction (with its planted layout fault) and the
+logic's OpenROAD flow: each stands in signoff/pending with its reason.

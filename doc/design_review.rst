@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and got
 only the requirements and the plan; they worked concrete cases through it by hand (no
 circuit was simulated) and reported faults with their failing cases.  A second review
-of the plan and the specification added two cases (R12, R13).  This table is the
+of the plan and the specification added two cases (R12, R13).  A third review, of the
+lane as first landed and of the work planned after it, added R14 to R18.  This table is the
 project's record of each finding: the failing case, its severity, the fix taken in the
 plan or the design, and the test or run that covers it.  "Covered" names a run that
 exists and has been run; "planned" names the part that will carry it.
@@ -24,9 +25,8 @@ exists and has been run; "planned" names the part that will carry it.
      - serious
      - 8 entries, the writer never stalls, reading starts at a fill of 4; its
        occupancy is counted in the loop latency.
-     - Planned (logic): cocotb case sweeping the recovered clock's phase against
-       clk100 (at least 8 phases), thousands of words, none dropped or repeated.
-       Not built.
+     - Covered: logic bench case 6 (``make logic``) runs the FIFO at 18 phases of the
+       recovered clock against clk100, 35920 words, none dropped or repeated.
    * - R2
      - Word alignment by the self-syncing PRBS-7 checker: every shift of PRBS-7 obeys
        the same recurrence, so all 16 rotations show no error and alignment is never
@@ -36,10 +36,10 @@ exists and has been run; "planned" names the part that will carry it.
        compares with a local seeded generator over 16 rotations and 2 word offsets;
        the self-syncing checker only counts errors; prbs_fail status; realign after
        wake.
-     - Planned (logic): cocotb case over all 16 divider rotations, bit for bit; a
-       wrong-seed case that must end in align_fail.  Not built.  The lane bench
-       compares every read bit with the seeded sequence sent (blams/prbs.py, the
-       seeds of the plan's section 10).
+     - Covered: logic bench case 7 aligns all 16 divider rotations bit for bit; case 8
+       (a burst from seed 0x5F) ends in align_fail.  A seed fewer than 32 bits away
+       in the sequence (0x55, 0x2A, 0x33 are 6, 7 and 14 bits from 0x7F) aligns at a
+       shifted word, which the search window cannot tell apart (doc/notes/logic.rst).
    * - R3
      - Dead zone at 10 % C2Q push-out is 100 ps exp(-0.1 C2Q0/tau); a usual
        StrongARM + NAND SR latch (C2Q0 about 7.5 tau) gives about 47 ps at slow
@@ -60,9 +60,10 @@ exists and has been run; "planned" names the part that will carry it.
      - Dither +-1 code (proportional step 1/8 code a word); data-to-edge relative
        error of the PIs at codes c and c+16 <= 4 deg; duty error +-10 ps effective;
        placement <= 0.10 UI; model height at the worst phase of the dither range.
-     - Covered for the interpolators: pi bench prints rel_inl_deg and duty_err_pct at
-       tt, slow and fast.  Planned: model bench over the dither range, cocotb
-       tracking case printing the dither (logic, model).
+     - Covered: pi bench (rel_inl_deg, duty_err_pct); logic bench case 2 prints the
+       dither (2.8 to 3.2 codes peak-to-peak at the pins with a step of 1/16 code,
+       above the +-1 code budget); bench model takes the height over the dither the
+       logic shows at its corner.
    * - R5
      - Wake after 10 us of idle in a 0.05 UI/us drift leaves the code 16 codes off;
        acquisition promised in under 5 us misses the 2 us row; no analog restart time
@@ -71,9 +72,9 @@ exists and has been run; "planned" names the part that will carry it.
      - The frequency integrator keeps advancing in idle; acquisition from <= 16 codes
        in <= 1.2 us; enable-to-settled times of PI, cml2cmos, term and vref measured
        at slow and fed to the model.
-     - Covered in part: pi bench prints settle_ns (enable to phase within 2 deg).
-       Planned: cocotb wake case, model.wake_us at every corner (logic, model, idle
-       mode).
+     - Covered: logic bench case 3 (10 us idle in the drift, wake 1.40 us at tt, the
+       code within 3.2 codes of the drift); bench model prints model.wake_us at every
+       corner from the enable-to-settled times of its own block runs.
    * - R6
      - term60 and drv40 at +-15 % over corners leave the MOS switch <= 10 % of each
        leg: about 400 fF of drains, 500 fF at the pad against a 200 fF budget.
@@ -92,21 +93,24 @@ exists and has been run; "planned" names the part that will carry it.
      - minor
      - Eye-height budget in the plan's section 3, height measured about the real
        threshold; VREF training is later work.
-     - Planned (model): model.eye_height_mv at the fast corner.
+     - Covered: bench model at fast.  The finding held: the byte's eye height at
+       fast is the worst of the three corners (signoff/pending).
    * - R8
      - Loop latency is about 8 words, not 6; a 1-code step every word dithers
        +-8 codes.
      - minor
      - Latency recounted; proportional step 1/8 code a word; frequency integrator
        with >= 8 fractional bits.
-     - Planned (logic): cocotb tracking case printing dither and latency.
+     - Covered: logic bench case 2 measures a latency of 8 words (a step of the code
+       override to the first vote it turns) and prints the dither.
    * - R9
      - The offset bench with 64 decisions a SAR step costs 80 to 120 core-minutes for
        40 samples.
      - minor
      - One decision a SAR step on transistors; the 64-decision majority is tested in
        cocotb with noise.
-     - Planned (offset bench): time per sample in its log; CI time in the README.
+     - Covered: bench offset, one decision a SAR step on transistors, 16 to 23 CPU s a
+       sample; logic bench case 10 runs the 64-decision majority with 1 mV of noise.
    * - R10
      - Read energy lines: the deserialisers cost about 1.0 pJ/bit, not 0.6; clock
        buffers about 0.3, not 1.0.
@@ -123,8 +127,8 @@ exists and has been run; "planned" names the part that will carry it.
      - minor
      - The sampler bench prints the push-out threshold v* in mV; the model converts
        it with the lane's own slope.
-     - Covered: sampler bench prints threshold_mv (7.8 mV at tt, 11.2 mV at slow).
-       Planned: the model reads it.
+     - Covered: sampler bench prints threshold_mv; bench model measures v* in its own
+       block run and turns it into time with the lane's slope at VREF.
    * - R12
      - The interpolator monotonicity test passes backward steps: with
        phase(c+1) - phase(c) taken mod 360, a step of -2 deg at a quadrant boundary
@@ -144,4 +148,52 @@ exists and has been run; "planned" names the part that will carry it.
      - The model computes 8 DQ bits, each with its own neighbours, residual offset and
        interpolator error, and reports the worst bit as model.eye_height_mv and
        model.eye_width_ui.
-     - Planned (model): not built; stands in signoff/pending as a project row.
+     - Covered: bench model draws 8 bits (fixed seed), each with its own arrival
+       phase, interpolator codes and residual offsets, and reports the worst.
+   * - R14
+     - The samplers had no enable: the bias reference and the three-stage chains draw
+       about 0.66 mA at tt (0.8 mW of the block's 0.96 mW) with or without a clock, so
+       idle cannot reach 5 % of read power, and a port added after the layout means a
+       redraw.
+     - serious
+     - An enable pin ``en`` on lane/samplers.sp: off, a PMOS switch opens the bias
+       reference and an NMOS pulls the tail line to vss.  lane.sp routes it as
+       ``en_samp``.
+     - Covered: bench model's block run measures the sampler group off and on
+       (0.06 uA against 1.38 mA at tt); the sampler and offset benches run with
+       ``en`` high.
+   * - R15
+     - Benches share no results, so bench lane repeats the block runs, the model and
+       cocotb before its transient; with the full sampler and PI benches (320 to 530 s
+       a corner each) CI passes 45 minutes.
+     - serious
+     - Lean block runs inside the model script (PI phase in one transient stepping the
+       code; v*, C2Q0 and aperture in one short deck), at most 5 CPU minutes a corner;
+       the lane's operating-point fallback at fast fixed at its cause.
+     - Covered: blams/blocks.py (four short decks, 120 to 160 CPU s a
+       corner); the pi bench uses the same one-transient deck; the lane's operating
+       point takes 1.2 to 1.9 CPU s at every corner (doc/failures.rst item 41).
+   * - R16
+     - Crossed corners as a [[corner]] in a sign-off configuration would judge every
+       locked row there, and a configuration without locked limits fails the lock.
+     - serious
+     - ``make crossed`` with the project's own corner table; a mended case stays as a
+       project row only where ``at`` can state it on a locked corner, else it is listed.
+     - Covered: ``make crossed`` (benches/crossed_corners.toml),
+       results in the datasheet.
+   * - R17
+     - Enable-to-settled times measured by a separate bench cannot reach
+       model.wake_us (benches share no results, and sign-off runs no bench that no row
+       reads).
+     - serious
+     - The model script measures them at each corner in one short transient.
+     - Covered: bench model measures PI, cml2cmos, term, vref and
+       sampler enable-to-settled times at each corner and feeds them to the wake case.
+   * - R18
+     - logic.cases >= 4 is met by count with no tracking or wake case, so a planted
+       fault in the loop filter or the idle path is seen only by the long model rows.
+     - serious
+     - The logic bench runs the 0.05 UI/us ramp and the idle-then-wake case too, each
+       printing its own pass figure.
+     - Covered: logic bench cases 2 and 3; the planted fault
+       tests/faults/logic_idle_coast.patch is caught by case 3.

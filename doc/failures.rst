@@ -68,7 +68,9 @@ Interpolators and clock path
     Fix: 100 fF and 4 kohm (308 mV at slow).
 18. clkbuf first cut: 0.347 pJ/bit for four buffers (budget 0.3).  Fix: 1.5/3 and
     5/10 um stages (0.287 pJ/bit).
-19. pi bench CPU 456 to 530 s a corner against an aim of 300 s.  Open.
+19. pi bench CPU 456 to 530 s a corner against an aim of 300 s.  Fix: the pi bench runs
+    the model's one-transient deck that steps both interpolators through their codes
+    (about 110 CPU s a corner; the long bench stays behind --full).
 
 Pad, termination, driver
 ------------------------
@@ -146,10 +148,21 @@ Lane
     found no figure and the check stopped.  Fix: the goals are gone; the pad budgets
     are the pad bench's, run by `make pad` at each corner (datasheet).
 41. The lane's operating point failed at fast ("timestep too small" after gmin and
-    source stepping).  Cause: the symmetric, self-biased cml2cmos paths and their
-    keeper give a metastable DC solution with high-gain nodes.  Fix: the bench falls
-    back to ngspice's transient operating point (300 ns with the sources held at
-    their t = 0 values, in which vref settles).
+    source stepping) and fell back to a 300 ns transient (about 250 CPU s in CI); at tt
+    and slow it took 17 to 20 s.  Cause: at DC each cml2cmos holds its self-biased
+    stages at their trip point, and the balance of its keeper (cp = cn) is a solution
+    beside its two latched states; there ckd, ckdb and ck800 are high together and the
+    clocked logic behind them is ill-defined (singular matrices at the noise nodes of
+    off PSP devices in the deserialisers).  At fast about 570 nodes are held by leakage
+    alone.  Fix: an .ic holds cp low in the three converters during the operating point
+    (ck low, as with WCK I low at t = 0), source stepping alone, and a pivot threshold
+    of 1e-6: 1.2 to 1.9 CPU s at every corner, the same bits, energy within 0.003 % and
+    eyes within 0.02 mV.  A 1e11 ohm shunt on every node converged at fast but not at tt.
+42. With non-zero trims (3, -2, 0, 5) the lane's trapezoidal transient at tt stopped at
+    25.6 ns on "timestep too small", with either operating-point method; trims 1, 0, 0,
+    0 pass, and so does the same deck with a 45 ps step limit, gear or xmu 0.45.  Cause
+    not found.  Fix: the bench reruns such a deck with gear and reports gear_rerun = 1
+    (567 CPU s at tt against 381).
 
 Logic
 -----
@@ -216,3 +229,43 @@ Crossed corners
     node to the rails through off devices only, whose leakage is then too small for a
     DC solution.  A smaller pivot threshold did not help.  Fix: 1 Tohm from every node
     to ground in the serdes decks (figures at tt moved by under 1 ps).
+
+Block runs of the model
+-----------------------
+
+59. The first interpolator slot read 0.5 deg late.  Cause: it still settled from the
+    operating point.  Fix: the first slot is not measured and code 1 is stepped to
+    again at the end.
+60. A one-code step leaves 1 to 1.8 deg after 1 ns.  Fix: a dwell of whole WCK periods
+    per code, each step on its own clock's edge; three periods at the locked corners,
+    but ss devices at -40 C and ff devices with wcs passives still moved 0.8 deg over
+    the last period (limit 0.75), and the enable run of 50 ns was too short for ss at
+    -40 C.  Fix: four periods a code and a 90 ns enable run (INL 3.95 deg at tt against
+    4.13 from the full bench).
+61. The real sampler and flop loads on the four clocks made the PI deck cost 121 to
+    142 CPU s.  Fix: a capacitor per clock equal to the charge the real cells draw up
+    to mid-rail at the same corner (phases within 0.06 to 0.27 deg of the real loads at
+    tt); a first equivalent from the total charge made the clocks 0.3 to 0.7 deg late.
+62. With 5 ps steps of the data edge the sampler deck lost the falling-data hold
+    boundary at fast.  Fix: 4 ps steps.
+63. The sampler bias read 80 ns to settle.  Cause: VREF settled at the same time.  Fix:
+    the measured slicers run from a VREF already on.
+64. The read responses were 5 mV off on the edge and 3.6 mV off on the crosstalk peak
+    at default tolerances.  Fix: trtol = 0.3, at about the same cost.
+65. The sampler bench lost its clock edges at every crossed corner after its own copy
+    of crossings() was replaced by the shared one.  Cause: the copy's default was
+    rising edges only, the shared one's both.  Fix: rising edges asked for by name.
+
+The read eye of the byte (model)
+--------------------------------
+
+66. First model of the byte over the loop's own dither (about +-1.4 to +-1.8 codes):
+    eye height 84.6 mV at tt and 22.7 mV at fast against 100 mV, width 0.356 UI at fast
+    against 0.4 (126.8 mV and 0.456 UI at slow).  Cause: the channel's skin tail makes
+    the eye lopsided, so the Alexander loop, which centres the data sample between the
+    median crossings, samples about 0.1 UI before the eye's tallest point (172 mV at tt
+    there, 85 mV over the dither and the slicers' 23 ps window); at fast VREF also sits
+    under the eye's centre (design review R7) and the eye at VREF is 0.39 UI wide.  The
+    data and edge interpolators are 90 degrees apart by requirement, so the remedy is in
+    the read path's response (less ISI ahead of the slicers) or a trimmed termination.
+    Open.

@@ -276,3 +276,14 @@ def test_clock_phase_rejects_bad_input():
         m.clock_phase(t, noise, 0.0, 0.0, 1.25e-9, 0, 20e-9)              # no clock
     with pytest.raises(m.MeasureError):
         m.clock_phase(t, np.sin(t * 5e9), 0.0, 0.0, 0.0, 0, 20e-9)       # no period
+
+
+def test_nearest_edges_known_times_and_tolerance():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t % 2e-9) < 1e-9, 0.0, 1.2)          # rising at 1, 3, 5 ... ns
+    got = m.nearest_edges(t, v, 0.6, [3.01e-9, 0.98e-9], 50e-12)
+    assert got == pytest.approx([3e-9, 1e-9], abs=2e-12)
+    with pytest.raises(m.MeasureError):
+        m.nearest_edges(t, v, 0.6, [2.0e-9], 50e-12)     # a falling edge is not near
+    with pytest.raises(m.MeasureError):
+        m.nearest_edges(t, np.zeros_like(t), 0.6, [1e-9], 50e-12)

@@ -29,79 +29,85 @@ devices, rppd and rhigh resistors, cap_cmim capacitors and ESD diodes, run in ng
 
 ## Results
 
-All figures are from ngspice 45 on the kit's models; "schematic" means hand-written
-netlists with junction areas and wire-load estimates (no layout is drawn yet).  "signoff
-run" is `signoff run signoff/blams.toml` in CI on a clean clone (2026-12-20); the make
-targets named ran on 2026-12-19.  doc/datasheet.rst has the full tables;
-doc/img/eyes_tt.png and doc/img/margin_tt.png are the lane's eyes and read scan.
+"Schematic" figures are from ngspice 45 on the kit's models with hand-written netlists
+(junction areas and wire-load estimates; no layout is drawn yet); "model" figures are
+from the NumPy model fed by transistor block runs at the same corner, with the logic
+(SystemVerilog under cocotb on Icarus) closing its loops around it.  Runs named
+"signoff run" are `signoff run signoff/blams.toml` in CI on a clean clone; the other runs
+are the make targets named, run on 2026-12-20.  doc/datasheet.rst has the full tables.
 
-| figure | value | limit | corner | source | run |
-|---|---|---|---|---|---|
-| lane.errors (read + write) | 0 (0 slow, 0 fast) | 0 | tt, slow, fast | schematic | signoff run, bench lane |
-| lane.read_errors / write_errors | 0 / 0 | 0 | tt, slow, fast | schematic | signoff run, bench lane |
-| lane.bits compared | 128 | >= 128 | tt, slow, fast | schematic | signoff run, bench lane |
-| lane.read_energy_pj_per_bit | 8.45 (6.95 slow, 10.37 fast) | <= 18 at tt (stretch 12) | tt | schematic | signoff run, bench lane |
-| read eye at the IP pad, noiseless | 344 mV, 0.78 UI | -- | tt | schematic | signoff run, bench lane |
-| write eye at the DRAM pad, noiseless | 286 mV, 0.70 UI | -- | tt | schematic | signoff run, bench lane |
-| termination / driver pull-down in the lane | 59.0 / 39.1 ohm | 60 / 40 +-15 % | tt | schematic | signoff run, bench lane |
-| error-free read codes (5 to 41, step 4) | 13 to 37 (7 of 10); lane at 24 | -- | tt | schematic | `make margin` |
-| pad.cap_ff | 474.7 (487.6 slow) | <= 500 (plan) | tt, slow | schematic | `make pad` |
-| sampler.deadzone_ps | 46.8 (65.6 slow) | <= 30 at slow | tt, slow | schematic | `make sampler` |
-| sampler.threshold_mv (v*) | 7.8 (11.2 slow) | -- | tt, slow | schematic | `make sampler` |
-| sampler.c2q0_ps / tau_ps | 84.8 / 33.8 | C2Q0 <= 250, ratio >= 14 (plan) | tt | schematic | `make sampler` |
-| sampler.setup_ps / hold_ps | 142.7 / -90.9 | small, equal (plan) | tt | schematic | `make sampler` |
-| sampler.aperture_skew_ps | 0.2 (0.1 slow) | <= 15 at slow | tt, slow | schematic | `make sampler` |
-| pi.inl_deg | 4.13 (3.95 slow) | <= 15 at slow | tt, slow | schematic | `make pi` |
-| pi.nonmonotonic_steps / codes | 0 / 64 | 0 / 64 | tt, slow, fast | schematic | `make pi` |
-| pi.rel_inl_deg | 0.21 | <= 4 (plan) | tt | schematic | `make pi` |
-| channel loss / FEXT at 800 MHz | -5.99 / -29.89 dB | 6.0 +-0.2 / -30 +-1 dB | -- | model and ladder | `make channel` |
+| figure | tt | slow | fast | limit | source | run |
+|---|---|---|---|---|---|---|
+| lane.errors (read + write, 128 bits) | 0 | 0 | 0 | 0 | schematic | signoff run, bench lane |
+| codes the logic found (code_d; trims) | 56; 0 | 50; 0 | 63; 0 | -- | model + logic | bench lane |
+| lane.read_energy_pj_per_bit | 8.44 | 6.91 | 10.28 | <= 18 at tt (stretch 12) | schematic | bench lane |
+| lane.eye_height_error_pct (model vs lane) | 0.26 | 0.57 | 0.22 | <= 20 | model, schematic | bench lane |
+| model.eye_height_mv (byte, 1e-12) | 84.6 | 126.8 | 22.7 | >= 100 | model | bench model |
+| model.eye_width_ui (byte, 1e-12) | 0.457 | 0.456 | 0.356 | >= 0.4 | model | bench model |
+| model.training_us | 3.25 | 3.57 | 3.25 | <= 100 | model + logic | bench model |
+| model.tracking_errors / bits (0.05 UI/us) | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0 / >= 64000 | model + logic | bench model |
+| model.wake_us | 1.72 | 1.40 | 1.40 | <= 2 | model + logic | bench model |
+| offset.residual_mv (20 samples) | -- | 2.3 | 3.1 | <= 12 | schematic | bench offset |
+| sampler.deadzone_ps | 47.3 | 66.3 | -- | <= 30 at slow | schematic | `make sampler` |
+| sampler.aperture_skew_ps | 0.19 | 0.07 | -- | <= 15 at slow | schematic | `make sampler` |
+| pi.inl_deg / nonmonotonic_steps | 3.95 / 0 | see datasheet | see datasheet | <= 15 at slow / 0 | schematic | `make pi` |
+| logic.failures / cases / reset_unknown_outputs | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | bench logic |
 
-Not met: the dead zone (65.6 ps at slow after three recorded attempts), the samplers'
-equal setup and hold, the lane's CPU in CI (853 to 1014 s at tt against the plan's 900
-s), and everything not built yet (logic, model, offset bench, layout, idle mode, flow,
-faults); signoff/pending lists each with its reason.
+Not met: the read eye's height (tt, fast) and width (fast) in the model, the dead
+zone (after three recorded attempts), the plan's sampler and loop-dither budgets, two
+plan budgets at crossed corners, and what is not built yet (the sampler layout and its
+fault, the logic's OpenROAD flow); signoff/pending lists each with its reason and
+figure.
 
 ## Set up and run (fresh machine)
 
-Two commands, each setting up what it needs (Python packages from PyPI; ngspice 45 and
-the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
+Two commands, each setting up what it needs (Python packages from PyPI, pinned in
+requirements.txt; ngspice 45, Icarus Verilog, Yosys with read_slang and the IHP SG13G2
+kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
 
-    make lane      # set-up, then the lane transient at typical (the main job)
+    make lane      # set-up, then the lane at typical, trained by its own logic (main job)
     make test      # set-up, then the project's tests (pytest)
 
-`make lane` runs `benches/lane_bench.py` at tt: one ngspice transient of the whole lane
-on transistors with the channel and the DRAM bench, then prints the figures. At tt it
-costs 886 CPU s of ngspice when it runs alone on the machine and 853 to 1014 s in two CI
-runs beside the other benches (723 to 847 s at slow, 1082 to 1280 s at fast, of which
-about 250 s is the operating point; about 2000 PSP devices over 106 ns of transient,
-with trapezoidal integration), against the plan's 15 minutes (900 s). `make eyes` draws
-the eyes of the last `make lane` run. CI, whose signoff run simulates the lane at three
-corners in parallel, took 19 to 22.5 minutes on 8 cores (1100 to 1300 s of it the
-signoff run).
+`make lane` runs `benches/model_lane.py lane` at tt: the lean block runs on transistors
+(about 160 CPU s), the model, the logic under cocotb on the model's lane (training,
+64,000 bits of a 0.05 UI/us ramp, idle and wake; about 10 CPU s), then one ngspice
+transient of the whole lane on the codes the logic found (about 310 CPU s on the
+machine of 2026-12-20), and prints every figure.  `make model` stops before the lane
+transient and draws doc/img/model_eye_<corner>.png and doc/img/training_<corner>.png.
 
-Other targets: `make channel` (build and check the channel), `make sampler`, `make pi`,
-`make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`), `make tables`
-(gm/ID and delay tables), `make margin` (read sampling-phase scan), `make signoff`.
+Other targets: `make logic` (the logic bench), `make synth` (Yosys, no latch),
+`make offset CORNER=slow|fast` (the mismatch run), `make channel`, `make sampler`,
+`make pi`, `make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`),
+`make crossed` (every block bench at the four crossed corners, outside CI), `make
+margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
+
+## CI time
+
+CI_TIME_PLACEHOLDER
 
 ## Sign-off
 
 The project needs the `signoff` command (installed on the machine, not part of this
 repository).  `signoff run signoff/blams.toml` runs the benches at the corners of the
 locked limits (signoff/blams.limits.toml, an equal copy of the specification's) and
-judges every row.  Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`, each with its reason.
-CI (`.ci/run`) installs what the project uses, runs `make test`, runs `signoff run`
-whole on each configuration in signoff/ and prints signoff/pending.
+judges every row; it also plants the faults of tests/faults/ in copies.  Only a last
+line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, each with its reason.  CI (`.ci/run`) installs what the
+project uses, runs `make test`, runs `signoff run` whole on each configuration in
+signoff/ and prints signoff/pending.  signoff/samplers.limits.toml, the locked limits of
+the sampler group's layout, is copied from the lock and waits for that layout.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| lane/ | the IP: one block a file (hand-written SPICE with sizing comments), lane.sp ties them |
+| lane/ | the IP's circuits: one block a file (hand-written SPICE with sizing comments), lane.sp ties them |
+| rtl/ | the logic (SystemVerilog, one module a file) and its Yosys script |
+| model/ | the NumPy model: statistical eye of a byte, the time-domain lane, block parameters at tt |
 | channel/ | the scikit-rf RLGC channel builder, its generated ladder and checks |
-| benches/ | lane and block benches (Python driving ngspice), behavioural stand-ins |
-| blams/ | the benches' shared code: ngspice runs, raw files, PRBS-7, measurements |
+| benches/ | lane, model, logic, offset and block benches; benches/blocks/ the model's block decks |
+| blams/ | the benches' shared code: ngspice runs, raw files, PRBS-7, measurements, block runs |
 | sizing/ | gm/ID, delay and switch tables from the sg13_lv models, and their generator |
-| tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs |
+| tests/ | pytest tests; tests/cases/ self-made inputs; tests/faults/ planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | datasheet, design review, failures, design notes per block |
