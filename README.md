@@ -83,7 +83,17 @@ margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+`bash .ci/run` installs what is missing, runs `make test` (about 35 CPU s) and `signoff
+run signoff/blams.toml`.  The lane transients set its length: each corner's bench lane
+repeats the block runs, the model and the logic (150 to 170 CPU s) before its transient
+(250 to 340 CPU s on the machine of 2026-12-20).  CPU of each bench a corner, from the
+runs of 2026-12-20 on this machine: lane 400 to 510 s, model 150 to 170 s, offset 16 to
+23 s a mismatch sample (40 samples), sampler 120 s (slow only), pi 110 s, serdes 90 s
+and pad 4 s (their crossed-corner rows), logic 25 s.  The three planted faults rerun
+their rows: the offset bench's 40 samples (about 22 CPU minutes with the fault, whose
+searches run longer), the model bench at three corners (8 minutes) and the logic bench.
+In all about 90 CPU minutes, under the 170 the plan allows, so a 2-core machine needs
+about 45 minutes of the 120 at which CI stops.
 
 ## Sign-off
 
