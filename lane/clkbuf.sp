@@ -4,9 +4,8 @@
 * 100 um of wire (15 fF): about 50 fF; the data clock also drives the RX divider
 * chain (a few fF).  Sized from sizing/tables/tt_delay.csv: Wp/Wn = 2 balances rise and
 * fall (FO4 fall 49 ps, rise 48 ps at tt), stage ratio ~3.3 (50 fF / 15 fF of stage-2
-* gate, 15 fF / 4.5 fF of stage-1 gate).  A first cut at 2u/4u + 8u/16u drew
-* 0.35 pJ/bit for the four buffers against 0.3 budgeted (plan, section 9): stage 2 was
-* cut to 5u/10u, which keeps the 20-80 % edge at the sampler pin near 50 ps at tt.
+* gate, 15 fF / 4.5 fF of stage-1 gate).  Stage 2 at 5u/10u holds the four buffers
+* under 0.3 pJ/bit and the 20-80 % edge at the sampler pin near 50 ps at tt.
 .subckt clkbuf a y vdd vss
 * stage 1: Wn 1.5u / Wp 3u; ~4.5 fF of gate for the cml2cmos to drive
 xm1n yb a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -1,22 +1,10 @@
-* samplers: one phase of the read samplers, data slicer on ckd and edge slicer on cke.
-* Each slicer: input mux (pad or VREF) -> limiting preamplifier of three CML stages
-* (sampler_pre with a sign + 5-bit current trim DAC on its loads, then sampler_lim2 and
-* sampler_lim3) -> StrongARM latch -> one inverter per side -> NOR SR latch -> output
-* NOR (qd/qe).  The two slicers are the same cells; one local bias (rppd reference +
-* NMOS mirror) feeds both.
-* qd/qe = 1 when inp > vref at the rising edge of the slicer's clock; each holds its
-* value until the next decision (one WCK period, 1.25 ns).
-* Why a limiting chain (doc/notes/samplers.rst, attempt 11): with C2Q0 taken at +-100 mV
-* (plan, section 5), a linear gain ahead of the latch moves C2Q0 and the small-input C2Q
-* alike and leaves the dead zone near 120 ps.  Three stages (gain 3.7, 2.7, 1.9 at tt)
-* saturate at a pin input of about 15 mV, so the StrongARM sees nearly the same (limited)
-* input from about 20 mV up: settled C2Q is within 4 % of C2Q0 at 20 mV and 10 % above
-* it at about 12 mV (tt, hand-run scan).  What is left of the dead zone (47 ps at tt, 65
-* ps at slow) is the chain's transition time and the StrongARM's own window (about 21
-* ps at tt for a 5 ps step of its differential input from -0.6 to +0.6 V).
-* Sizes from sizing/tables/{tt,slow,fast}_gmid.csv and _delay.csv and from hand-run
-* C2Q and edge scans of the slicer (schematic, notes attempt 11); the reasons stand
-* beside each device.
+* samplers: one phase of read slicers, data on ckd and edge on cke, with trim and enable
+* Each slicer: input mux (pad or VREF), three limiting CML stages (trim DAC on the first),
+* StrongARM, an inverter per side, NOR SR latch.  qd/qe = 1 when inp > vref at the rising
+* clock edge, held for one WCK period.
+* The chain limits at about 15 mV at the pin, so the StrongARM sees nearly the same
+* input from about 20 mV up and C2Q stays flat down to there; a linear gain would move
+* C2Q0 and the small-input C2Q alike (doc/notes/samplers.rst).
 * Trim code (trim5 = sign, trim4..0 = magnitude m, binary): trim5 = 1 draws m unit
 * currents from the first stage's output that follows the pad (op) and RAISES the trip
 * point by about m LSB; trim5 = 0 draws them from the other output (on) and lowers it.
@@ -65,9 +53,8 @@ xp2 op ref tp vss sg13_lv_nmos w=5u l=0.13u ng=4 as=1.325p ad=0.95p ps=9.62u pd=
 xt tp nb vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 * loads: rppd 0.5 um x 14 um, about 7.5 kohm: o1p/o1n at 0.79 / 0.76 / 0.81 V, gain
 * 3.7 / 3.2 / 4.1, -3 dB at 1.9 / 1.7 / 2.1 GHz at tt / slow / fast (op and ac,
-* schematic, hand-run deck); every stage at about 1.6x the current (stage 1 as in the
-* second design, 4 kohm) narrowed the dead zone by about 5 ps for 0.4 mW more a block
-* (notes, attempt 11, variant A)
+* schematic, hand-run deck); 1.6x the current in every stage would narrow the dead zone
+* by only about 5 ps for 0.4 mW more a block
 xrl1 vdd on vss rppd w=0.5u l=14u b=0
 xrl2 vdd op vss rppd w=0.5u l=14u b=0
 * sign inverter for the DAC's steering: minimum size, static
@@ -78,9 +65,8 @@ xsp t5b t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u
 * about 0.2 V at the trip point, where stage 2 still works) -> a sign switch pair (t5
 * to node bo, t5b to node bn) -> a magnitude switch on each side (gate tk, bo to op and
 * bn to on).  At m = 0 both outputs see one off magnitude switch of each
-* weight: equal loads whatever the sign bit (the second design hung the sign switches on
-* op/on, so the sign bit alone put about 2 fF more on one side; the edge scan then gave
-* a dead zone 4 ps wider for falling data, notes attempt 12).  Switches: 0.3 um for
+* weight: equal loads whatever the sign bit (sign switches on op/on would load one side
+* by about 2 fF and widen the falling-data dead zone by 4 ps).  Switches: 0.3 um for
 * weights 1, 2, 4, then 0.6 and 1.2 um; in the stack they act as cascodes.
 xu0 a0 nb vss vss sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xso0 bo0 t5 a0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -124,8 +110,8 @@ xp1 on ip tp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.
 xp2 op in tp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * tail: 2.4x the diode: 65 / 53 / 79 uA at tt / slow / fast; 12 um x 0.5 um (6 fingers)
 xt tp nb vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-* loads: rppd 0.5 um x 18 um, about 9.6 kohm: drop about 0.3 V at balance; a 4.3 kohm
-* load (gain about 2) at 113 uA gave a dead zone 4 ps wider (notes, attempt 11, H1)
+* loads: rppd 0.5 um x 18 um, about 9.6 kohm: drop about 0.3 V at balance; a gain near 2
+* (4.3 kohm at 113 uA) widens the dead zone by 4 ps
 xrl1 vdd on vss rppd w=0.5u l=18u b=0
 xrl2 vdd op vss rppd w=0.5u l=18u b=0
 .ends sampler_lim2
@@ -148,14 +134,13 @@ xrl2 vdd op vss rppd w=0.5u l=6u b=0
 * ip/in: stage-3 outputs (ip = op); ck: clock (evaluate high, precharge low);
 * x/y: the output pair (precharged high; x falls when ip > in)
 .subckt sampler_sa ip in ck x y vdd vss
-* tail: 3 um (2 fingers); 1.5 and 1 um gave longer C2Q0 and the same dead zone (notes,
-* attempt 6); 6 um moved it by 1 ps (attempt 11) for more clock load
+* tail: 3 um (2 fingers); narrower lengthens C2Q0 for the same dead zone, 6 um gains
+* 1 ps for twice the clock load
 xm0 tl ck vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * input pair: 4 um (4 fingers): behind the limiting chain its input is +-0.5 V; a wider
 * pair is steered fully by a smaller part of that swing, so C2Q flattens sooner (C2Q at
-* 200 mV within 10 to 12 % of C2Q at 600 mV, against 14 to 16 % for 2 um; notes,
-* attempt 13); 6 um loaded stage 3 more and widened the dead zone (attempt 11).  Its
-* offset is divided by the chain's gain (12 to 25)
+* 200 mV within 10 to 12 % of C2Q at 600 mV, against 14 to 16 % for 2 um); 6 um loads
+* stage 3 and widens the dead zone.  Its offset is divided by the chain's gain (12 to 25)
 xm1 p ip tl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xm2 q in tl vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 * cross-coupled NMOS: 2 um, equal to the input pair
@@ -177,7 +162,7 @@ xm10 q ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * decision.
 .subckt sampler_sr x y q vdd vss
 * input inverters: one per side (0.6/1.2 um, Wp = 2 Wn from the delay table); they keep
-* the latch's state-dependent gate load off x/y (the first design's hysteresis, notes attempt 1)
+* the latch's state-dependent gate load off x/y, which would give the slicer hysteresis
 xi1n xb x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xi1p xb x vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xj1n yb y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

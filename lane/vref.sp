@@ -8,9 +8,8 @@
 * at 1.2 V, inside the 0.16 mW budget (0.1 pJ/bit at 1.6 Gb/s).
 * Switch: NMOS 10 um at the bottom (about 120 ohm on at vgs = 1.2 V, from the tt
 * table's 352 uA/um at vds = 0.6 V and a triode estimate): it adds to the lower leg, so
-* the three upper units are lengthened to keep 0.70: first to l = 1.32 um (+17 ohm
-* each, 3/7 of the estimate), which gave 0.699 VDDQ in the vref bench at tt; now
-* l = 1.315 um (0.6997 at tt, 0.7005 at slow, 0.6997 at fast, schematic).
+* the three upper units are lengthened to keep 0.70: l = 1.315 um (0.6997 at tt,
+* 0.7005 at slow, 0.6997 at fast, schematic).
 * The NMOS at the bottom (not a PMOS at the top) makes en = 0 leave vref at vddq
 * rather than at 0: the next start has 0.3 VDDQ to settle, not 0.7.
 * Decap: 4 x cap_cmim 40 x 40 um (1.5 fF/um^2): 9.6 pF.  Thevenin resistance 0.21 x
