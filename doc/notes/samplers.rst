@@ -29,6 +29,13 @@ Trim DAC: unchanged convention; the stack is now unit (0.3 um x 0.8 um) -> sign 
 pair -> one magnitude switch on each side, so at magnitude 0 both stage-1 outputs carry
 one off switch per weight whatever the sign bit (attempt 12).
 
+Enable: ``en`` (after ``cal``) switches the block.  Off, an 8 um PMOS opens the bias
+reference at its top and a minimum NMOS holds the tail line at vss, so every stage and
+DAC unit of both slicers is off; the SR latches keep their last decision.  The switch
+drops about 10 mV at 28 uA (1.4 % of the reference's headroom).  The model bench's block
+run reads 0.06 uA off against 1.38 mA on at tt (0.72 uA off at slow), and 14 ns from
+enable to a settled bias; the dead zone at slow went from 65.6 to 66.3 ps with it.
+
 Third design: results (schematic)
 ---------------------------------
 
