@@ -83,11 +83,12 @@ GROUPS_VDDQ = ["vddq_term", "vddq_drv", "vddq_vref"]
 
 
 def trim_bits(code: int) -> list[int]:
-    """Sign + 5-bit magnitude, trim5 = sign; code in -31..31."""
+    """Sign + 5-bit magnitude, trim5 = sign; code in -31..31, a positive code (sign 1)
+    raises the slicer's trip point, as the sampler bench and the logic take it."""
     if not -31 <= code <= 31:
         raise ValueError("trim code out of -31..31")
     mag = abs(code)
-    return [(mag >> i) & 1 for i in range(5)] + [1 if code < 0 else 0]
+    return [(mag >> i) & 1 for i in range(5)] + [1 if code > 0 else 0]
 
 
 def write_schedule():

@@ -36,9 +36,9 @@ def test_picode_quadrants():
 
 def test_trim_bits_sign_magnitude():
     assert lb.trim_bits(0) == [0, 0, 0, 0, 0, 0]
-    assert lb.trim_bits(5) == [1, 0, 1, 0, 0, 0]
-    assert lb.trim_bits(-5) == [1, 0, 1, 0, 0, 1]
-    assert lb.trim_bits(31) == [1, 1, 1, 1, 1, 0]
+    assert lb.trim_bits(5) == [1, 0, 1, 0, 0, 1]      # sign 1 raises the trip point
+    assert lb.trim_bits(-5) == [1, 0, 1, 0, 0, 0]
+    assert lb.trim_bits(31) == [1, 1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
         lb.trim_bits(32)
     with pytest.raises(ValueError):
@@ -108,8 +108,8 @@ def test_deck_carries_codes_and_trims():
         parts = line.split()
         if len(parts) == 5 and parts[0].startswith("v") and parts[3] == "dc":
             level[parts[1][:-4]] = parts[4] != "0"
-    assert [level[f"t0d{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 1]     # -5
-    assert [level[f"t1e{i}"] for i in range(6)] == [0, 1, 0, 0, 0, 0]     # +2
+    assert [level[f"t0d{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 0]     # -5: sign 0 lowers the trip point
+    assert [level[f"t1e{i}"] for i in range(6)] == [0, 1, 0, 0, 0, 1]     # +2
     assert not any(level[f"t0e{i}"] for i in range(6))
     pins = picode.pins(7)
     assert all(level[f"pd_{k}"] == bool(v) for k, v in pins.items())
