@@ -269,6 +269,9 @@ The read eye of the byte (model)
     data and edge interpolators are 90 degrees apart by requirement, so the remedy is in
     the read path's response (less ISI ahead of the slicers) or a trimmed termination.
     Open.
+Lane bench
+----------
+
 67. The lane bench wrote a positive trim code with the sign bit low, the opposite of the
     samplers' convention (sign 1 raises the trip point) that the sampler bench, the
     logic and the model use.  Every trim the logic found was zero, so no lane run was
