@@ -56,7 +56,10 @@ systematic offset beyond 0.1 mV; with mismatch the offset bench shows codes from
 every corner, where the fixed code 24 of the first lane sat 0.35 UI early at fast.  The
 operating point comes from source stepping at every corner (1.2 to 1.9 CPU s; the
 transient fallback of the first lane is gone, doc/failures.rst item 41).  A short run
-proves no low error rate.
+proves no low error rate.  Picture: ``doc/img/eyes_tt.png`` (``make eyes``, from the tt
+run above): the read eye at the IP pad with the data clock pins' edges marked (the
+decision comes an aperture, about 0.19 UI, before them) and the write eye at the DRAM
+pad.
 
 Read energy by block group (the same runs; the plan's section 9 budget in brackets):
 
