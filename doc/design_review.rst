@@ -48,9 +48,10 @@ exists and has been run; "planned" names the part that will carry it.
      - Budget C2Q0/tau >= 14 at slow with C2Q0 <= 250 ps; C2Q at the StrongARM
        outputs, each trial after an opposite decision.
      - Covered: sampler bench (``make sampler``, tt, slow, fast, schematic) prints
-       deadzone_ps, c2q0_ps, tau_ps, setup_ps, hold_ps.  The finding held: the dead
-       zone is 46.8 ps at tt and 65.6 ps at slow (third design) and C2Q0/tau is 2.1 at
-       slow against 14.  Three recorded attempts (doc/failures.rst items 1 to 3); the
+       deadzone_ps, c2q0_ps, tau_ps, setup_ps, hold_ps; the sign-off runs it at slow.
+       The finding held: the dead zone is 47.3 ps at tt and 66.3 ps at slow (third
+       design, with the enable; 65.6 ps before it) and C2Q0/tau is 2.1 at slow against
+       14.  Three recorded attempts (doc/failures.rst items 1 to 3); the
        row stays pending with its best figure.
    * - R4
      - Sampling placement of 0.07 UI cannot hold dither +-2 codes, INL 8 deg for two
@@ -118,8 +119,8 @@ exists and has been run; "planned" names the part that will carry it.
      - Lines corrected; deserialiser as a 1:2 tree.
      - Covered: the lane bench prints the read energy of each block group
        (read_energy_<group>_pj_per_bit) at each corner; at tt the deserialisers and
-       dividers take 0.16 pJ/bit and the clock buffers 0.24 (datasheet).  The samplers
-       take 1.18 pJ/bit against the plan's 0.5 (limiting preamplifiers): a pending
+       dividers take 0.15 pJ/bit and the clock buffers 0.24 (datasheet).  The samplers
+       take 1.17 pJ/bit against the plan's 0.5 (limiting preamplifiers): a pending
        project row.
    * - R11
      - The dead zone in ps holds only for the bench's 2 mV/ps slope; the lane's slope

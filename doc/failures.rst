@@ -276,3 +276,22 @@ Lane bench
     samplers' convention (sign 1 raises the trip point) that the sampler bench, the
     logic and the model use.  Every trim the logic found was zero, so no lane run was
     touched.  Fix: sign 1 for a positive code, with the test's expected pins reversed.
+
+Benches of the model and the logic
+----------------------------------
+
+68. The logic's training codes did not match the transistor lane's timing: the model
+    lane ramped the data's phase from reset, so training ended 0.16 UI into the ramp.
+    Fix: in the model bench the ramp starts when training is done; the logic bench's
+    own case still trains on the ramp.
+69. The model bench's cocotb run lost its configuration and parameter files.  Cause:
+    their paths were relative, and cocotb runs each test in its own folder.  Fix:
+    absolute paths.
+70. The logic bench's tests failed when run after the channel's.  Cause: two modules
+    named checks (benches/logic, channel) shared one name in the test process.  Fix:
+    benches/logic/loop_measure.py.
+71. The planted VREF fault could catch nothing in the sign-off.  Cause: a row is judged
+    whole, and read_eye_height already fails at tt and fast; the model rows that pass
+    (training, tracking, wake) ran error-free with VREF 40 mV low and 90 mV high,
+    because the model lane's PRBS-7 never makes the long runs that close the
+    random-data eye.  Open: the fault stands in signoff/pending until the row passes.
