@@ -101,8 +101,10 @@ VREF settle, if switched (ns)   121           128           99
 model.wake_us (model)           1.72          1.40          1.40
 ==============================  ============  ============  ============
 
-In idle the IP draws about 20 uW plus VREF's 143 uW at tt, 1.2 % of the 13.5 mW of a
-read.  model.wake_us is the time from the idle input falling to the first of 500
+In idle the IP still draws the TX clock path, which stays on because its divider makes
+the logic's clk100 and clk200 (vdd_tx: 0.53 mW at tt, from 0.33 pJ/bit of the read run),
+VREF (0.14 mW) and the interpolators' 17 uW off: about 0.69 mW at tt, 5 % of the
+13.5 mW of a read.  model.wake_us is the time from the idle input falling to the first of 500
 error-free words on the model's lane, with restart waits derived from the settle
 times above; the loop re-acquires with its gear and re-aligns the words.
 

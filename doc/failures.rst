@@ -295,3 +295,7 @@ Benches of the model and the logic
     (training, tracking, wake) ran error-free with VREF 40 mV low and 90 mV high,
     because the model lane's PRBS-7 never makes the long runs that close the
     random-data eye.  Open: the fault stands in signoff/pending until the row passes.
+72. The TX clock converter in lane.sp took its enable from en_clk, so idle would have
+    stopped the TX divider and with it clk100 and clk200, the logic's own clocks (the
+    cocotb bench drives those clocks itself and could not show it).  Fix: its enable
+    is tied on; idle power at tt is about 0.69 mW, 5 % of a read, most of it that path.

@@ -83,7 +83,9 @@ xdes_e180 qe180 ckdb ckd ckdb ck400 ck400b ck200 ck200b rck100 ck100b rst_rx
 + re180_0 re180_1 re180_2 re180_3 re180_4 re180_5 re180_6 re180_7 vdd_des vss des1to8
 
 * ---- write path: WCK I to CMOS, serialiser, half-rate mux, pre-driver -----------------
-xc2ct wck_ip wck_in en_clk ck_tx_r ckb_tx_r vdd_tx vss cml2cmos
+* the TX converter's enable is tied on: its divider makes clk100 and clk200, on which the
+* logic keeps running (and the phase keeps following the drift) while en_clk is low in idle
+xc2ct wck_ip wck_in vdd_tx ck_tx_r ckb_tx_r vdd_tx vss cml2cmos
 xbt ck_tx_r ck800 vdd_tx vss clkbuf
 xbtb ckb_tx_r ck800b vdd_tx vss clkbuf
 * TX clock wires: 80 um each to the serialiser and mux
