@@ -55,9 +55,9 @@ are the make targets named, run on 2026-12-20.  doc/datasheet.rst has the full t
 
 Not met: the read eye's height (tt, fast) and width (fast) in the model, the dead
 zone (after three recorded attempts), the plan's sampler and loop-dither budgets, two
-plan budgets at crossed corners, and what is not built yet (the sampler layout and its
-fault, the logic's OpenROAD flow); signoff/pending lists each with its reason and
-figure.
+plan budgets at crossed corners, the planted VREF fault (its row, the eye height, fails
+without it), and what is not built yet (the sampler layout and its fault, the logic's
+OpenROAD flow); signoff/pending lists each with its reason and figure.
 
 ## Set up and run (fresh machine)
 
