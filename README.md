@@ -84,17 +84,17 @@ margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
 ## CI time
 
 `bash .ci/run` installs what is missing, runs `make test` (about 35 CPU s) and `signoff
-run signoff/blams.toml`.  The runs of record (two clean clones, an empty HOME, 8 cores,
-2026-12-20) took 21 minutes and 90 to 93 CPU minutes in all: the rows 9.5 to 10
-minutes, the three planted faults 10 to 11 minutes.  The lane sets the length: each corner's bench lane repeats
+run signoff/blams.toml`.  The runs of record (three clean clones, an empty HOME, 8
+cores, 2026-12-20) took 21 to 28 minutes and 90 to 113 CPU minutes in all: the rows 9.5
+to 11.5 minutes, the three planted faults 10 to 16 minutes.  The lane sets the length: each corner's bench lane repeats
 the block runs, the model and the logic (150 to 170 CPU s) before its transient (309 to
 404 CPU s), 460 to 570 CPU s a corner.  CPU of the other benches a corner: model 170 to
 185 s, offset 16 to 23 s a mismatch sample (40 samples), sampler 120 s (slow only), pi
 110 s, serdes 90 s and pad 4 s (their crossed-corner rows), logic 23 s.  The faults rerun
 their rows: the offset bench's 40 samples with the trim fault (about 22 CPU minutes),
 the model bench at three corners with the VREF fault (9 minutes) and the logic bench.
-93 CPU minutes is under the 170 the plan allows, so a 2-core machine needs about 47
-minutes of the 120 at which CI stops.
+113 CPU minutes is under the 170 the plan allows, so a 2-core machine needs about an
+hour of the 120 at which CI stops.
 
 ## Sign-off
 
