@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model offset eyes test tables channel sampler pi pad serdes vref margin signoff clean
+.PHONY: setup lane model offset eyes test tables channel sampler pi pad serdes vref margin signoff clean layout extract layout-plot
 
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -18,22 +18,22 @@ build/.setup: requirements.txt
 setup: build/.setup
 
 # blocks -> model -> logic under cocotb -> the whole lane on the codes the logic found
-lane: build/.setup
+lane: build/.setup build/extracted/samplers.spice
 	$(PYTHON) benches/model_lane.py lane --corner $(CORNER)
 
 # blocks -> model -> logic, and the pictures doc/img/model_eye_<corner>.png, training_<corner>.png
-model: build/.setup
+model: build/.setup build/extracted/samplers.spice
 	$(PYTHON) benches/model_lane.py model --corner $(CORNER) --plot
 
 # residual offset after the SAR trim, 20 mismatch samples (CORNER=slow or fast)
-offset: build/.setup
+offset: build/.setup build/extracted/samplers.spice
 	signoff sim signoff/blams.toml offset --corner $(CORNER) --samples 20 -j 2
 
 # eye pictures of the last `make lane` run (doc/img/eyes_<corner>.png)
 eyes: build/.setup
 	$(PYTHON) benches/plot_eye.py build/runs/lane_$(CORNER) --corner $(CORNER)
 
-test: build/.setup
+test: build/.setup build/extracted/samplers.spice
 	$(PYTHON) -m pytest -q tests
 
 tables: build/.setup
@@ -43,7 +43,7 @@ channel: build/.setup
 	$(PYTHON) channel/build_channel.py
 	$(PYTHON) channel/checks.py
 
-sampler: build/.setup
+sampler: build/.setup build/extracted/samplers.spice
 	$(PYTHON) benches/sampler_bench.py --corner $(CORNER)
 
 pi: build/.setup
@@ -62,9 +62,23 @@ vref: build/.setup
 margin: build/.setup
 	$(PYTHON) benches/margin_scan.py --corner $(CORNER) --codes 5:45:4 --jobs 4 --plot
 
+# the sampler group's layout (build/layout/samplers.gds) and its extracted netlist, which
+# every bench of the samplers simulates; layout-plot draws doc/img/samplers_layout.png
+layout: build/layout/samplers.gds
+build/layout/samplers.gds: layout/samplers.py layout/kit.py build/.setup
+	$(PYTHON) layout/samplers.py
+
+layout-plot: build/layout/samplers.gds
+	$(PYTHON) layout/plot_layout.py build/layout/samplers.gds doc/img/samplers_layout.png
+
+extract: build/extracted/samplers.spice
+build/extracted/samplers.spice: build/layout/samplers.gds lane/samplers.sp
+	signoff extract signoff/samplers.toml samplers
+
 # the whole sign-off, as CI runs it
-signoff:
+signoff: build/layout/samplers.gds
 	signoff run signoff/blams.toml
+	signoff run signoff/samplers.toml
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `sampler`: one phase of samplers (data and edge slicers), schematic.
+"""Bench `sampler`: one phase of samplers (data and edge slicers), schematic or extracted.
 
     python3 benches/sampler_bench.py [--corner tt|slow|fast]
 
@@ -43,12 +43,12 @@ Runs, each in its own folder (build/runs/sampler_<corner>_*), at most two ngspic
    WCK period, each with its input and code set 940 ps before its clock and held
    through the other slicer's clock (block_instants); a boundary or trip point
    that ends at a bracket end is an error.
-3. tau: the last bisection deck goes on with C2Q trials at settled inputs of -8 (a
-   preset), +4, -4, +2, -2, +1, -1, +0.5, -0.5 mV about each slicer's code-0 trip
+3. tau: the last bisection deck goes on with C2Q trials at settled inputs of -16 (a
+   preset), +8, -8, +4, -4, +2, -2, +1, -1 mV about each slicer's code-0 trip
    point as known before that deck, in per-slicer blocks like the trip trials (input
    held 940 ps before each trial).  The inputs are then taken
    about the final trip point; for each decision value C2Q = a + tau ln(1/v) is fitted
-   over the +-0.5 .. 4 mV trials and v* = exp(-(1.1 C2Q0 - a)/tau).
+   over the +-1 .. 8 mV trials and v* = exp(-(1.1 C2Q0 - a)/tau).
 4. cap_<pin><clock>: ac at 800 MHz into inp, vref and ckd, clock low and high.
 
 Figures (stdout, `name = number`): for the edge slicer deadzone_ps (th - ts, worst
@@ -102,8 +102,10 @@ T_LO, T_HI = -250e-12, 50e-12       # bracket of the data-edge time (s); trial e
 CODES = [0, 1, -1, 31, -31]         # trim codes tried (sign: + raises the trip point)
 TRIP_BRACKET = {0: (-0.012, 0.012), 1: (-0.016, 0.016), -1: (-0.016, 0.016),
                 31: (-0.16, 0.16), -31: (-0.16, 0.16)}   # V about vref
-TAU_V = [0.5e-3, 1e-3, 2e-3, 4e-3]         # fit points of tau
-TAU_SEQ = [-8e-3, 4e-3, -4e-3, 2e-3, -2e-3, 1e-3, -1e-3, 0.5e-3, -0.5e-3]
+TAU_V = [1e-3, 2e-3, 4e-3, 8e-3]           # fit points of tau; 1 mV and up, since the
+                                           # drawn group's trip point moves by up to
+                                           # 0.6 mV with the decisions before it
+TAU_SEQ = [-16e-3, 8e-3, -8e-3, 4e-3, -4e-3, 2e-3, -2e-3, 1e-3, -1e-3]
 SLICERS = ("d", "e")                # data slicer (ckd), edge slicer (cke)
 # timing section: clock instant i (0, 1 warm-up; even = data slicer, odd = edge slicer)
 # -> (slicer, kind, polarity) of the trial whose edge is near it; None: no edge there
@@ -389,9 +391,11 @@ def deck(corner: str, body: str, tstop: float, saves: list[str], tstep: float = 
          tmax: float = 5e-12) -> str:
     cv = spice.corner_values(corner)
     vref = 0.70 * cv["vddq"]
-    return f"""* sampler bench ({corner}), schematic
+    cells = spice.netlist(only=["samplers", "clkbuf"])
+    flat = spice.is_flat("samplers", cells)
+    return spice.probes(f"""* sampler bench ({corner}), {"extracted" if flat else "schematic"} samplers
 {spice.header(corner)}
-{spice.netlist(only=["samplers", "clkbuf"])}
+{cells}
 vdd vdd 0 {{vdd}}
 vdds vdds 0 {{vdd}}
 vrefs vref_src 0 {vref:.6f}
@@ -418,7 +422,7 @@ tran {tstep:.3e} {tstop:.6e} 0 {tmax:.3e}
 write out.raw {' '.join(saves)}
 .endc
 .end
-"""
+""", "xs", flat)
 
 
 SAVES = ["time", "v(ckd)", "v(cke)", "v(xs.xd.x)", "v(xs.xd.y)",
@@ -426,6 +430,7 @@ SAVES = ["time", "v(ckd)", "v(cke)", "v(xs.xd.x)", "v(xs.xd.y)",
 
 
 def outs(w: dict, s: str) -> tuple:
+    w = spice.alias(w, "xs", [f"v(xs.x{s}.x)", f"v(xs.x{s}.y)"])
     try:
         return w["time"], w[f"v(ck{s})"], w[f"v(xs.x{s}.x)"], w[f"v(xs.x{s}.y)"]
     except KeyError as e:
@@ -658,7 +663,7 @@ def tau_fit(trials: list, trip0: float, c2q0: dict) -> dict:
         if dec != want:
             raise MeasureError(f"tau: {v * 1e3:+.2f} mV about the trip point decided {dec}")
         if k == 0:
-            continue                          # the -8 mV preset
+            continue                          # the preset (first) trial
         if k >= 1 and (trials[k - 1][3] != 1 - want):
             raise MeasureError("tau: a trial did not follow an opposite decision")
         va = vin - trip0
@@ -728,7 +733,8 @@ def main() -> int:
     corner = a.corner
     names = {"e": "", "d": "data_"}
     pins = run_pins(corner)
-    print(f"# corner {corner}, schematic; clock pin {pins['d'] * 1e12:.1f} ps after the "
+    kind = "extracted" if spice.is_flat("samplers", spice.netlist(only=["samplers"])) else "schematic"
+    print(f"# corner {corner}, {kind} samplers; clock pin {pins['d'] * 1e12:.1f} ps after the "
           f"source ramp start (d), {pins['e'] * 1e12:.1f} ps (e)")
     c0 = run_c2q0(corner, pins)
     tim, trip, tau_tr = run_bisections(corner, c0)

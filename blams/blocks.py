@@ -91,6 +91,8 @@ def run_job(job: Job, corner: str, prefix: str = "blocks") -> tuple[str, str, fl
     for fname, text in job.parts.items():
         (folder / fname).write_text(text)
     deck = set_params(deck_file.read_text(), job.params)
+    if "samplers" in job.cells:
+        deck = spice.probes(deck, "xs", spice.is_flat("samplers", cells))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = spice.run(deck, folder, job.name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -258,7 +260,9 @@ def pi_enable(w: dict, vdd: float, t_en: float, t_end: float) -> dict:
 
 SAMPLER = {"t0": 1e-9, "per": PERIOD, "pin": 100e-12, "ta": -206e-12, "dte": 4e-12,
            "nsweep": 42}
-TAU_MV = [-8.0, 4.0, -4.0, 2.0, -2.0, 1.0, -1.0, 0.5, -0.5]     # as sampler.sp
+# static trials about VREF, 2 mV and up: the drawn group's dynamic offset (trim code 0)
+# is up to about 1 mV at slow, and a trial must keep its side of the trip point
+TAU_MV = [-16.0, 8.0, -8.0, 4.0, -4.0, 3.0, -3.0, 2.0, -2.0]     # as sampler.sp
 TRIM_CODES = [-31, -16, -1, 0, 1, 16, 31]                      # as sampler.sp
 PUSH = 1.1                       # boundary: C2Q <= 1.1 C2Q0
 C2Q0_SETTLE = 350e-12            # C2Q0 trials: edge middle this long before the pin
@@ -404,8 +408,9 @@ def sampler_results(w: dict, log: str, vdd: float, p: dict | None = None) -> dic
     """C2Q0, setup and hold boundaries, aperture centre, tau, v* and offset of both
     slicers, and the trim table, from one run of sampler.sp."""
     p = dict(SAMPLER, **(p or {}))
-    _need(w, ["time", "v(ckd)", "v(cke)", "v(xs.xd.x)", "v(xs.xd.y)", "v(xs.xe.x)",
-              "v(xs.xe.y)"])
+    inner = ["v(xs.xd.x)", "v(xs.xd.y)", "v(xs.xe.x)", "v(xs.xe.y)"]
+    w = spice.alias(w, "xs", inner)
+    _need(w, ["time", "v(ckd)", "v(cke)"] + inner)
     t = w["time"]
     plan = sampler_instants(p)
     res = {}
@@ -475,8 +480,10 @@ def sampler_summary(sr: dict) -> dict:
         "tau_ps": max(max(x["fit"][f"tau_{b}"] for b in (0, 1)) for x in (d, e)) * 1e12,
         "aperture_data_ps": float(np.mean(list(d["centre_s"].values()))) * 1e12,
         "aperture_edge_ps": float(np.mean(list(e["centre_s"].values()))) * 1e12,
-        "offset_data_mv": d["fit"]["v0_mv"],
-        "offset_edge_mv": e["fit"]["v0_mv"],
+        # offset: what the slicer adds to its input (a positive one says 1 too readily,
+        # so it trips at minus its offset)
+        "offset_data_mv": -d["fit"]["v0_mv"],
+        "offset_edge_mv": -e["fit"]["v0_mv"],
         "deadzone_ps": e["deadzone_s"] * 1e12,
     }
     for s, x in (("data", d), ("edge", e)):
@@ -727,7 +734,8 @@ def main(argv=None) -> int:
     res = measure(a.corner, runs)
     res["generated_by"] = "python3 -m blams.blocks " + " ".join(
         argv if argv is not None else sys.argv[1:])
-    res["source"] = "schematic, ngspice 45"
+    flat = spice.is_flat("samplers", spice.netlist(only=["samplers"]))
+    res["source"] = ("schematic, samplers extracted" if flat else "schematic") + ", ngspice 45"
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(json.dumps(res, indent=1) + "\n")
     print(f"# block runs: {res['cpu_s']:.1f} CPU s in all, corner {a.corner}")

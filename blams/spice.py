@@ -155,12 +155,17 @@ def header(name: str | None = None) -> str:
 
 
 def leaf_cells() -> dict[str, Path]:
-    """Leaf cells and their schematics, as listed in signoff/blams.toml."""
+    """Leaf cells and their netlists, as listed in signoff/blams.toml: a drawn cell
+    (one with a layout key) is simulated from its extraction, build/extracted/CELL.spice
+    (`make extract`), the others from their schematics."""
     with open(ROOT / "signoff" / "blams.toml", "rb") as f:
         cfg = tomllib.load(f)
     out = {}
     for c in cfg.get("cell", []):
-        out[c["name"]] = ROOT / c["schematic"]
+        if c.get("layout"):
+            out[c["name"]] = ROOT / "build" / "extracted" / f"{c['name']}.spice"
+        else:
+            out[c["name"]] = ROOT / c["schematic"]
     return out
 
 
@@ -181,8 +186,64 @@ def netlist(only: list[str] | None = None) -> str:
             files.append(cells[n])
     for f in files:
         if not f.is_file():
-            raise SpiceError(f"schematic missing: {f}")
+            hint = " (make extract)" if "extracted" in f.parts else ""
+            raise SpiceError(f"netlist missing: {f}{hint}")
     return "".join(f".include {f}\n" for f in files)
+
+
+_INCLUDE = re.compile(r"^\.include\s+(\S+)", re.I | re.M)
+
+
+def is_flat(cell: str, includes: str) -> bool:
+    """Whether the subcircuit `cell`, as the include lines give it, instantiates none of
+    the subcircuits defined beside it (an extracted netlist, whose inner nets are named
+    x1_n for the schematic's x1.n)."""
+    text = ""
+    for f in _INCLUDE.findall(includes):
+        p = Path(f.strip("'\""))
+        if not p.is_file():
+            raise SpiceError(f"netlist missing: {p}")
+        text += p.read_text() + "\n"
+    lines = [ln.strip() for ln in text.splitlines()]
+    defined = {ln.split()[1].lower() for ln in lines if ln.lower().startswith(".subckt") and len(ln.split()) > 1}
+    body, inside = [], False
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt") and len(low.split()) > 1 and low.split()[1] == cell.lower():
+            inside = True
+        elif inside and low.startswith(".ends"):
+            break
+        elif inside:
+            body.append(low)
+    if not inside:
+        raise SpiceError(f"subcircuit {cell} not found in {includes.strip()}")
+    for ln in body:
+        if ln.startswith("x"):
+            words = [w for w in ln.split() if "=" not in w]
+            if words[-1] in defined:
+                return False
+    return True
+
+
+def probes(text: str, instance: str, flat: bool) -> str:
+    """Rename probes into an instance: instance.a.b.n stays as it is in a hierarchical
+    netlist and becomes instance.a_b_n in a flat (extracted) one."""
+    if not flat:
+        return text
+    pat = re.compile(r"(?<![\w.])" + re.escape(instance) + r"\.([A-Za-z_][\w]*(?:\.[A-Za-z_][\w]*)+)")
+    return pat.sub(lambda m: f"{instance}.{m.group(1).replace('.', '_')}", text)
+
+
+def alias(w: dict, instance: str, names: list[str]) -> dict:
+    """Vectors read back under the schematic's names: for each hierarchical name that the
+    raw file lacks, the flat (extracted) name's vector, when the file has it."""
+    out = dict(w)
+    for n in names:
+        if n not in out:
+            flat = probes(n, instance, True)
+            if flat in out:
+                out[n] = out[flat]
+    return out
 
 
 def run_dir(name: str) -> Path:

@@ -3,8 +3,11 @@ Blams datasheet
 
 One DQ bit slice, read and write, of a GDDR-style memory-controller PHY at 1.6 Gb/s
 NRZ, IHP SG13G2 1.2 V CMOS (sg13_lv devices, rppd, rhigh, cap_cmim, the kit's ESD
-diodes).  Circuit figures are from ngspice 45 on the kit's models and are
-schematic-level (no layout has been drawn or extracted yet).  Figures marked "model"
+diodes).  Circuit figures are from ngspice 45 on the kit's models.  The sampler group
+is drawn: every run that simulates it (the lane, the model's block runs, the sampler
+and offset benches) takes its extracted netlist (Magic, capacitance only), and those
+figures are "extracted"; the other blocks are schematic-level, with wire-load
+estimates.  Tables that predate the layout say so.  Figures marked "model"
 come from the NumPy model, whose parameters are measured on transistors at the same
 corner, with the logic (SystemVerilog, cocotb on Icarus) closing its loops around it.
 Each table names its run.  The specification's limits are in signoff/blams.limits.toml;
@@ -23,41 +26,45 @@ lane, and the codes it found (data interpolator code_d, edge code_d + 16, four t
 drive one ngspice transient of the whole lane: the bench channel, the DRAM bench, both
 neighbours, a preamble, a 64-bit PRBS-7 read burst (seed 0x7F), turnaround, a 64-bit
 PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs of
-2026-12-20 on this machine; schematic except the codes (model and logic).
+2026-12-20 on this machine; the samplers extracted, the other blocks schematic, the
+codes from the model and the logic.  (The block runs and the samplers' transients cost
+more on the extraction: 289 against 163 CPU s at tt.)
 
 =======================================  ==========  ==========  ==========  ==============
 figure                                   tt          slow        fast        limit
 =======================================  ==========  ==========  ==========  ==============
-code_d found by the logic (edge +16)     56          50          63          --
+code_d found by the logic (edge +16)     58          52          1           --
 trims t0d, t0e, t1d, t1e                 0, 0, 0, 0  0, 0, 0, 0  0, 0, 0, 0  --
 lane.errors (read + write, 128 bits)     0           0           0           0
-lane.read_energy_pj_per_bit              8.44        6.91        10.28       <= 18 at tt
-read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  327 / 0.69  --
-read eye at the slicer input (mV)        299         319         292         --
-model's eye at the same instants (mV)    300         320         292         --
-lane.eye_height_error_pct                0.26        0.57        0.22        <= 20
-data clock vs read eye middle (UI)       +0.03       +0.11       +0.03       --
-write eye at the DRAM pad (mV / UI)      286 / 0.70  287 / 0.64  336 / 0.81  --
+lane.read_energy_pj_per_bit              8.46        6.95        10.30       <= 18 at tt
+read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  326 / 0.69  --
+read eye at the slicer input (mV)        296         313         290         --
+model's eye at the same instants (mV)    297         314         291         --
+lane.eye_height_error_pct                0.44        0.53        0.08        <= 20
+data clock vs read eye middle (UI)       +0.09       +0.19       +0.05       --
+write eye at the DRAM pad (mV / UI)      285 / 0.70  287 / 0.62  336 / 0.81  --
 term_ohm (read, low level)               58.95       66.91       51.99       51 .. 69
-drv_pd_ohm (write, low level)            39.10       45.60       33.19       34 .. 46
+drv_pd_ohm (write, low level)            39.12       45.59       33.19       34 .. 46
 vref_mv                                  839.7       798.6       881.6       0.70 VDDQ
-channel delay (ps)                       657         625         700         --
-lane transient CPU (s)                   312         247         338         900 (plan)
-block runs, model and logic CPU (s)      163         148         166         300 (plan)
+channel delay (ps)                       657         626         701         --
+lane transient CPU (s)                   400         331         445         900 (plan)
+block runs, model and logic CPU (s)      289         286         293         300 (plan)
 =======================================  ==========  ==========  ==========  ==============
 
 The slicer-input eye is the noiseless opening at each data slicer's input (after its
 mux) over the bits it decides, at its own clock's rising edges plus the aperture
-centre from the same run's block measurement (-116, -126, -107 ps); the model's is
-taken at the same instants over the same bits with the same neighbours' bits, and the
-error row compares the two.  The trims are all zero because the schematic has no
-systematic offset beyond 0.1 mV; with mismatch the offset bench shows codes from -10 to
-+11.  The trained code puts the data clock within 0.11 UI of the pad eye's middle at
-every corner, where the fixed code 24 of the first lane sat 0.35 UI early at fast.  The
+centre from the same run's block measurement (-156 ps at tt on the extraction); the
+model's is taken at the same instants over the same bits with the same neighbours'
+bits, and the error row compares the two.  The trims are all zero: the extracted
+group's clocked offset at code 0 (0.5 to 1.0 mV) is under half the trim's 2.2 mV step;
+with mismatch the offset bench shows codes from -9 to +7.  The trained code puts the
+data clock within 0.19 UI of the pad eye's middle at every corner (the extracted
+group's aperture comes 40 to 45 ps earlier than the schematic's, and the clock with
+it).  The
 operating point comes from source stepping at every corner (1.2 to 1.9 CPU s; the
 transient fallback of the first lane is gone, doc/failures.rst item 41).  A short run
 proves no low error rate.  Picture: ``doc/img/eyes_tt.png`` (``make eyes``, from the tt
-run above): the read eye at the IP pad with the data clock pins' edges marked (the
+lane run on the schematic samplers of 2026-12-20, before the layout): the read eye at the IP pad with the data clock pins' edges marked (the
 decision comes an aperture, about 0.19 UI, before them) and the write eye at the DRAM
 pad.
 
@@ -67,14 +74,14 @@ Read energy by block group (the same runs; the plan's section 9 budget in bracke
 group (supply pin)                  tt      slow    fast    plan (tt)
 ==================================  ======  ======  ======  ===========
 termination (vddq_term)             4.45    3.73    5.25    4.5
-interpolators + cml2cmos (vdd_pi)   2.01    1.53    2.58    2.2
-clock buffers (vdd_ck)              0.24    0.21    0.27    0.3
-samplers + DACs (vdd_samp)          1.17    0.93    1.50    0.5
+interpolators + cml2cmos (vdd_pi)   2.01    1.55    2.58    2.2
+clock buffers (vdd_ck)              0.24    0.21    0.28    0.3
+samplers + DACs (vdd_samp)          1.19    0.94    1.51    0.5
 deserialisers + dividers (vdd_des)  0.15    0.14    0.18    1.0
 vref (vddq_vref)                    0.09    0.08    0.11    0.1
 TX clocks idle, ser, mux (vdd_tx)   0.33    0.29    0.40    0.6
 driver and ESD (vddq_drv)           0.00    0.00    0.00    --
-total                               8.44    6.91    10.28   9.2 (18)
+total                               8.46    6.95    10.30   9.2 (18)
 ==================================  ======  ======  ======  ===========
 
 The samplers' line exceeds the plan's 0.5 pJ/bit (the limiting preamplifiers of the
@@ -112,7 +119,8 @@ The model: statistical eye of a byte
 ------------------------------------
 
 Run: ``make model CORNER=C`` (``python3 benches/model_lane.py model --corner C
---plot``), the same script as bench ``model``; model, 2026-12-20.  The eye is built
+--plot``), the same script as bench ``model``; model on block runs with the samplers
+extracted, 2026-12-20.  The eye is built
 from the read edge responses measured at the slicer input (double-edge, the skin
 tail carried until its cursors fall under 10 uV), both neighbours' crosstalk, 1 mV rms
 noise and 0.02 UI rms random jitter, at a bit error rate of 1e-12; these are the
@@ -128,23 +136,27 @@ doc/notes/model.rst has the equations.
 ====================================  ========  ========  ========  ==========
 figure                                tt        slow      fast      limit
 ====================================  ========  ========  ========  ==========
-model.eye_height_mv (worst bit)       84.6      126.8     22.7      >= 100
-model.eye_width_ui (worst bit)        0.457     0.456     0.356     >= 0.4
-tallest opening at VREF (mV)          172       201       113       --
-dither used (codes, +-)               1.48      1.39      1.78      1 (plan)
-slicer window (ps)                    23.0      27.1      22.6      --
-v* (mV)                               7.7       10.4      6.2       --
-model.training_us                     3.25      3.57      3.25      <= 100
+model.eye_height_mv (worst bit)       79.3      118.2     14.8      >= 100
+model.eye_width_ui (worst bit)        0.436     0.436     0.338     >= 0.4
+tallest opening at VREF (mV)          165       193       109       --
+dither used (codes, +-)               1.47      1.41      1.76      1 (plan)
+slicer window (ps)                    29.9      30.2      31.7      --
+v* (mV)                               9.6       11.8      8.7       --
+model.training_us                     3.25      3.25      3.25      <= 100
 model.tracking_errors / bits          0/64000   0/64000   0/64000   0, >= 64000
 model.ramp_ui_per_us                  0.05      0.05      0.05      >= 0.05
-model.wake_us                         1.72      1.40      1.40      <= 2
-block runs (CPU s)                    155       145       159       --
+model.wake_us                         2.035     1.075     1.075     <= 2
+block runs (CPU s)                    219       209       222       --
 ====================================  ========  ========  ========  ==========
 
 Pictures: ``doc/img/model_eye_tt.png``, ``model_eye_slow.png``, ``model_eye_fast.png``
 (the eye with its contours at 1e-3, 1e-6 and 1e-12 and the data sample's range) and
 ``doc/img/training_tt.png`` (code and net votes against time: training, the ramp,
-idle, wake).  The height misses at tt and fast and the width at fast: the loop centres
+idle, wake).  On the schematic's block figures the same runs gave 84.6 / 126.8 / 22.7
+mV, 0.457 / 0.456 / 0.356 UI and a wake of 1.72 / 1.40 / 1.40 us: the extraction's
+larger v* and window cost about 5 to 8 mV, and the wake at tt now misses its row (2.035
+us against 2; signoff/pending).  The height misses at tt and fast and the width at
+fast: the loop centres
 the data sample in time, about 0.1 UI before the tallest point of the lopsided eye, and
 at fast VREF sits under the eye's centre (doc/failures.rst item 66, signoff/pending).
 
@@ -227,35 +239,76 @@ lane; ``make lane`` now runs on the logic's codes.
 Samplers (one phase: data and edge slicers)
 -------------------------------------------
 
-Run: ``make sampler CORNER=c`` (``benches/sampler_bench.py``), schematic, 2026-12-20,
-with the enable pin high; the plan's section 5 definitions (100 ps bench edge, VREF +-
-100 mV, C2Q at the StrongARM outputs after an opposite decision, 10 % push-out).
-Design: input mux, three-stage limiting CML preamplifier with the trim DAC on its first
-stage, StrongARM, NOR SR latch; an enable opens the bias reference and pulls the tail
-line low.
+Run: ``make sampler CORNER=c`` (``benches/sampler_bench.py``), 2026-12-20, with the
+enable pin high; the plan's section 5 definitions (100 ps bench edge, VREF +- 100 mV,
+C2Q at the StrongARM outputs after an opposite decision, 10 % push-out; tau fitted over
+static inputs of +-1 to +-8 mV about the trip point).  "sch" is the schematic
+(``signoff sim signoff/samplers.toml sampler --schematic``), "ext" the drawn group's
+extraction (``layout/samplers.py``, Magic, capacitance only; ``make sampler`` simulates
+it).  Design: input mux, three-stage limiting CML preamplifier with the trim DAC on its
+first stage, StrongARM, NOR SR latch; an enable opens the bias reference and pulls the
+tail line low.
 
-=====================  ===========  ===========  ===========  ======================
-figure                 tt           slow         fast         limit / budget
-=====================  ===========  ===========  ===========  ======================
-deadzone_ps (edge)     47.3         66.3         38.1         <= 30 at slow: missed
-setup_ps / hold_ps     143.1/-90.9  163.6/-91.5  129.1/-87.4  small, equal: missed
-aperture_centre_ps     -119.5       -130.5       -110.0       --
-aperture_skew_ps       0.19         0.07         0.12         <= 15 at slow
-c2q0_ps                84.8         115.4        64.4         <= 250 at slow
-tau_ps                 33.8         55.4         22.8         --
-c2q0_over_tau          2.51         2.08         2.83         >= 14 at slow: missed
-threshold_mv (v*)      7.9          11.4         6.5          --
-qout_c2q_ps            219.9        304.3        161.6        ~300 at slow
-trim_lsb_mv            2.48         2.24         2.98         <= 4
-trim_range_mv          74.3         66.6         90.4         >= 5 sigma (~38, est.)
-inp cap (fF)           36.3         34.1         38.8         <= 40 (plan)
-vref / clock pin (fF)  47.2 / 7.5   45.5 / 7.1   49.4 / 7.8   --
-power_uw (one phase)   956          758          1216         --
-=====================  ===========  ===========  ===========  ======================
+=====================  ===========  ===========  ===========  ===========  ===========  ===========  ================
+figure                 tt sch       tt ext       slow sch     slow ext     fast sch     fast ext     limit / budget
+=====================  ===========  ===========  ===========  ===========  ===========  ===========  ================
+deadzone_ps (edge)     47.3         68.2         66.3         85.8         38.1         54.6         <= 30 at slow
+setup_ps / hold_ps     143.1/-90.9  193.9/-118.9 163.6/-91.5  219.0/-124.3 129.1/-87.4  171.6/-111.9 small, equal
+aperture_centre_ps     -119.5       -159.8       -130.5       -176.1       -110.0       -144.3       --
+aperture_skew_ps       0.19         0.25         0.07         0.11         0.12         0.04         <= 15 at slow
+c2q0_ps                84.8         87.6         115.4        124.1        64.4         64.7         <= 250 at slow
+tau_ps                 30.3         33.3         48.0         62.2         19.9         20.6         --
+threshold_mv (v*)      8.4          8.6          11.5         11.3         7.2          7.5          --
+offset at code 0 (mV)  0.12         0.59         0.19         0.96         0.12         0.46         --
+trim_lsb_mv            2.48         4.67         2.24         4.63         2.98         4.85         <= 4
+energy_fj (decision)   598          604          474          481          760          766          --
+inp cap (fF)           36.3         46.7         34.1         44.9         38.8         48.9         <= 40 (plan)
+vref / clock pin (fF)  47.2 / 7.5   55.7 / 9.9   45.5 / 7.1   54.3 / 9.7   49.4 / 7.8   57.5 / 10.1  --
+qout_c2q_ps            219.9        224.9        304.3        318.2        161.6        162.0        ~300 at slow
+=====================  ===========  ===========  ===========  ===========  ===========  ===========  ================
 
-The dead zone misses after three recorded attempts (doc/failures.rst, items 1 to 3:
-about 75, 134.5 and 65.6 ps at slow); the enable's reference switch (10 mV at 28 uA)
-added 0.7 ps at slow.  The row stays pending with the best figure.
+The dead zone misses after three recorded attempts on the schematic (doc/failures.rst
+items 1 to 3) and three on the layout (item 86: 87.7, 87.1 and 85.8 ps at slow); the
+drawn group's is 29 % over the schematic's at slow, where the plan's budget is 10 %.
+The wiring on the chain's output nodes (2.6 to 3.6 fF on 7.5, 9.6 and 3.3 kohm loads)
+adds about 55 ps of chain delay, which moves setup and hold alike and widens the dead
+zone by about 20 ps.  The trim LSB read from the clocked trip points (codes 0 and +-1)
+is 4.6 to 4.9 mV on the extraction, where the trip point moves about 0.6 mV with the
+decisions before it (item 83); the DC trip points of the extraction give 2.2 mV a code
+at slow (model block run), as on the schematic, and +-31 codes span 66 to 89 mV.
+
+Residual offset after the calibration's SAR trim (``signoff sim signoff/blams.toml
+offset --samples 20``, 20 mismatch samples, all four slicers): extracted 2.5 mV at slow
+and 3.3 mV at fast, against 2.3 and 3.1 mV on the schematic (limit 12 mV).
+
+Layout
+~~~~~~
+
+``layout/samplers.py`` (gdstk; devices drawn on the kit's layers, resistors and the MIM
+from the kit's PCells through KLayout's module) writes build/layout/samplers.gds: one
+function a sub-cell of lane/samplers.sp.  Picture: ``doc/img/samplers_layout.png``
+(``make layout-plot``, layout/plot_layout.py).  Checks: ``signoff run
+signoff/samplers.toml`` (the kit's KLayout DRC deck, Magic's extraction and netgen's
+LVS, the sampler bench's aperture row at slow on the extraction).
+
+=============================  =====================================================
+samplers.area_um2              4442 (63.0 um x 70.5 um, the boundary: pins to rails)
+samplers.wiring_fF             398 (all nets, Magic, capacitance only)
+what sets the size             width: two 24 um columns (the trim DAC's two rows of
+                               L = 0.8 um units, the 18 um loads folded) and the 13 um
+                               bias column (the 10 um x 10 um decap MIM); height: the
+                               six stages stacked (stage 1 with the DAC 20.6 um)
+=============================  =====================================================
+
+The data and edge slicers are one cell (sampler_slice) placed twice, the edge column
+the mirror image of the data column; the clock wires run equal and mirrored from the
+top edge and the inputs from one Metal4 bus at the bottom centre to both muxes.  The
+input pairs are ABBA rows with dummies at their ends; the DAC's units are in
+common-centroid order with dummies; each stage's op and on, and the StrongARM's x and y
+(1.77 / 1.78 fF) and p and q, are mirror images about the column's axis; the latches
+have guard rings; the bias line carries the schematic's 150 fF MIM.  Every figure of
+the samplers in this datasheet and in README is from the extracted netlist unless
+marked "sch".
 
 Interpolators and clock path
 ----------------------------
@@ -373,5 +426,4 @@ Picture: ``channel/channel.png`` (loss and FEXT against frequency, model and lad
 Not built yet
 -------------
 
-The sampler group's layout and extraction (with its planted layout fault) and the
-logic's OpenROAD flow: each stands in signoff/pending with its reason.
+The logic's OpenROAD flow: its rows stand in signoff/pending with their reason.

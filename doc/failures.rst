@@ -299,3 +299,63 @@ Benches of the model and the logic
     stopped the TX divider and with it clk100 and clk200, the logic's own clocks (the
     cocotb bench drives those clocks itself and could not show it).  Fix: its enable
     is tied on; idle power at tt is about 0.69 mW, 5 % of a read, most of it that path.
+
+Sampler layout
+--------------
+
+73. A lone via pad (0.29 um square) on Metal2 or Metal3 is under the least metal area
+    (0.144 um2, M2.d, M3.d), and a lone gate contact with its Metal1 pad under 0.09 um2
+    (M1.d).  Fix: pads between two vias of a stack are 0.39 um, pin pads and lone
+    contact pads are drawn larger.
+74. A PMOS row's pSD ended 0.18 um past the Activ; the gate needs 0.30 (pSD.i).  An NMOS
+    gate 0.25 um from a substrate tie's pSD needs 0.30 (pSD.j).  Fix: the row draws
+    pSD 0.30 past the Activ along the gates; rows sit clear of the ties.
+75. The first limiting stage's pair heads sat 0.155 um from the tail's heads (Gat.b,
+    0.18); an rppd's pSD 0.1 um from the rail tie's (pSD.b, 0.31); two lying loads'
+    SalBlock 0.4 um apart (Sal.b, 0.42); SalBlock 0.1 um from gate contacts (Sal.d,
+    Sal.e, 0.20).  Fix: each moved apart by the rule.
+76. End dummies with their gate on vss between strips of another net stayed devices,
+    and LVS counted 8 NMOS against 5.  LVS drops a dummy only when all its terminals
+    are on one net.  Fix: an end dummy's gate is tied to its end strip.
+77. The DAC's a4 tracks began at their riser, inside the outermost a4 strips: a4 open
+    in LVS.  Fix: each track spans all its strips.
+78. Pin boxes centred on a pin point at a cell's edge stuck out of their metal (Pin.f).
+    Fix: the top cell's labels lie inside their wires; sub-cell checks label text only.
+79. The supply straps 0.2 um apart (M4.b, 0.21; 0.24 beside a wide line).  Fix: 0.3 um.
+80. The first StrongARM spread over the column's 24 um: its cross-coupled islands at x
+    = 6 and 18 joined by long tracks with shields gave x and y 7.5 to 8.9 fF of wiring,
+    as much as the devices' own, and the sampler bench no longer found the setup
+    boundary within its bracket at slow.  Fix: the latch core drawn within 6 um of the
+    axis: x and y 1.8 fF, p and q 1.7 fF (the SR latch's nodes 2.3 to 2.9 fF).
+81. The first stage 1 stood its 14 um loads over the DAC, so op and on climbed 15 um
+    of Metal3 (5.6 fF each).  Fix: the pair and the loads' output ends at the top of
+    the cell, the loads lying across it: 2.3 fF each.
+82. Stages 2 and 3 carried their straight loads at the cell's sides, 8 to 9 um of
+    Metal2 from the pair (output nodes 3.3 to 4.1 fF, 0.6 fF apart).  Fix: each load
+    folded once (rppd b=1 with legs of (l - 0.727 um) / 2, which the kit's model
+    takes as the same resistance), both ends beside the pair: 1.2 to 1.7 fF.
+83. The extracted group trips about 0.9 mV over VREF at trim code 0 at slow (0.2 mV on
+    the schematic; 0.45 mV with every wiring capacitor of the extraction taken out, so
+    the rest comes from the wiring's small imbalances), and its trip point moves by
+    about 0.6 mV with the decisions before it.  The sampler bench's tau trials at +-0.5
+    mV about the trip point then decided against their sign, and so did the model's
+    static trials at +-0.5 and +-1 mV about VREF.  Fix: the bench's trials from +-1 to
+    +-8 mV (preset -16), the model's from +-2 to +-8 mV (preset -16), both fits unchanged
+    (the schematic's tau at slow reads 48.0 ps on them, 55.4 on the old ones).
+84. The model's block runs gave the slicer's trip point as its offset, while the model
+    takes an offset as what the slicer adds to its input (it trips at minus it).  The
+    schematic's offsets (0.1 to 0.2 mV) hid it under the model's 0.5 mV tolerance; the
+    extracted group's 0.8 mV tripped the model's own check.  Fix: the offset is minus the
+    fitted trip point.
+85. The model's clock-load deck instantiated a StrongARM alone, which the flat extracted
+    group no longer holds.  Fix: the load is a whole sampler group's ckd pin, its input
+    held 100 mV over VREF, so the group's clock wiring is counted.
+86. The dead zone drawn: 87.7 ps at slow with the first layout, 87.1 ps with the compact
+    StrongARM and the short stage-1 outputs, 85.8 ps with the folded loads and the
+    StrongARM's inputs mirrored (sampler bench on the extracted group), against 66.3 ps
+    on the schematic: 29 % over it, where the plan's budget is 10 %.  Cause: the
+    chain's output nodes carry 2.6 to 3.6 fF of wiring (half of it from the wires between
+    stages and the next stage's input) on 7.5, 9.6 and 3.3 kohm loads, about 60 ps more
+    chain delay; with those capacitors alone taken out of the extraction the dead zone
+    is 73.0 ps, with all wiring out 57.4 ps.  Open: the chain's loads sized with the
+    wiring counted (a lower load with more current) is the next design step.

@@ -110,10 +110,12 @@ xp1 on ip tp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.
 xp2 op in tp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * tail: 2.4x the diode: 65 / 53 / 79 uA at tt / slow / fast; 12 um x 0.5 um (6 fingers)
 xt tp nb vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-* loads: rppd 0.5 um x 18 um, about 9.6 kohm: drop about 0.3 V at balance; a gain near 2
-* (4.3 kohm at 113 uA) widens the dead zone by 4 ps
-xrl1 vdd on vss rppd w=0.5u l=18u b=0
-xrl2 vdd op vss rppd w=0.5u l=18u b=0
+* loads: rppd 0.5 um, 18 um folded once (two legs of 8.635 um: the kit's model takes
+* 2 l + 0.727 um, as a straight 18 um), about 9.6 kohm: drop about 0.3 V at balance; a
+* gain near 2 (4.3 kohm at 113 uA) widens the dead zone by 4 ps.  Folded, both ends lie
+* by the pair, so the output wire is short
+xrl1 vdd on vss rppd w=0.5u l=8.635u b=1
+xrl2 vdd op vss rppd w=0.5u l=8.635u b=1
 .ends sampler_lim2
 
 * Stage 3: the StrongARM driver: low load (about 3.3 kohm) for speed into the latch's
@@ -125,9 +127,10 @@ xp1 on ip tp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.
 xp2 op in tp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * tail: 4.8x the diode: 137 / 114 / 168 uA at tt / slow / fast; 24 um x 0.5 um
 xt tp nb vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-* loads: rppd 0.5 um x 6 um, about 3.3 kohm
-xrl1 vdd on vss rppd w=0.5u l=6u b=0
-xrl2 vdd op vss rppd w=0.5u l=6u b=0
+* loads: rppd 0.5 um, 6 um folded once (two legs of 2.635 um, as for stage 2), about
+* 3.3 kohm
+xrl1 vdd on vss rppd w=0.5u l=2.635u b=1
+xrl2 vdd op vss rppd w=0.5u l=2.635u b=1
 .ends sampler_lim3
 
 * ---- StrongARM latch ----------------------------------------------------------------

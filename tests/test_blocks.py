@@ -322,8 +322,10 @@ def test_sampler_summary_worst_in_both_orders():
         assert s["c2q0_ps"] == pytest.approx(86.0)
         assert s["tau_ps"] == pytest.approx(31.0)
     assert a["aperture_data_ps"] == pytest.approx(-115.0)
-    assert a["offset_data_mv"] == pytest.approx(0.1) and a["offset_edge_mv"] == pytest.approx(-0.2)
+    # a slicer that trips 0.1 mV over VREF has an offset of -0.1 mV (it says 1 too late)
+    assert a["offset_data_mv"] == pytest.approx(-0.1) and a["offset_edge_mv"] == pytest.approx(0.2)
     assert a["trim_trip_mv"][b.TRIM_CODES.index(0)] == pytest.approx(0.1)
+    assert a["trim_trip_mv"][b.TRIM_CODES.index(0)] + a["offset_data_mv"] == pytest.approx(0.0)
     assert a["trim_trip_edge_mv"][b.TRIM_CODES.index(31)] == pytest.approx(31 * 2.4 - 0.2)
 
 

@@ -328,8 +328,10 @@ def test_tau_fit_wrong_decision_or_sign_change_raises():
     bad[3] = (bad[3][0], bad[3][1], bad[3][2], 1 - bad[3][3])
     with pytest.raises(sb.MeasureError):
         sb.tau_fit(bad, 0.0, {0: 1e-10, 1: 1e-10})
-    with pytest.raises(sb.MeasureError):                    # final trip point 0.6 mV off
-        sb.tau_fit(tr, 0.6e-3, {0: 1e-10, 1: 1e-10})
+    with pytest.raises(sb.MeasureError):                    # final trip point 1.2 mV off
+        sb.tau_fit(tr, 1.2e-3, {0: 1e-10, 1: 1e-10})
+    with pytest.raises(sb.MeasureError):                    # and the other way
+        sb.tau_fit(tr, -1.2e-3, {0: 1e-10, 1: 1e-10})
     with pytest.raises(sb.MeasureError):                    # a trial missing
         sb.tau_fit(tr[:-1], 0.0, {0: 1e-10, 1: 1e-10})
 

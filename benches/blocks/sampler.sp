@@ -71,7 +71,8 @@ vsweep dat_a 0 pulse(-0.1 0.1 {t0+6*per+pin+ta-50p} 100p 100p {per+dte-100p}
 + {2*(per+dte)} {nsweep/2})
 * vrest: VREF, then clocks 0 .. 5 with the data settled 300 ps before the clock pin
 * (two warm-up trials, then C2Q0 of either decision twice), then the static trials of
-* tau, set 935 ps before their clock: -8 mV (preset), +-4, +-2, +-1, +-0.5 mV
+* tau, set 935 ps before their clock: -16 mV (preset), +-8, +-4, +-3, +-2 mV (2 mV and
+* up: the drawn group's dynamic offset is up to about 1 mV at slow)
 vrest dat_b dat_a pwl(0 {vr}
 + {t0+pin-400p} {vr} {t0+pin-300p} {vr+0.2}
 + {t0+per+pin-400p} {vr+0.2} {t0+per+pin-300p} {vr}
@@ -79,15 +80,15 @@ vrest dat_b dat_a pwl(0 {vr}
 + {t0+3*per+pin-400p} {vr+0.2} {t0+3*per+pin-300p} {vr}
 + {t0+4*per+pin-400p} {vr} {t0+4*per+pin-300p} {vr+0.2}
 + {t0+5*per+pin-400p} {vr+0.2} {t0+5*per+pin-300p} {vr}
-+ {tau0-per+265p} {vr} {tau0-per+365p} {vr+0.1-8m}
-+ {tau0+265p} {vr+0.1-8m} {tau0+365p} {vr+0.1+4m}
-+ {tau0+per+265p} {vr+0.1+4m} {tau0+per+365p} {vr+0.1-4m}
-+ {tau0+2*per+265p} {vr+0.1-4m} {tau0+2*per+365p} {vr+0.1+2m}
-+ {tau0+3*per+265p} {vr+0.1+2m} {tau0+3*per+365p} {vr+0.1-2m}
-+ {tau0+4*per+265p} {vr+0.1-2m} {tau0+4*per+365p} {vr+0.1+1m}
-+ {tau0+5*per+265p} {vr+0.1+1m} {tau0+5*per+365p} {vr+0.1-1m}
-+ {tau0+6*per+265p} {vr+0.1-1m} {tau0+6*per+365p} {vr+0.1+0.5m}
-+ {tau0+7*per+265p} {vr+0.1+0.5m} {tau0+7*per+365p} {vr+0.1-0.5m})
++ {tau0-per+265p} {vr} {tau0-per+365p} {vr+0.1-16m}
++ {tau0+265p} {vr+0.1-16m} {tau0+365p} {vr+0.1+8m}
++ {tau0+per+265p} {vr+0.1+8m} {tau0+per+365p} {vr+0.1-8m}
++ {tau0+2*per+265p} {vr+0.1-8m} {tau0+2*per+365p} {vr+0.1+4m}
++ {tau0+3*per+265p} {vr+0.1+4m} {tau0+3*per+365p} {vr+0.1-4m}
++ {tau0+4*per+265p} {vr+0.1-4m} {tau0+4*per+365p} {vr+0.1+3m}
++ {tau0+5*per+265p} {vr+0.1+3m} {tau0+5*per+365p} {vr+0.1-3m}
++ {tau0+6*per+265p} {vr+0.1-3m} {tau0+6*per+365p} {vr+0.1+2m}
++ {tau0+7*per+265p} {vr+0.1+2m} {tau0+7*per+365p} {vr+0.1-2m})
 rdat dat_b inp 30
 
 * gear with 10 ps steps: C2Q and boundaries within 0.3 ps of reltol 1e-4 at 5 ps

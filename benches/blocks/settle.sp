@@ -58,9 +58,9 @@ xsl1 pad vref lo lo lo en lo lo lo lo lo lo lo lo lo lo lo lo ql2 ql3 vdd_sl 0 s
 
 * clock loads of the interpolators' outputs, each on its own bench clock (four
 * periods, 50 ps edges through 100 ohm), for the charge each draws up to mid-rail,
-* which sets the buffer's delay: a slicer's StrongARM (inputs held apart as
-* behind the limiting chain, outputs into the SR latch's input inverters), a
-* retiming flop (input held), the RX divider's first stage
+* which sets the buffer's delay: a slicer's clock pin (a sampler group's ckd, its input
+* held 100 mV over VREF, so the StrongARM's inputs are apart as in a read; the group's
+* clock wiring included), a retiming flop (input held), the RX divider's first stage
 .subckt probeclock out
 v1 src 0 pulse(0 {vdd} 1n 50p 50p 575p 1.25n 4)
 r1 src out 100
@@ -68,13 +68,12 @@ r1 src out 100
 xcksa cksa probeclock
 xckff ckff probeclock
 xckdv ckdv probeclock
-vsa_p sa_p_src 0 {vdd-0.1}
-rsa_p sa_p_src sa_p 3.3k
-vsa_n sa_n_src 0 {vdd-0.35}
-rsa_n sa_n_src sa_n 3.3k
-xsa sa_p sa_n cksa sax say vdd_ld 0 sampler_sa
-csax sax 0 3f
-csay say 0 3f
+vsa_p sa_p 0 {0.7*vddq+0.1}
+vsa_n sa_n 0 {0.7*vddq}
+vsa_en sa_en 0 {vdd}
+xsa sa_p sa_n cksa lo lo sa_en lo lo lo lo lo lo lo lo lo lo lo lo sax say vdd_ld 0 samplers
+csax sax 0 6f
+csay say 0 6f
 xff lo ckff lo ffq vdd_ld 0 dff
 xdv ckdv lo dvq dvqb vdd_ld 0 div2
 

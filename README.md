@@ -29,53 +29,61 @@ devices, rppd and rhigh resistors, cap_cmim capacitors and ESD diodes, run in ng
 
 ## Results
 
-"Schematic" figures are from ngspice 45 on the kit's models with hand-written netlists
-(junction areas and wire-load estimates; no layout is drawn yet); "model" figures are
-from the NumPy model fed by transistor block runs at the same corner, with the logic
-(SystemVerilog under cocotb on Icarus) closing its loops around it.  Runs named
-"signoff run" are `signoff run signoff/blams.toml` in CI on a clean clone; the other runs
+The sampler group is drawn (layout/samplers.py): every run that simulates it takes its
+extracted netlist (Magic, capacitance only), and those figures are "extracted"; the
+other blocks are hand-written netlists with junction areas and wire-load estimates
+("schematic").  "Model" figures are from the NumPy model fed by transistor block runs
+at the same corner (the samplers extracted), with the logic (SystemVerilog under cocotb
+on Icarus) closing its loops around it.  Runs named "signoff run" are `signoff run
+signoff/blams.toml` (or signoff/samplers.toml) in CI on a clean clone; the other runs
 are the make targets named, run on 2026-12-20.  doc/datasheet.rst has the full tables.
 
 | figure | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lane.errors (read + write, 128 bits) | 0 | 0 | 0 | 0 | schematic | signoff run, bench lane |
-| codes the logic found (code_d; trims) | 56; 0 | 50; 0 | 63; 0 | -- | model + logic | bench lane |
-| lane.read_energy_pj_per_bit | 8.44 | 6.91 | 10.28 | <= 18 at tt (stretch 12) | schematic | bench lane |
-| lane.eye_height_error_pct (model vs lane) | 0.26 | 0.57 | 0.22 | <= 20 | model, schematic | bench lane |
-| model.eye_height_mv (byte, 1e-12) | 84.6 | 126.8 | 22.7 | >= 100 | model | bench model |
-| model.eye_width_ui (byte, 1e-12) | 0.457 | 0.456 | 0.356 | >= 0.4 | model | bench model |
-| model.training_us | 3.25 | 3.57 | 3.25 | <= 100 | model + logic | bench model |
-| model.tracking_errors / bits (0.05 UI/us) | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0 / >= 64000 | model + logic | bench model |
-| model.wake_us | 1.72 | 1.40 | 1.40 | <= 2 | model + logic | bench model |
-| offset.residual_mv (20 samples) | -- | 2.3 | 3.1 | <= 12 | schematic | bench offset |
-| sampler.deadzone_ps | 47.3 | 66.3 | -- | <= 30 at slow | schematic | `make sampler` |
-| sampler.aperture_skew_ps | 0.19 | 0.07 | -- | <= 15 at slow | schematic | `make sampler` |
+| lane.errors (read + write, 128 bits) | 0 | 0 | 0 | 0 | schematic, samplers extracted | `make lane` |
+| codes the logic found (code_d; trims) | 58; 0 | 52; 0 | 1; 0 | -- | model + logic | `make lane` |
+| lane.read_energy_pj_per_bit | 8.46 | 6.95 | 10.30 | <= 18 at tt (stretch 12) | schematic, samplers extracted | `make lane` |
+| lane.eye_height_error_pct (model vs lane) | 0.44 | 0.53 | 0.08 | <= 20 | model, lane | `make lane` |
+| model.eye_height_mv (byte, 1e-12) | 79.3 | 118.2 | 14.8 | >= 100 | model | `make model` |
+| model.eye_width_ui (byte, 1e-12) | 0.436 | 0.436 | 0.338 | >= 0.4 | model | `make model` |
+| model.training_us | 3.25 | 3.25 | 3.25 | <= 100 | model + logic | `make model` |
+| model.tracking_errors / bits (0.05 UI/us) | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0 / >= 64000 | model + logic | `make model` |
+| model.wake_us | 2.035 | 1.075 | 1.075 | <= 2 | model + logic | `make model` |
+| offset.residual_mv (20 samples) | -- | 2.5 | 3.3 | <= 12 | samplers extracted | `signoff sim ... offset` |
+| sampler.deadzone_ps | 68.2 | 85.8 | 54.6 | <= 30 at slow | extracted | `make sampler` |
+| sampler.aperture_skew_ps | 0.25 | 0.11 | 0.04 | <= 15 at slow | extracted | `make sampler` |
+| samplers.area_um2 / wiring_fF | 4442 / 398 | | | -- | layout | `signoff run signoff/samplers.toml` |
 | pi.inl_deg / nonmonotonic_steps | 3.95 / 0 | see datasheet | see datasheet | <= 15 at slow / 0 | schematic | `make pi` |
 | logic.failures / cases / reset_unknown_outputs | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | bench logic |
 
-Not met: the read eye's height (tt, fast) and width (fast) in the model, the dead
-zone (after three recorded attempts), the plan's sampler and loop-dither budgets, two
-plan budgets at crossed corners, the planted VREF fault (its row, the eye height, fails
-without it), and what is not built yet (the sampler layout and its fault, the logic's
-OpenROAD flow); signoff/pending lists each with its reason and figure.
+Not met: the read eye's height (tt, fast) and width (fast) in the model, the wake time
+at tt in the model (2.035 us against 2), the dead zone (after three recorded attempts
+on the schematic and three on the layout), the plan's sampler and loop-dither budgets,
+two plan budgets at crossed corners, the planted VREF fault (its row, the eye height,
+fails without it), and what is not built yet (the logic's OpenROAD flow);
+signoff/pending lists each with its reason and figure.  The sampler group's layout
+passes the kit's DRC deck and netgen's LVS (signoff/samplers.toml).
 
 ## Set up and run (fresh machine)
 
 Two commands, each setting up what it needs (Python packages from PyPI, pinned in
-requirements.txt; ngspice 45, Icarus Verilog, Yosys with read_slang and the IHP SG13G2
-kit under `$PDK_ROOT`, default `/opt/pdk`, must be installed):
+requirements.txt; ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, netgen, the
+`signoff` command and the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be
+installed; both first draw and extract the sampler group):
 
     make lane      # set-up, then the lane at typical, trained by its own logic (main job)
     make test      # set-up, then the project's tests (pytest)
 
 `make lane` runs `benches/model_lane.py lane` at tt: the lean block runs on transistors
-(about 160 CPU s), the model, the logic under cocotb on the model's lane (training,
-64,000 bits of a 0.05 UI/us ramp, idle and wake; about 10 CPU s), then one ngspice
-transient of the whole lane on the codes the logic found (about 310 CPU s on the
-machine of 2026-12-20), and prints every figure.  `make model` stops before the lane
+(220 to 280 CPU s with the extracted samplers), the model, the logic under cocotb on
+the model's lane (training, 64,000 bits of a 0.05 UI/us ramp, idle and wake; about 10
+CPU s), then one ngspice transient of the whole lane on the codes the logic found
+(about 400 CPU s at tt on the machine of 2026-12-20), and prints every figure.  `make model` stops before the lane
 transient and draws doc/img/model_eye_<corner>.png and doc/img/training_<corner>.png.
 
-Other targets: `make logic` (the logic bench), `make synth` (Yosys, no latch),
+Other targets: `make layout`, `make extract` and `make layout-plot` (the sampler
+group's GDS, its extraction, doc/img/samplers_layout.png), `make logic` (the logic
+bench), `make synth` (Yosys, no latch),
 `make offset CORNER=slow|fast` (the mismatch run), `make channel`, `make sampler`,
 `make pi`, `make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`),
 `make crossed` (every block bench at the four crossed corners, outside CI), `make
@@ -105,8 +113,13 @@ judges every row; it also plants the faults of tests/faults/ in copies.  Only a 
 line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, each with its reason.  CI (`.ci/run`) installs what the
 project uses, runs `make test`, runs `signoff run` whole on each configuration in
-signoff/ and prints signoff/pending.  signoff/samplers.limits.toml, the locked limits of
-the sampler group's layout, is copied from the lock and waits for that layout.
+signoff/ and prints signoff/pending.  signoff/samplers.toml signs off the sampler
+group's layout (its locked limits, signoff/samplers.limits.toml, are an equal copy of
+the specification's): DRC, LVS, extraction, and its row on the extracted netlist.  The
+layout is built from layout/samplers.py (`make layout`, needs gdstk and KLayout's
+Python module, both from PyPI) and extracted by `make extract` (`signoff extract`,
+which runs Magic and netgen: both must be installed); `make lane`, `make test` and the
+benches of the samplers use that extraction.
 
 ## Layout of the repository
 
