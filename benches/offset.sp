@@ -108,10 +108,11 @@ rt1e4 t1e4_src t1e4 1k
 vt1e5 t1e5_src 0 dc 0
 rt1e5 t1e5_src t1e5 1k
 
-* trapezoidal at default tolerances: the same codes, and trip points within 0.05 mV, as
-* gear at reltol 1e-5 with 2 ps steps (a mismatch sample at slow and at fast), for a
-* fifth of the CPU
-.options method=trap
+* gear at default tolerances: trapezoidal steps (a fifth cheaper than gear at reltol
+* 1e-5 with 2 ps steps, with the same codes and trip points within 0.05 mV on the
+* schematic) collapsed on node en in a faulted sample of the extracted group, where the
+* trims run to 31 (doc/failures.rst item 87); gear took 20 % more CPU there
+.options method=gear
 
 .control
 set num_threads=1

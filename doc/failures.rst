@@ -359,3 +359,9 @@ Sampler layout
     chain delay; with those capacitors alone taken out of the extraction the dead zone
     is 73.0 ps, with all wiring out 57.4 ps.  Open: the chain's loads sized with the
     wiring counted (a lower load with more current) is the next design step.
+87. Under the planted trim fault, one mismatch sample of the offset bench at fast on the
+    extracted group stopped with "timestep too small" on node en in a probe transient
+    (trapezoidal steps), so the run gave no value and the sign-off could not count the
+    fault as caught, though the SAR had already run every trim to 31 (residual 99 mV).
+    Fix: gear at default tolerances (20 % more CPU in that sample; trapezoidal steps
+    damped with xmu = 0.3 also ran).

@@ -91,18 +91,18 @@ margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
 
 ## CI time
 
-`bash .ci/run` installs what is missing, runs `make test` (about 35 CPU s) and `signoff
-run signoff/blams.toml`.  The runs of record (three clean clones, an empty HOME, 8
-cores, 2026-12-20) took 21 to 28 minutes and 90 to 113 CPU minutes in all: the rows 9.5
-to 11.5 minutes, the three planted faults 10 to 16 minutes.  The lane sets the length: each corner's bench lane repeats
-the block runs, the model and the logic (150 to 170 CPU s) before its transient (309 to
-404 CPU s), 460 to 570 CPU s a corner.  CPU of the other benches a corner: model 170 to
-185 s, offset 16 to 23 s a mismatch sample (40 samples), sampler 120 s (slow only), pi
-110 s, serdes 90 s and pad 4 s (their crossed-corner rows), logic 23 s.  The faults rerun
-their rows: the offset bench's 40 samples with the trim fault (about 22 CPU minutes),
-the model bench at three corners with the VREF fault (9 minutes) and the logic bench.
-113 CPU minutes is under the 170 the plan allows, so a 2-core machine needs about an
-hour of the 120 at which CI stops.
+`bash .ci/run` installs what is missing, draws and extracts the sampler group (`make
+layout extract`, seconds), runs `make test` (about 35 CPU s), `signoff run
+signoff/blams.toml` and `signoff run signoff/samplers.toml`.  The run of record with the
+drawn samplers (a clean clone, an empty HOME, 8 cores, 2026-12-20) took 55 minutes and
+171 CPU minutes: blams.toml 45 minutes (its rows 11, its three planted faults 34),
+samplers.toml 9 minutes (DRC, LVS and extraction about 10 s; the sampler bench on the
+extraction at slow about 340 CPU s).  The extraction makes the samplers' runs dearer:
+the block runs of the model take 210 to 290 CPU s a corner (150 to 170 on the
+schematic), the sampler bench 260 to 340 (120), an offset sample 25 to 45 (16 to 23),
+and the offset bench's 40 samples under the planted trim fault, where the SAR runs every
+trim to 31, set the faults' length.  171 CPU minutes is under the 200 the plan allows;
+a 2-core machine needs about 90 of the 120 minutes at which CI stops.
 
 ## Sign-off
 
