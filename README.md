@@ -93,15 +93,16 @@ margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
 
 `bash .ci/run` installs what is missing, draws and extracts the sampler group (`make
 layout extract`, seconds), runs `make test` (about 35 CPU s), `signoff run
-signoff/blams.toml` and `signoff run signoff/samplers.toml`.  The run of record with the
-drawn samplers (a clean clone, an empty HOME, 8 cores, 2026-12-20) took 55 minutes and
-171 CPU minutes: blams.toml 45 minutes (its rows 11, its three planted faults 34),
-samplers.toml 9 minutes (DRC, LVS and extraction about 10 s; the sampler bench on the
-extraction at slow about 340 CPU s).  The extraction makes the samplers' runs dearer:
-the block runs of the model take 210 to 290 CPU s a corner (150 to 170 on the
+signoff/blams.toml` and `signoff run signoff/samplers.toml`.  The runs of record with the
+drawn samplers (clean clones, an empty HOME, 8 cores, 2026-12-20) took 55 and 49
+minutes and 171 and 174 CPU minutes; the second (on the commit after 0452ec0, both
+configurations SIGNOFF OPEN, exit 0): blams.toml 44 minutes (its rows 16, its three
+planted faults 28), samplers.toml 4 minutes (DRC, LVS and extraction about 10 s, the
+sampler bench on the extraction at slow).  The extraction makes the samplers' runs
+dearer: the block runs of the model take 210 to 290 CPU s a corner (150 to 170 on the
 schematic), the sampler bench 260 to 340 (120), an offset sample 25 to 45 (16 to 23),
 and the offset bench's 40 samples under the planted trim fault, where the SAR runs every
-trim to 31, set the faults' length.  171 CPU minutes is under the 200 the plan allows;
+trim to 31, set the faults' length.  174 CPU minutes is under the 200 the plan allows;
 a 2-core machine needs about 90 of the 120 minutes at which CI stops.
 
 ## Sign-off
