@@ -198,3 +198,28 @@ exists and has been run; "planned" names the part that will carry it.
        printing its own pass figure.
      - Covered: logic bench cases 2 and 3; the planted fault
        tests/faults/logic_idle_coast.patch is caught by case 3.
+   * - R19
+     - The sampler group's schematic carries no wiring inside; drawn, the chain's
+       output nodes take 2.6 to 3.6 fF and the dead zone at slow grows from 66.3 to
+       85.8 ps (29 %, the plan's budget 10 %).
+     - serious
+     - Draw the latch core and the loads beside the pairs; size the chain with the
+       wiring counted.
+     - Partly covered: three layout attempts (doc/failures.rst items 80 to 82, 86),
+       sampler bench on the extraction at three corners (datasheet); the resizing is
+       open (signoff/pending, sampler_layout_deadzone).
+   * - R20
+     - The drawn group trips about 0.9 mV over VREF and its trip point moves about
+       0.6 mV with the decisions before it; trials at +-0.5 mV no longer keep their side.
+     - moderate
+     - Trials of 1 mV and up in the sampler bench, 2 mV and up in the model; the offset
+       is the trim's to take (LSB 2.2 mV).
+     - Covered: sampler bench and model block runs on the extraction (doc/failures.rst
+       item 83); offset bench residual 2.5 / 3.3 mV at slow / fast on the extraction.
+   * - R21
+     - The model's clock-load deck drives the sampler group's inputs straight from DC
+       sources, with no source impedance (the old deck had 3.3 kohm).
+     - minor
+     - A 30 ohm series resistor, as the sampler bench has.
+     - Open: not mended before the run of record; the inputs are static, so the clock
+       charge it measures should not move.
