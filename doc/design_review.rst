@@ -221,5 +221,14 @@ exists and has been run; "planned" names the part that will carry it.
        sources, with no source impedance (the old deck had 3.3 kohm).
      - minor
      - A 30 ohm series resistor, as the sampler bench has.
-     - Open: not mended before the run of record; the inputs are static, so the clock
-       charge it measures should not move.
+     - Covered: the deck drives the inputs through 30 ohm and the enable through
+       100 ohm.
+   * - R22
+     - The acquisition gear (1/2 code a word) ends inside its own limit cycle of about
+       +-4 codes (loop latency 8 words); left 2 codes off, the phase takes the
+       proportional path's 1/16 code a word back while the frequency integrator winds
+       away: wake 2.035 us at tt in the model against 2.
+     - serious
+     - The gear steps down, 1/2, 1/4 and 1/8 code a word, before the proportional step.
+     - Covered: model.wake_us at three corners (doc/failures.rst item 88); logic bench
+       cases 1 to 3.

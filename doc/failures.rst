@@ -365,3 +365,14 @@ Sampler layout
     fault as caught, though the SAR had already run every trim to 31 (residual 99 mV).
     Fix: gear at default tolerances (20 % more CPU in that sample; trapezoidal steps
     damped with xmu = 0.3 also ran).
+88. The wake took 2.035 us at tt in the model (1.075 us at slow and fast).  Cause: the
+    acquisition gear, 1/2 code a word for 50 words against the loop's latency of about 8
+    words, keeps a limit cycle of about +-4 codes (code 9 to 15 and back after the wake at
+    tt); it ended with the code 2 codes past the lock point, and the votes, then all of
+    one sign, wound the frequency integrator down from 58 to 11 (2^-12 code a word) before
+    the proportional step brought the phase back, so the lock detector (net votes within
+    +-12 in a window of 32 words) held off for 1.3 us more.  Fix: the gear steps down, 1/2
+    code a word for the first 25 words, 1/4 for the next 12, 1/8 for the last 13, then
+    1/16: wake 1.075 us at tt, slow and fast, training 2.93 / 3.25 / 3.25 us (logic under
+    cocotb on the model lane with the block figures of the model runs of 2026-12-20); the
+    logic bench's 11 cases pass.

@@ -1,6 +1,6 @@
 // Alexander phase detector and second-order bang-bang loop filter.  Each word gives up
 // to 16 votes (bit 15 of a word pairs with bit 0 of the next); the sign of their sum
-// moves a fractional phase accumulator by KP (KP_GEAR while gear is high), and a
+// moves a fractional phase accumulator by KP times 2^gear (gear 3 to 1 in acquisition), and a
 // frequency integrator, stepped by KI on the same sign, adds to the accumulator every
 // word, also while no votes come (idle), so the code follows a steady drift.  The code
 // is the accumulator's integer part; the pins are registered from the next code.
@@ -8,8 +8,7 @@ module blams_cdr
   import blams_pkg::*;
 #(
   parameter int FRAC         = 12,   // fractional bits of phase and frequency, in codes
-  parameter int KP           = 256,  // 1/16 code a word
-  parameter int KP_GEAR      = 2048, // 1/2 code a word
+  parameter int KP           = 256,  // 1/16 code a word; gear 3 gives 1/2 code a word
   parameter int KI           = 1,    // 2^-12 code a word per word
   parameter int LOCK_WINDOW  = 32,
   parameter int LOCK_ACTIVE  = 24,
@@ -23,7 +22,7 @@ module blams_cdr
   input  logic [15:0] edges,
 
   input  logic        vote_en,
-  input  logic        gear,
+  input  logic [1:0]  gear,
   input  logic        freeze,
   input  logic        freq_clear,
   input  logic        lock_clear,
@@ -84,7 +83,7 @@ module blams_cdr
   logic signed [PW-1:0] step;
 
   always_comb begin
-    step = vote == 0 ? '0 : (vote > 0 ? PW'(gear ? KP_GEAR : KP) : -PW'(gear ? KP_GEAR : KP));
+    step = vote == 0 ? '0 : (vote > 0 ? PW'(KP) << gear : -(PW'(KP) << gear));
     freq_next = freq;
     if (freq_clear) freq_next = '0;
     else if (!freeze && !gear && !override_en) freq_next = freq + 16'(vote * KI);

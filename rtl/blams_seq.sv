@@ -39,7 +39,7 @@ module blams_seq #(
 
   output logic       cal_start,
   output logic       vote_en,
-  output logic       gear,
+  output logic [1:0] gear,
   output logic       freq_clear,
   output logic       lock_clear,
   output logic       align_search,
@@ -137,7 +137,11 @@ module blams_seq #(
 
   assign cal_start    = state == S_CAL && timer == 16'd0;
   assign vote_en      = in_loop;
-  assign gear         = state == S_ACQ && timer < 16'(GEAR_WORDS);
+  // gear: 1/2 code a word for the first half of GEAR_WORDS, then 1/4 and 1/8, so that the
+  // hand-over to KP finds the bang-bang limit cycle at +-1 code, not +-4
+  assign gear = state != S_ACQ || timer >= 16'(GEAR_WORDS) ? 2'd0
+              : timer < 16'(GEAR_WORDS / 2) ? 2'd3
+              : timer < 16'(3 * GEAR_WORDS / 4) ? 2'd2 : 2'd1;
   assign freq_clear   = state == S_BIAS;
   assign lock_clear   = !in_loop || (state == S_ACQ && timer <= 16'(GEAR_WORDS));
   assign align_search = state == S_ALIGN && timer == 16'd0;

@@ -70,7 +70,8 @@ module blams_top #(
   logic [6:0]  seed;
 
   // sequencer
-  logic train_req, cal_start, vote_en, gear, freq_clear, lock_clear, align_search;
+  logic train_req, cal_start, vote_en, freq_clear, lock_clear, align_search;
+  logic [1:0] gear;
   logic check_clear, en_term_seq;
   logic [3:0] state_code;
 

@@ -68,9 +68,13 @@ r1 src out 100
 xcksa cksa probeclock
 xckff ckff probeclock
 xckdv ckdv probeclock
-vsa_p sa_p 0 {0.7*vddq+0.1}
-vsa_n sa_n 0 {0.7*vddq}
-vsa_en sa_en 0 {vdd}
+* inputs through 30 ohm, as the sampler bench drives them
+vsa_p sa_p_src 0 {0.7*vddq+0.1}
+rsa_p sa_p_src sa_p 30
+vsa_n sa_n_src 0 {0.7*vddq}
+rsa_n sa_n_src sa_n 30
+vsa_en sa_en_src 0 {vdd}
+rsa_en sa_en_src sa_en 100
 xsa sa_p sa_n cksa lo lo sa_en lo lo lo lo lo lo lo lo lo lo lo lo sax say vdd_ld 0 samplers
 csax sax 0 6f
 csay say 0 6f
