@@ -10,12 +10,19 @@ channel into the IP's pad, termination and samplers, deserialised; a turnaround;
 pad into the DRAM bench, whose receiver samples the pad against its VREF at each bit's
 centre.  Both neighbours carry PRBS-7 (seeds 0x2A, 0x33) in both bursts.  Every bit is
 compared with those sent.  Figures (bench `lane`): errors, read_errors, write_errors,
-bits, read_energy_pj_per_bit and the read energy of each block group, termination and
-driver resistance seen in the lane, the noiseless eyes at the two pads, the data
-clock's phase against the DRAM's bit boundaries and the pad's eye, the noiseless eye at
-each data slicer's input at its sampling phase, and whether the operating point needed
-the transient fallback (op_fallback) or the transient a rerun with gear (gear_rerun).
-run_lane() does the same for a caller with its own codes.
+bits, read_energy_pj_per_bit and write_energy_pj_per_bit with each block group's energy
+and power over the two bursts, termination and driver resistance seen in the lane, the
+noiseless eyes at the two pads, the data clock's phase against the DRAM's bit
+boundaries and the pad's eye, the noiseless eye at each data slicer's input at its
+sampling phase, and whether the operating point needed the transient fallback
+(op_fallback) or the transient a rerun with gear (gear_rerun).  run_lane() does the same
+for a caller with its own codes.
+
+    python3 benches/lane_bench.py --analyse RUN_FOLDER [--params PARAMS.json]
+
+analyses a finished run again (its lane.sp, lane.raw and lane.log) without simulating;
+with the model bench's block parameters of the same corner it adds the idle power of
+each block group (idle_power()).
 
 The run fails (exit 1) on any simulation error, missing waveform or failed measure.
 --standin swaps a leaf cell (or a level: ser8to2, des1to8, rxclk) for its behavioural
@@ -24,7 +31,10 @@ stand-in in benches/standins/; a run with any stand-in says so and is not the me
 from __future__ import annotations
 
 import argparse
+import json
+import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -80,6 +90,19 @@ OP_START = ".ic v(xlane.xc2cd.cp)=0 v(xlane.xc2ce.cp)=0 v(xlane.xc2ct.cp)=0\n"
 
 GROUPS_VDD = ["vdd_pi", "vdd_ck", "vdd_samp", "vdd_des", "vdd_tx"]
 GROUPS_VDDQ = ["vddq_term", "vddq_drv", "vddq_vref"]
+GROUPS = GROUPS_VDD + GROUPS_VDDQ
+# before WCK's first edge: every clock still, the dividers in reset
+T_STILL = (0.1e-9, T_WCK0 - bp.WCK_RAMP / 2)
+
+# Idle: en_term, en_clk and en_samp low, oe low; VREF and the TX clock path stay on.
+# From the model bench's block runs (params.json): a group's current with its enable
+# low (idle_ua), VREF's with its enable high (active_ua).  The block runs hold neither
+# the TX clock path nor the deserialisers; from the lane run: vdd_tx over the read
+# window (TX clocks, serialiser and mux running on ones, oe low, as in idle), vdd_des
+# before WCK's first edge (its clocks still, as in idle; the dividers in reset).
+IDLE_FROM_BLOCKS = {"vdd_pi": "idle_ua", "vdd_ck": "idle_ua", "vdd_samp": "idle_ua",
+                    "vddq_term": "idle_ua", "vddq_drv": "idle_ua", "vddq_vref": "active_ua"}
+IDLE_FROM_LANE = {"vdd_tx": "read_power_vdd_tx_mw", "vdd_des": "still_power_vdd_des_mw"}
 
 
 def trim_bits(code: int) -> list[int]:
@@ -105,6 +128,74 @@ def write_schedule():
     bytes_ = [wbits[8 * j:8 * j + 8] for j in range(NBITS // 8)] + [[1] * 8]
     launches = [first + 5e-9 * k + LOGIC_TCQ for k in range(len(bytes_))]
     return launches, bytes_, wbits
+
+
+def read_window(t_ch: float) -> tuple[float, float]:
+    """The read burst's bits at the IP pad: the DRAM's bit boundaries plus the channel."""
+    return T_READ0 + t_ch, T_READ0 + t_ch + NBITS * UI
+
+
+def write_window(t_ch: float, latency_bits: int, phase_ui: float) -> tuple[float, float]:
+    """The write burst's bits at the IP pad: the first byte's launch, the latency and
+    edge phase the DRAM's receiver found (bit 0 at the DRAM pad), less the channel delay
+    the read measured.  Fails if it reaches back to the read or the turnaround."""
+    if not 0 <= phase_ui < 1 or latency_bits < 0 or t_ch < 0:
+        raise ms.MeasureError(f"write window: latency {latency_bits}, phase {phase_ui}, "
+                              f"channel {t_ch}")
+    launches, _, _ = write_schedule()
+    t0 = launches[0] + (latency_bits + phase_ui) * UI - t_ch
+    if t0 < max(read_window(t_ch)[1], T_TA):
+        raise ms.MeasureError(f"write window starts at {t0 * 1e9:.3f} ns, inside the read "
+                              "burst or the turnaround")
+    return t0, t0 + NBITS * UI
+
+
+def burst_energy(r: dict, vdd: float, vddq: float, t0: float, t1: float,
+                 burst: str) -> dict[str, float]:
+    """Energy a bit (pJ) and mean power (mW) of each block group over a burst's
+    NBITS bits [t0, t1], from the group's supply source; the sum as
+    BURST_energy_pj_per_bit and BURST_power_mw."""
+    if not math.isclose(t1 - t0, NBITS * UI, rel_tol=1e-9):
+        raise ms.MeasureError(f"{burst} window of {(t1 - t0) * 1e9:.4f} ns holds no "
+                              f"{NBITS} bits")
+    fig, tot = {}, 0.0
+    for g in GROUPS:
+        key = f"i(v{g})"
+        if key not in r:
+            raise ms.MeasureError(f"supply current {key} missing")
+        v = vdd if g in GROUPS_VDD else vddq
+        e = ms.energy(r["time"], -v * r[key], t0, t1)
+        fig[f"{burst}_energy_{g}_pj_per_bit"] = e / NBITS * 1e12
+        fig[f"{burst}_power_{g}_mw"] = e / (t1 - t0) * 1e3
+        tot += e
+    fig[f"{burst}_energy_pj_per_bit"] = tot / NBITS * 1e12
+    fig[f"{burst}_power_mw"] = tot / (t1 - t0) * 1e3
+    return fig
+
+
+def idle_power(params: dict, lane: dict, corner: str) -> dict[str, float]:
+    """Idle power (mW) of each block group and their sum, from the model bench's block
+    parameters (params.json) and a lane run's figures at the same corner
+    (IDLE_FROM_BLOCKS, IDLE_FROM_LANE)."""
+    if params.get("corner") != corner:
+        raise ms.MeasureError(f"block parameters of corner {params.get('corner')!r}, "
+                              f"lane run of {corner!r}")
+    out = {}
+    for g, key in IDLE_FROM_BLOCKS.items():
+        try:
+            ua = float(params[key][g])
+            v = float(params["vdd" if g in GROUPS_VDD else "vddq"])
+        except (KeyError, TypeError, ValueError):
+            raise ms.MeasureError(f"block parameters: {key}.{g} or the supply missing") from None
+        out[f"idle_power_{g}_mw"] = ua * v * 1e-3
+    for g, key in IDLE_FROM_LANE.items():
+        if key not in lane:
+            raise ms.MeasureError(f"lane figure {key} missing")
+        out[f"idle_power_{g}_mw"] = float(lane[key])
+    if not all(math.isfinite(x) for x in out.values()):
+        raise ms.MeasureError("idle power not finite")
+    out["idle_power_mw"] = sum(out.values())
+    return out
 
 
 def check_trims(trims: dict[str, int] | None) -> dict[str, int]:
@@ -371,6 +462,33 @@ def analyse(r: dict, corner: str, code_d: int, t_end: float, read_only: bool = F
     if iw <= 0:
         raise ms.MeasureError("no write current in a run of zeros")
     fig["drv_pd_ohm"] = vpw / iw
+
+    fig.update(write_energy_figures(r, vdd, vddq, fig["channel_delay_ps"] * 1e-12, woff, ph_w))
+    return fig
+
+
+def read_energy_figures(r: dict, vdd: float, vddq: float, t_ch: float) -> dict:
+    """Each block group's energy and power over the read burst, and the deserialisers'
+    power with their clocks still (for the idle figure)."""
+    fig = burst_energy(r, vdd, vddq, *read_window(t_ch), "read")
+    if "i(vvdd_des)" not in r:
+        raise ms.MeasureError("supply current i(vvdd_des) missing")
+    fig["still_power_vdd_des_mw"] = \
+        ms.energy(r["time"], -vdd * r["i(vvdd_des)"], *T_STILL) / (T_STILL[1] - T_STILL[0]) * 1e3
+    return fig
+
+
+def write_energy_figures(r: dict, vdd: float, vddq: float, t_ch: float,
+                         latency_bits: int, phase_ui: float) -> dict:
+    """Each block group's energy and power over the write burst.  The IP's termination
+    is off; the write's termination current comes from the DRAM's VDDQ through its
+    60 ohm, a bench part: its energy is printed apart and in no total."""
+    ww0, ww1 = write_window(t_ch, latency_bits, phase_ui)
+    fig = burst_energy(r, vdd, vddq, ww0, ww1, "write")
+    if "i(vvddq_dram)" not in r:
+        raise ms.MeasureError("supply current i(vvddq_dram) missing")
+    fig["write_energy_dram_odt_pj_per_bit"] = \
+        ms.energy(r["time"], -vddq * r["i(vvddq_dram)"], ww0, ww1) / NBITS * 1e12
     return fig
 
 
@@ -404,7 +522,7 @@ def _read_figures(r, fig, vdd, vddq, rbits, t, aperture_s=0.0):
         raise ms.MeasureError("no read preamble at the pads")
     t_ch = cip[0] - cdr[0]
     fig["channel_delay_ps"] = t_ch * 1e12
-    w0, w1 = T_READ0 + t_ch, T_READ0 + t_ch + NBITS * UI
+    w0, w1 = read_window(t_ch)
 
     # -- sampling phase.  Reference: the DRAM's bit boundaries, T_READ0 + k UI at its
     #    driver.  read_clock_phase_ui is where the data clock pin (ckd) rises, mid-rail;
@@ -436,16 +554,7 @@ def _read_figures(r, fig, vdd, vddq, rbits, t, aperture_s=0.0):
     fig["read_slicer_eye_mv"] = min(eyes) * 1e3
 
     # -- read energy, by block group
-    tot = 0.0
-    for g in GROUPS_VDD + GROUPS_VDDQ:
-        key = f"i(v{g})"
-        if key not in r:
-            raise ms.MeasureError(f"supply current {key} missing")
-        v = vdd if g in GROUPS_VDD else vddq
-        e = ms.energy(t, -v * r[key], w0, w1)
-        fig[f"read_energy_{g}_pj_per_bit"] = e / NBITS * 1e12
-        tot += e
-    fig["read_energy_pj_per_bit"] = tot / NBITS * 1e12
+    fig.update(read_energy_figures(r, vdd, vddq, t_ch))
 
     # -- the read's noiseless eye at the IP pad (schematic, crosstalk included)
     fig["read_pad_eye_mv"], fig["read_pad_eye_ui"] = h_pad * 1e3, w_pad
@@ -504,6 +613,67 @@ def run_lane(corner: str = "tt", code_d: int = CODE_D, trims: dict[str, int] | N
     return fig
 
 
+def deck_facts(text: str) -> dict:
+    """Corner, supplies, end time and sources of a lane deck written by build_deck();
+    of_record is False when a cell or level is not the project's own file (a stand-in
+    or --cell-file)."""
+    m = re.match(r"\* Blams lane transient, corner (\S+)\n", text)
+    vdd = re.search(r"^\.param vdd=(\S+)$", text, re.M)
+    vddq = re.search(r"^\.param vddq=(\S+)$", text, re.M)
+    tran = re.search(r"^tran \S+ (\S+)", text, re.M)
+    if not (m and vdd and vddq and tran):
+        raise spice.SpiceError("not a lane deck: corner, .param vdd/vddq or tran missing")
+    incl = set(re.findall(r"^\.include (\S+)$", text, re.M))
+    own = [str(f) for f in spice.leaf_cells().values()]
+    own += [str(ROOT / "lane" / f"{lv}.sp") for lv in LEVELS]
+    try:
+        facts = {"corner": m.group(1), "vdd": float(vdd.group(1)),
+                 "vddq": float(vddq.group(1)), "t_end": float(tran.group(1))}
+    except ValueError:
+        raise spice.SpiceError("lane deck: a supply or the end time is not a number") from None
+    facts["of_record"] = all(f in incl for f in own) and ".subckt sb_" not in text.lower()
+    facts["extracted"] = sorted(Path(f).stem for f in incl if "/build/extracted/" in f)
+    return facts
+
+
+def analyse_run(folder: Path, aperture_s: float = 0.0) -> tuple[dict, dict]:
+    """Figures of a finished lane run (lane.sp, lane.raw, lane.log in folder) and the
+    deck's facts; nothing is simulated."""
+    for f in ("lane.sp", "lane.raw", "lane.log"):
+        if not (folder / f).is_file():
+            raise spice.SpiceError(f"{folder / f} missing")
+    facts = deck_facts((folder / "lane.sp").read_text())
+    cv = spice.corner_values(facts["corner"])
+    if (cv["vdd"], cv["vddq"]) != (facts["vdd"], facts["vddq"]):
+        raise spice.SpiceError(f"deck's supplies {facts['vdd']} / {facts['vddq']} V are not "
+                               f"those of corner {facts['corner']} here")
+    launches, _, _ = write_schedule()
+    read_only = facts["t_end"] < launches[-1] + T_TAIL - 1e-12
+    fig = analyse(read_raw(folder / "lane.raw"), facts["corner"], CODE_D, facts["t_end"],
+                  read_only, aperture_s)
+    fig["op_fallback"] = op_fallback((folder / "lane.log").read_text())
+    fig["gear_rerun"] = int((folder / "lane_trap.log").is_file())
+    return fig, facts
+
+
+def main_analyse(folder: Path, params: Path | None, aperture_s: float) -> int:
+    try:
+        fig, facts = analyse_run(folder, aperture_s)
+        if params is not None:
+            fig.update(idle_power(json.loads(params.read_text()), fig, facts["corner"]))
+    except Exception as e:  # any failure is a failed analysis
+        print(f"# lane analysis failed: {e}")
+        return 1
+    print(f"# lane run {folder} at {facts['corner']}, analysed again (not simulated); "
+          f"extracted: {', '.join(facts['extracted']) or 'none'}"
+          + (f"; idle from {params}" if params is not None else ""))
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    if not facts["of_record"]:
+        print("# this run holds stand-ins or other files: it is not the lane of record")
+    return 0
+
+
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
@@ -521,7 +691,16 @@ def main() -> int:
                     help="stop after the read burst's words (sampling-phase scans)")
     ap.add_argument("--channel", type=Path, default=None,
                     help="another channel subcircuit file (design studies only)")
+    ap.add_argument("--analyse", type=Path, default=None, metavar="RUN_FOLDER",
+                    help="analyse a finished run's lane.raw again, without simulating")
+    ap.add_argument("--params", type=Path, default=None,
+                    help="with --analyse: the model bench's params.json of the same corner, "
+                         "for the idle power")
     a = ap.parse_args()
+    if a.analyse is not None:
+        return main_analyse(a.analyse, a.params, a.aperture_ps * 1e-12)
+    if a.params is not None:
+        ap.error("--params goes with --analyse")
     standins = [x for x in a.standin.split(",") if x]
     cell_files = dict(x.split("=", 1) for x in a.cell_file)
     cpu0 = time.process_time()
