@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane model offset eyes test tables channel sampler pi pad serdes vref margin signoff clean layout extract layout-plot
+.PHONY: setup lane model offset eyes plots test tables channel sampler pi pad serdes vref margin signoff clean layout extract layout-plot
 
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -32,6 +32,15 @@ offset: build/.setup build/extracted/samplers.spice
 # eye pictures of the last `make lane` run (doc/img/eyes_<corner>.png)
 eyes: build/.setup
 	$(PYTHON) benches/plot_eye.py build/runs/lane_$(CORNER) --corner $(CORNER)
+
+# the datasheet's pictures from the lane and model runs in build/runs (no simulation but
+# the channel's .ac): channel loss and crosstalk, read eyes on transistors, the bathtub
+plots: build/.setup
+	$(PYTHON) channel/plot_channel.py
+	$(PYTHON) benches/plot_eye.py build/runs/lane_tt --corner tt
+	$(PYTHON) benches/plot_eye.py build/runs/lane_slow --corner slow
+	$(PYTHON) benches/plot_eye.py build/runs/lane_fast --corner fast
+	$(PYTHON) benches/plot_bathtub.py
 
 test: build/.setup build/extracted/samplers.spice
 	$(PYTHON) -m pytest -q tests
