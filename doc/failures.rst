@@ -376,3 +376,41 @@ Sampler layout
     1/16: wake 1.075 us at tt, slow and fast, training 2.93 / 3.25 / 3.25 us (logic under
     cocotb on the model lane with the block figures of the model runs of 2026-12-20); the
     logic bench's 11 cases pass.
+
+Pre-driver skew and termination leakage at the crossed corners
+---------------------------------------------------------------
+
+Attempt 1 for both is the pre-driver of item 22 and the 360 um switch (doc/notes/crossed.rst
+items 6 and 7).  Pad bench, schematic, 2026-12-20; skew figures tt / slow / fast /
+slow_cold / fast_hot_lowv, "rise late" where the pad's rise comes after its fall.  Both
+pad edges follow the pull-down (the rise is it letting go, the fall is it taking hold),
+so a threshold shift moves the two edges in opposite directions: 75.6 ps of spread
+over the five corners as built (8.9 / 11.1 / 3.4 / 52.2 / 23.4 ps).
+
+89. Skew, attempt 2: the pull-down's turn-off made to follow the NMOS threshold as its
+    turn-on does (the last stage's gates split; the NMOS that pulls pd low fed through an
+    rppd RC ramp, 10 kohm rising, 5 kohm falling).  Spread 9.9 ps, but skew 87.0 / 92.2
+    / 86.5 / 83.3 / 93.2 ps, rise late, and break-before-make went negative (-34 to
+    -160 ps) with 675 to 1229 fC of shoot-through: the pull-up's turn-on was not delayed
+    with it.  Not adopted.
+90. Skew, attempt 3: attempt 2 plus a 3 kohm ramp on the pull-up's turn-on.
+    Break-before-make 41 to 76 ps, shoot-through 94 to 354 fC, spread 15.4 ps, but skew
+    118.0 to 133.4 ps (rise late), pad delay 342 to 495 ps (213 to 352 before) and the
+    rise 62.5 ps at fast (limit 60).  Cause: the ramp that makes the release follow the
+    threshold costs about 100 ps, and the fall needs a matching delay that follows
+    neither threshold nor drive; three such delays (rppd on the NOR output's rise, a
+    weaker series PMOS, RC on d's fall) widened the spread to 59 to 75 ps.  Not
+    adopted.  Best figure stays the design as built: 52.2 ps at slow_cold, 23.4 ps at
+    fast_hot_lowv.
+91. Leakage, attempt 2: the switch at 0.25 um and 720 um (5.9 ohm at tt kept), its gate
+    inverter doubled: 5.32 uA at fast_hot_lowv (0.48 uA at slow), pad capacitance 470.9
+    to 492.0 fF, termination 52.2 to 66.6 ohm, write edges 6 to 15 ps slower.  Cause: at
+    the bench's worst point, the pad at VDDQ + 60 mV, the switch conducts backwards with
+    its pad end as source and 60 mV of gate drive; length only helps at 0.45 V (2.73 to
+    1.47 uA, device-level run).  Not adopted.
+92. Leakage, attempt 3: a series pair of 720 / 0.13 um with the pad-side n-well on the
+    midpoint: 5.26 uA.  Device-level bounds: both wells at VDDQ, 2.15 / 5.59 uA (pad at
+    0.45 / 1.2 V); the gate held at the pad's 1.2 V, which no supply of the block gives,
+    1.45 uA; a thick-oxide sg13_hv_pmos of 2000 / 0.4 um scaled to 5.9 ohm, about 1.1 uA.
+    The switch's share of the 60 ohm cannot grow (52.0 ohm at fast, 67.0 at slow, against
+    51 to 69).  Not adopted; best figure 5.3 uA, the design as built 5.7 uA.
