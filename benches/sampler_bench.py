@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 """Bench `sampler`: one phase of samplers (data and edge slicers), schematic or extracted.
 
-    python3 benches/sampler_bench.py [--corner tt|slow|fast]
+    python3 benches/sampler_bench.py [--corner tt|slow|fast] [--clocks clkbuf|bench]
+    python3 benches/sampler_bench.py --clkbuf-edges [--corner tt|slow|fast]
 
 Set-up (plan, section 5).  Two copies of lane/clkbuf.sp, each driven by a bench
-digital source (50 ps edges through 100 ohm), give ckd and cke; each clock pin carries,
+digital source (50 ps edges through 100 ohm), give ckd and cke.  With --clocks bench
+the pins are driven instead by bench sources of clkbuf's own edges (BENCH_CLOCK: linear
+ramps through clkbuf's output resistance, fitted so the pin's 20-80 % times equal
+clkbuf's at that corner), and the bench needs the sampler group alone;
+--clkbuf-edges measures those figures and prints them.  Each clock pin carries,
 besides the sampler, 5 fF for the retiming flop's clock and cw 15 fF for 100 um of
 wire (bench capacitors).  cke runs half a WCK period after ckd, so the two slicers
 sample one input waveform at alternate instants 625 ps apart.  inp comes from a PWL
@@ -18,7 +23,8 @@ C2Q is read at the StrongARM output pair (x, y) of each slicer: from the rising
 crossing of vdd/2 at the slicer's clock pin to |v(x) - v(y)| reaching vdd/2; the sign of
 v(y) - v(x) is the decision (1 when inp > vref).
 
-Runs, each in its own folder (build/runs/sampler_<corner>_*), at most two ngspice at once:
+Runs, each in its own folder (build/runs/sampler_<corner>_*, with bench clocks
+sampler_<corner>_benchclk_*), one ngspice at a time:
 1. c2q0: both slicers clocked; the data takes a new value every 625 ps, each value
    settled (edge ended) 300 ps before the clock pin edge of the slicer that samples it,
    +-100 mV, so every slicer alternates 1, 0, 1, ... (each trial after an opposite
@@ -73,7 +79,6 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -85,6 +90,7 @@ from blams import benchparts, spice  # noqa: E402
 from blams.measure import MeasureError, crossings, nearest_edges  # noqa: E402
 from blams.measure import c2q as shared_c2q  # noqa: E402
 from blams.raw import RawError, read_raw  # noqa: E402
+from pad_bench import PadError, edge_time, r_from_y, settled  # noqa: E402
 
 P = 1.25e-9                 # WCK period: one decision per slicer per period
 H = P / 2                   # spacing of the data and edge clock pins
@@ -114,6 +120,28 @@ TIMING = {2: ("d", "setup", "rise"), 3: ("e", "hold", "fall"), 4: ("d", "hold", 
           8: ("d", "hold", "fall"), 9: ("e", "hold", "rise"), 10: ("d", "setup", "fall"),
           11: None}
 N_TIMING = 12               # clock instants 0 .. 11 before the trip section
+
+
+@dataclass(frozen=True)
+class ClockDrive:
+    """A bench clock source in place of clkbuf: 0 to vdd, linear ramps (0-100 %) through r."""
+    rise: float             # s
+    fall: float             # s
+    r: float                # ohm
+
+
+# --clocks bench: clkbuf's own edges at the clock pin, typed in per corner from
+# `sampler_bench.py --clkbuf-edges --corner C` (runs sampler_C_clkedge_*, extracted
+# group, 2026-12-20).  Ramps fitted so the pin's 20-80 % times equal clkbuf's; r is
+# clkbuf's output resistance, mean of output high and low; clkbuf's swing is 0 to vdd
+BENCH_CLOCK: dict[str, ClockDrive] = {
+    # clkbuf: pin 20-80 % rise / fall 28.75 / 27.60 ps, 0 to 1200 mV; 201 / 130 ohm
+    "tt": ClockDrive(rise=47.04e-12, fall=45.74e-12, r=165.7),
+    # 39.84 / 38.58 ps, 0.3 to 1139.7 mV; 272 / 179 ohm
+    "slow": ClockDrive(rise=65.38e-12, fall=64.04e-12, r=225.7),
+    # 21.66 / 20.33 ps, 0 to 1260 mV; 141 / 109 ohm
+    "fast": ClockDrive(rise=35.36e-12, fall=33.61e-12, r=125.3),
+}
 
 
 # ---------------------------------------------------------------- measurement code
@@ -388,10 +416,13 @@ def instant(i: int, pins: dict) -> float:
 
 
 def deck(corner: str, body: str, tstop: float, saves: list[str], tstep: float = 1e-12,
-         tmax: float = 5e-12) -> str:
+         tmax: float = 5e-12, drive: ClockDrive | None = None) -> str:
+    """The bench around the group; drive None: the clock pins through clkbuf, else
+    from bench sources in `body` (bench_clock())."""
     cv = spice.corner_values(corner)
     vref = 0.70 * cv["vddq"]
-    cells = spice.netlist(only=["samplers", "clkbuf"])
+    cells = spice.netlist(only=["samplers", "clkbuf"] if drive is None else ["samplers"])
+    bufs = "xbd ckd_a ckd vdd 0 clkbuf\nxbe cke_a cke vdd 0 clkbuf\n" if drive is None else ""
     flat = spice.is_flat("samplers", cells)
     return spice.probes(f"""* sampler bench ({corner}), {"extracted" if flat else "schematic"} samplers
 {spice.header(corner)}
@@ -403,9 +434,7 @@ rrefs vref_src vref {R_VREF:g}
 crefs vref 0 {C_VREF:g}
 {benchparts.static("cal", "cal", False)}
 {benchparts.static("en", "en", True)}
-xbd ckd_a ckd vdd 0 clkbuf
-xbe cke_a cke vdd 0 clkbuf
-cflop_d ckd 0 5f
+{bufs}cflop_d ckd 0 5f
 cw_ckd ckd 0 15f
 cflop_e cke 0 5f
 cw_cke cke 0 15f
@@ -437,8 +466,28 @@ def outs(w: dict, s: str) -> tuple:
         raise MeasureError(f"vector missing: {e}") from e
 
 
-def both_clocks(n: int) -> str:
+def both_clocks(n: int, drive: ClockDrive | None = None) -> str:
+    if drive is not None:
+        return bench_clock("ckd", "ckd", T0, n, drive) + bench_clock("cke", "cke", T0 + H, n, drive)
     return clock("ckd", "ckd_a", T0, n) + clock("cke", "cke_a", T0 + H, n)
+
+
+def bench_clock(name: str, node: str, first: float, n: int, drive: ClockDrive) -> str:
+    """Clock pin source: n periods, rising ramps starting at first + k P, falling ramps
+    half a period later, through drive.r."""
+    if not (0 < drive.rise < P / 2 and 0 < drive.fall < P / 2 and drive.r > 0 and first > 0):
+        raise MeasureError(f"bench clock: bad drive {drive} or start {first}")
+    pts = [(0.0, 0)]
+    for k in range(n):
+        t = first + k * P
+        pts += [(t, 0), (t + drive.rise, 1), (t + P / 2, 1), (t + P / 2 + drive.fall, 0)]
+    body = " ".join(f"{t:.6e} {{vdd*{lv}}}" for t, lv in pts)
+    return f"v{name} {node}_src 0 pwl({body})\nr{name} {node}_src {node} {drive.r:.1f}\n"
+
+
+def run_name(corner: str, what: str, drive: ClockDrive | None) -> str:
+    """Run folder of one deck; the bench-clock runs apart from clkbuf's."""
+    return f"sampler_{corner}_{what}" if drive is None else f"sampler_{corner}_benchclk_{what}"
 
 
 def pin_edges(w: dict, s: str, vdd: float, plan: list[float], tol: float = 20e-12) -> list[float]:
@@ -449,13 +498,13 @@ def pin_edges(w: dict, s: str, vdd: float, plan: list[float], tol: float = 20e-1
 
 # ---------------------------------------------------------------- run 0: clock pins
 
-def run_pins(corner: str) -> dict:
+def run_pins(corner: str, drive: ClockDrive | None = None) -> dict:
     """Clock-pin edge offsets from the bench sources' ramp starts (clkbuf delay)."""
     cv = spice.corner_values(corner)
-    body = both_clocks(3) + trims("d", [(0.0, 0)]) + trims("e", [(0.0, 0)])
+    body = both_clocks(3, drive) + trims("d", [(0.0, 0)]) + trims("e", [(0.0, 0)])
     body += Pwl(-SWING).text("inp", "inp", 0.70 * cv["vddq"])
-    folder = spice.run_dir(f"sampler_{corner}_pins")
-    spice.run(deck(corner, body, T0 + 2 * P + H, SAVES, tmax=5e-12), folder, "pins")
+    folder = spice.run_dir(run_name(corner, "pins", drive))
+    spice.run(deck(corner, body, T0 + 2 * P + H, SAVES, tmax=5e-12, drive=drive), folder, "pins")
     w = read_raw(folder / "out.raw")
     res = {}
     for s, first in (("d", T0), ("e", T0 + H)):
@@ -472,7 +521,7 @@ def run_pins(corner: str) -> dict:
 N_C2Q0 = 10                 # data-slicer cycles of the c2q0 run
 
 
-def run_c2q0(corner: str, pins: dict) -> dict:
+def run_c2q0(corner: str, pins: dict, drive: ClockDrive | None = None) -> dict:
     """Both slicers, data settled 300 ps before each clock pin; C2Q0, energy, kick."""
     cv = spice.corner_values(corner)
     vdd = cv["vdd"]
@@ -480,11 +529,11 @@ def run_c2q0(corner: str, pins: dict) -> dict:
     data = Pwl(-SWING)
     for i, b in enumerate(lv):
         data.go(instant(i, pins) - SETTLE - EDGE / 2, SWING if b else -SWING)
-    body = both_clocks(N_C2Q0 + 1) + trims("d", [(0.0, 0)]) + trims("e", [(0.0, 0)])
+    body = both_clocks(N_C2Q0 + 1, drive) + trims("d", [(0.0, 0)]) + trims("e", [(0.0, 0)])
     body += data.text("inp", "inp", 0.70 * cv["vddq"])
-    folder = spice.run_dir(f"sampler_{corner}_c2q0")
+    folder = spice.run_dir(run_name(corner, "c2q0", drive))
     tstop = instant(2 * N_C2Q0 - 1, pins) + H
-    spice.run(deck(corner, body, tstop, SAVES), folder, "c2q0")
+    spice.run(deck(corner, body, tstop, SAVES, drive=drive), folder, "c2q0")
     w = read_raw(folder / "out.raw")
     res = {"pins": pins}
     # measured: data slicer at cycles 1..4 (first half), edge slicer at 6..9 (second)
@@ -532,7 +581,7 @@ def run_c2q0(corner: str, pins: dict) -> dict:
 # ---------------------------------------------------------------- run 2: bisections + tau
 
 def bisect_deck(corner: str, pins: dict, brackets: dict, trips: dict,
-                with_tau: bool) -> tuple[str, dict]:
+                with_tau: bool, drive: ClockDrive | None = None) -> tuple[str, dict]:
     """One deck: timing trials of both slicers, trip trials, and (with_tau) tau trials."""
     cv = spice.corner_values(corner)
     data = Pwl(-SWING)
@@ -564,9 +613,9 @@ def bisect_deck(corner: str, pins: dict, brackets: dict, trips: dict,
             data.go(instant(i_t - 2, pins) + H / 2, centre[s] + v)
             plan["tau"][i_t] = (s, v, centre[s] + v)
     plan["n"] = i
-    body = both_clocks(i // 2 + 1) + trims("d", ev["d"]) + trims("e", ev["e"])
+    body = both_clocks(i // 2 + 1, drive) + trims("d", ev["d"]) + trims("e", ev["e"])
     body += data.text("inp", "inp", 0.70 * cv["vddq"])
-    return deck(corner, body, instant(i - 1, pins) + H, SAVES), plan
+    return deck(corner, body, instant(i - 1, pins) + H, SAVES, drive=drive), plan
 
 
 def read_bisect(w: dict, vdd: float, pins: dict, c0: dict, plan: dict, brackets: dict,
@@ -614,7 +663,8 @@ def tendency(t: np.ndarray, x: np.ndarray, y: np.ndarray, t_ck: float) -> int:
     return 1 if y[i] - x[i] > 0 else 0
 
 
-def run_bisections(corner: str, c0: dict) -> tuple[dict, dict, dict]:
+def run_bisections(corner: str, c0: dict,
+                   drive: ClockDrive | None = None) -> tuple[dict, dict, dict]:
     cv = spice.corner_values(corner)
     pins = c0["pins"]
     keys = [tr for tr in TIMING.values() if tr is not None]
@@ -629,8 +679,8 @@ def run_bisections(corner: str, c0: dict) -> tuple[dict, dict, dict]:
             short = {k: v for k, v in counts.items() if v < STEPS}
             raise MeasureError(f"bisection: trials still not valid after {step} decks: {short}")
         with_tau = min(counts.values()) >= STEPS - 1
-        txt, plan = bisect_deck(corner, pins, brackets, trips, with_tau)
-        folder = spice.run_dir(f"sampler_{corner}_bisect_{step:02d}")
+        txt, plan = bisect_deck(corner, pins, brackets, trips, with_tau, drive)
+        folder = spice.run_dir(run_name(corner, f"bisect_{step:02d}", drive))
         spice.run(txt, folder, "bisect")
         got = read_bisect(read_raw(folder / "out.raw"), cv["vdd"], pins, c0, plan,
                           brackets, counts, corr, trips)
@@ -685,7 +735,7 @@ def tau_fit(trials: list, trip0: float, c2q0: dict) -> dict:
 
 # ---------------------------------------------------------------- run 4: capacitance
 
-def run_cap(corner: str) -> dict:
+def run_cap(corner: str, drive: ClockDrive | None = None) -> dict:
     """Capacitance into inp, vref and ckd at 800 MHz: C = -Im(I)/(2 pi f), 1 V ac.
 
     Each pin in its own run, with ckd held low (precharge) and high (evaluated); the
@@ -718,10 +768,139 @@ print cpin
 .endc
 .end
 """
-            folder = spice.run_dir(f"sampler_{corner}_cap_{pin}{ck}")
+            folder = spice.run_dir(run_name(corner, f"cap_{pin}{ck}", drive))
             r = spice.run(txt, folder, "cap")
             res[f"{pin}{ck}"] = spice.measures(r.log, ["cpin"])["cpin"]
     return res
+
+
+# ---------------------------------------------------------------- clkbuf's edges
+
+CLK_CYCLES = 4              # clock periods of an edge run; the first period not measured
+FIT_TOL = 0.1e-12           # bench ramps fitted until the pin's 20-80 % times agree this close
+FIT_DECKS = 6
+
+
+def pin_edge_figures(t: np.ndarray, v: np.ndarray, vdd: float, t_from: float) -> dict:
+    """A clock pin's levels and mean 20-80 % rise and fall times after t_from.
+
+    Levels: the pin settled (within 20 mV) from 250 to 120 ps before the mid-rail
+    crossing of each edge that leaves it, averaged; then every edge after t_from is
+    timed between those levels.
+    """
+    try:
+        up = crossings(t, v, vdd / 2, rising=True)
+        dn = crossings(t, v, vdd / 2, rising=False)
+        up, dn = up[up > t_from], dn[dn > t_from]
+        if up.size < 2 or dn.size < 2:
+            raise MeasureError(f"clock pin: {up.size} rising and {dn.size} falling edges "
+                               f"after {t_from * 1e9:.3f} ns")
+        hi = float(np.mean([settled(t, v, x - 250e-12, x - 120e-12, 0.02) for x in dn]))
+        lo = float(np.mean([settled(t, v, x - 250e-12, x - 120e-12, 0.02) for x in up]))
+        rise = [edge_time(t, v, lo, hi, True, x - 200e-12) for x in up]
+        fall = [edge_time(t, v, lo, hi, False, x - 200e-12) for x in dn]
+    except PadError as e:
+        raise MeasureError(f"clock pin: {e}") from e
+    return {"low": lo, "high": hi, "rise": float(np.mean(rise)), "fall": float(np.mean(fall))}
+
+
+def next_ramp(tries: list[tuple[float, float]], target: float) -> float:
+    """Next source ramp (0-100 %) from (ramp, pin 20-80 % time) tries: the secant of the
+    last two, or from one try the 0.6 slope of a linear ramp's 20-80 % time."""
+    if not tries:
+        raise MeasureError("next_ramp: no try")
+    for r, got in tries:
+        if not (math.isfinite(r) and math.isfinite(got) and r > 0 and got > 0):
+            raise MeasureError(f"next_ramp: bad try {r}, {got}")
+    r1, g1 = tries[-1]
+    slope = 0.6
+    if len(tries) > 1:
+        r0, g0 = tries[-2]
+        if r1 == r0 or g1 == g0:
+            raise MeasureError("next_ramp: two equal tries give no slope")
+        slope = (g1 - g0) / (r1 - r0)
+        if slope <= 0:
+            raise MeasureError("next_ramp: the pin edge does not grow with the ramp")
+    r = r1 + (target - g1) / slope
+    if not 0 < r < P / 2:
+        raise MeasureError(f"next_ramp: ramp {r * 1e12:.1f} ps out of range")
+    return r
+
+
+def edge_run(corner: str, drive: ClockDrive | None, what: str) -> dict:
+    """The group's clock pins over CLK_CYCLES periods, clocked with settled data."""
+    cv = spice.corner_values(corner)
+    body = both_clocks(CLK_CYCLES, drive) + trims("d", [(0.0, 0)]) + trims("e", [(0.0, 0)])
+    body += Pwl(-SWING).text("inp", "inp", 0.70 * cv["vddq"])
+    folder = spice.run_dir(f"sampler_{corner}_clkedge_{what}")
+    spice.run(deck(corner, body, T0 + (CLK_CYCLES - 0.25) * P, SAVES, drive=drive), folder,
+              "edges")
+    w = read_raw(folder / "out.raw")
+    return {s: pin_edge_figures(*outs(w, s)[:2], cv["vdd"], T0 + H + P) for s in SLICERS}
+
+
+def clkbuf_rout(corner: str) -> dict:
+    """clkbuf's output resistance at 1 MHz, output held high and low: 1 / Re(Y) of a
+    bench source at the output's own level."""
+    res = {}
+    for lv in (1, 0):
+        txt = f"""* clkbuf output resistance ({corner}), output {'high' if lv else 'low'}
+{spice.header(corner)}
+{spice.netlist(only=["clkbuf"])}
+vdd vdd 0 {{vdd}}
+vin a 0 dc {{vdd*{lv}}}
+vout y 0 dc {{vdd*{lv}}} ac 1
+xb a y vdd 0 clkbuf
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let yre = real(-i(vout))
+let yim = imag(-i(vout))
+print yre yim
+.endc
+.end
+"""
+        folder = spice.run_dir(f"sampler_{corner}_clkedge_rout{lv}")
+        m = spice.measures(spice.run(txt, folder, "rout").log, ["yre", "yim"])
+        try:
+            res["high" if lv else "low"] = r_from_y(complex(m["yre"], m["yim"]))
+        except PadError as e:
+            raise MeasureError(f"clkbuf output resistance: {e}") from e
+    return res
+
+
+def clkbuf_edges(corner: str) -> int:
+    """clkbuf's edges and output resistance at the group's clock pins, and the bench
+    source ramps that give the pins the same 20-80 % times; prints the ClockDrive."""
+    ref = edge_run(corner, None, "clkbuf")
+    rout = clkbuf_rout(corner)
+    for s in SLICERS:
+        e = ref[s]
+        print(f"# clkbuf at ck{s}: 20-80 % rise {e['rise'] * 1e12:.2f} ps, fall "
+              f"{e['fall'] * 1e12:.2f} ps, levels {e['low'] * 1e3:.1f} to {e['high'] * 1e3:.1f} mV")
+    print(f"# clkbuf output resistance: {rout['high']:.1f} ohm high, {rout['low']:.1f} ohm low")
+    target = {k: 0.5 * (ref["d"][k] + ref["e"][k]) for k in ("rise", "fall")}
+    r = 0.5 * (rout["high"] + rout["low"])
+    tries = {"rise": [], "fall": []}
+    ramp = {k: target[k] / 0.6 for k in tries}
+    for n in range(FIT_DECKS):
+        drive = ClockDrive(rise=ramp["rise"], fall=ramp["fall"], r=r)
+        got = edge_run(corner, drive, f"bench_{n}")
+        err = {}
+        for k in tries:
+            g = 0.5 * (got["d"][k] + got["e"][k])
+            tries[k].append((ramp[k], g))
+            err[k] = g - target[k]
+        print(f"# try {n}: ramps {ramp['rise'] * 1e12:.2f} / {ramp['fall'] * 1e12:.2f} ps give "
+              f"20-80 % {tries['rise'][-1][1] * 1e12:.2f} / {tries['fall'][-1][1] * 1e12:.2f} ps")
+        if max(abs(x) for x in err.values()) < FIT_TOL:
+            lv = {k: [got[s][k] for s in SLICERS] for k in ("low", "high")}
+            print(f"# bench levels {min(lv['low']) * 1e3:.1f} to {max(lv['high']) * 1e3:.1f} mV")
+            print(f'BENCH_CLOCK["{corner}"] = ClockDrive(rise={ramp["rise"] * 1e12:.2f}e-12, '
+                  f'fall={ramp["fall"] * 1e12:.2f}e-12, r={r:.1f})')
+            return 0
+        ramp = {k: next_ramp(tries[k], target[k]) for k in tries}
+    raise MeasureError(f"bench clock ramps not fitted within {FIT_DECKS} decks")
 
 
 # ---------------------------------------------------------------- main
@@ -729,15 +908,30 @@ print cpin
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--clocks", choices=("clkbuf", "bench"), default="clkbuf",
+                    help="clock pins through clkbuf, or from bench sources of clkbuf's edges")
+    ap.add_argument("--clkbuf-edges", action="store_true",
+                    help="measure clkbuf's edges and fit the bench sources; no bench")
     a = ap.parse_args()
     corner = a.corner
+    if a.clkbuf_edges:
+        return clkbuf_edges(corner)
+    drive = None
+    if a.clocks == "bench":
+        if corner not in BENCH_CLOCK:
+            raise MeasureError(f"no bench clock figures for corner {corner} "
+                               f"(sampler_bench.py --clkbuf-edges --corner {corner})")
+        drive = BENCH_CLOCK[corner]
     names = {"e": "", "d": "data_"}
-    pins = run_pins(corner)
+    pins = run_pins(corner, drive)
     kind = "extracted" if spice.is_flat("samplers", spice.netlist(only=["samplers"])) else "schematic"
     print(f"# corner {corner}, {kind} samplers; clock pin {pins['d'] * 1e12:.1f} ps after the "
           f"source ramp start (d), {pins['e'] * 1e12:.1f} ps (e)")
-    c0 = run_c2q0(corner, pins)
-    tim, trip, tau_tr = run_bisections(corner, c0)
+    if drive is not None:
+        print(f"# clocks from bench sources: ramps {drive.rise * 1e12:.2f} ps rise, "
+              f"{drive.fall * 1e12:.2f} ps fall, through {drive.r:.1f} ohm")
+    c0 = run_c2q0(corner, pins, drive)
+    tim, trip, tau_tr = run_bisections(corner, c0, drive)
     for s in SLICERS:
         if trip[(s, 0)] is None:
             raise MeasureError(f"trip point of slicer {s} at code 0 outside its bracket")
@@ -783,7 +977,7 @@ def main() -> int:
     print(f"power_uw = {c0['power_uw']:.1f}")
     print(f"vref_kick_mv = {c0['vref_kick_mv']:.3f}")
     print(f"qout_c2q_ps = {max(c0['qout_d'], c0['qout_e']) * 1e12:.1f}")
-    cap = run_cap(corner)
+    cap = run_cap(corner, drive)
     for k in ("inp", "vref", "ck"):
         print(f"{k}_cap_ff = {max(cap[k + '0'], cap[k + '1']) * 1e15:.2f}")
     for s in SLICERS:

@@ -6,6 +6,8 @@ and inputs that are missing or garbled, which must raise.
 from __future__ import annotations
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -358,3 +360,96 @@ def test_block_instants_refuses_bad_blocks():
         sb.block_instants(12, [("x", [0])])
     with pytest.raises(sb.MeasureError):
         sb.block_instants(12, [("d", [])])
+
+
+# ---------------------------------------------------------------- bench clocks (clkbuf's edges)
+
+def synthetic_clock(rise: float, fall: float, lo: float = 0.05, hi: float = 1.15,
+                    n: int = 4, dt: float = 0.5e-12):
+    """Clock of linear ramps (0-100 % times rise, fall), rising at 0.3 ns + k P."""
+    t = np.arange(0.0, n * sb.P, dt)
+    v = np.full_like(t, lo)
+    for k in range(n):
+        a = 0.3e-9 + k * sb.P
+        b = a + sb.P / 2
+        up = np.clip((t - a) / rise, 0, 1)
+        dn = np.clip((t - b) / fall, 0, 1)
+        v += (hi - lo) * np.where(t < b, up, 1 - dn) * (t >= a)
+    return t, v
+
+
+def test_pin_edge_figures_known_and_not_swapped():
+    t, v = synthetic_clock(50e-12, 80e-12)
+    e = sb.pin_edge_figures(t, v, VDD, 1.0e-9)
+    assert e["rise"] == pytest.approx(30e-12, abs=0.3e-12)     # 0.6 of a linear ramp
+    assert e["fall"] == pytest.approx(48e-12, abs=0.3e-12)
+    assert e["low"] == pytest.approx(0.05, abs=1e-6)
+    assert e["high"] == pytest.approx(1.15, abs=1e-6)
+    t, v = synthetic_clock(80e-12, 50e-12)                     # the other order
+    e = sb.pin_edge_figures(t, v, VDD, 1.0e-9)
+    assert e["rise"] == pytest.approx(48e-12, abs=0.3e-12)
+    assert e["fall"] == pytest.approx(30e-12, abs=0.3e-12)
+
+
+def test_pin_edge_figures_bad_inputs_raise():
+    t, v = synthetic_clock(50e-12, 80e-12)
+    with pytest.raises(sb.MeasureError):                       # too few edges after t_from
+        sb.pin_edge_figures(t, v, VDD, 4.0e-9)
+    with pytest.raises(sb.MeasureError):                       # flat: no edge at all
+        sb.pin_edge_figures(t, np.zeros_like(v), VDD, 1.0e-9)
+    bad = v.copy()
+    bad[3000] = np.nan
+    with pytest.raises(sb.MeasureError):
+        sb.pin_edge_figures(t, bad, VDD, 1.0e-9)
+    ring = v + 0.05 * np.sin(2 * np.pi * t / 40e-12)           # never settles within 20 mV
+    with pytest.raises(sb.MeasureError):
+        sb.pin_edge_figures(t, ring, VDD, 1.0e-9)
+
+
+def test_next_ramp_known_and_bad_tries():
+    assert sb.next_ramp([(50e-12, 33e-12)], 30e-12) == pytest.approx(45e-12)
+    f = lambda r: 0.55 * r + 3e-12                             # noqa: E731
+    r = sb.next_ramp([(40e-12, f(40e-12)), (60e-12, f(60e-12))], 30e-12)
+    assert f(r) == pytest.approx(30e-12, abs=1e-16)            # secant: exact on a line
+    with pytest.raises(sb.MeasureError):
+        sb.next_ramp([], 30e-12)
+    with pytest.raises(sb.MeasureError):                       # equal tries
+        sb.next_ramp([(40e-12, 30e-12), (40e-12, 30e-12)], 30e-12)
+    with pytest.raises(sb.MeasureError):                       # edge shrinks as ramp grows
+        sb.next_ramp([(40e-12, 30e-12), (60e-12, 20e-12)], 30e-12)
+    with pytest.raises(sb.MeasureError):                       # no ramp can reach it
+        sb.next_ramp([(40e-12, 30e-12)], -10e-12)
+    with pytest.raises(sb.MeasureError):
+        sb.next_ramp([(40e-12, math.nan)], 30e-12)
+
+
+def test_bench_clock_ramps_resistance_and_no_clkbuf():
+    drive = sb.ClockDrive(rise=40e-12, fall=60e-12, r=150.0)
+    txt = sb.bench_clock("ckd", "ckd", 1e-9, 2, drive)
+    src, res = txt.splitlines()
+    body = src[src.index("(") + 1:src.rindex(")")].split()
+    pts = [(float(a), b) for a, b in zip(body[::2], body[1::2])]
+    assert pts[1:5] == [(1e-9, "{vdd*0}"), (pytest.approx(1.04e-9), "{vdd*1}"),
+                        (pytest.approx(1.625e-9), "{vdd*1}"),
+                        (pytest.approx(1.685e-9), "{vdd*0}")]
+    assert res.split() == ["rckd", "ckd_src", "ckd", "150.0"]
+    both = sb.both_clocks(2, drive)
+    assert "ckd_a" not in both and "cke_src cke" in both
+    assert "ckd_a" in sb.both_clocks(2)                        # clkbuf's input by default
+    for bad in (sb.ClockDrive(0.0, 60e-12, 150.0), sb.ClockDrive(40e-12, 60e-12, 0.0),
+                sb.ClockDrive(40e-12, sb.P, 150.0)):
+        with pytest.raises(sb.MeasureError):
+            sb.bench_clock("ckd", "ckd", 1e-9, 2, bad)
+    assert sb.run_name("slow", "pins", None) == "sampler_slow_pins"
+    assert sb.run_name("slow", "pins", drive) == "sampler_slow_benchclk_pins"
+
+
+def test_bench_clocks_known_for_the_locked_corners_only():
+    assert set(sb.BENCH_CLOCK) == {"tt", "slow", "fast"}
+    ramps = {c: sb.BENCH_CLOCK[c].rise for c in sb.BENCH_CLOCK}
+    assert ramps["fast"] < ramps["tt"] < ramps["slow"]
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "sampler_bench.py"), "--clocks", "bench",
+         "--corner", "nokit"], capture_output=True, text=True, env=env, cwd=ROOT)
+    assert r.returncode == 1 and "no bench clock figures for corner nokit" in r.stderr
