@@ -106,3 +106,8 @@ logic: build/.setup
 .PHONY: crossed
 crossed: build/.setup
 	$(PYTHON) benches/crossed.py --jobs 2
+
+# the logic through the kit's stock OpenROAD flow, timed at slow and fast (build/flow/)
+.PHONY: flow
+flow: build/.setup
+	$(PYTHON) benches/flow_bench.py
