@@ -414,3 +414,19 @@ over the five corners as built (8.9 / 11.1 / 3.4 / 52.2 / 23.4 ps).
     1.45 uA; a thick-oxide sg13_hv_pmos of 2000 / 0.4 um scaled to 5.9 ohm, about 1.1 uA.
     The switch's share of the 60 ohm cannot grow (52.0 ohm at fast, 67.0 at slow, against
     51 to 69).  Not adopted; best figure 5.3 uA, the design as built 5.7 uA.
+
+The logic's OpenROAD flow
+-------------------------
+
+93. The first routed run missed set-up by 0.69 ns at slow.  Cause: the repair after the
+    clock tree, in the session that reads the SDC again, put a chain of 44 single-fanout
+    buffers (+5.3 ns) on the loop's vote path, while its own slack said +0.115 ns (a
+    reload of the same database showed -0.85 ns); the port budgets then counted from
+    -reference_pin.  Fix: plain input and output delays from the tree's mean arrival, and
+    no exception on the FIFO's storage read; 32 buffers went in, with no chain (+0.17 ns
+    at slow after routing).  The reference pins as the cause is not proven.
+94. ABC at a 6 ns target ran over 2 minutes (10 s at 10 ns).  Fix: 10 ns, the speed left
+    to the repair after placement.
+95. The timing of the routed design found drivers without parasitics: the nine unused
+    reg_wdata[15:7] inputs and the tree's dummy loads.  Fix: the bench fails only on an
+    unannotated driver that has loads.
