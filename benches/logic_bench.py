@@ -133,7 +133,10 @@ def main_config(params_path: Path, tracking_words: int, latency: bool, seed: int
 
 def judge_training(r):
     t = r["training"]
-    return t["ok"] and t["training_us"] <= TRAINING_LIMIT_US, {"training_us": t["training_us"]}
+    figures = {"training_us": t["training_us"]}
+    figures.update({k: r[k] for k in ("level", "trim_sum_errors") if k in r})
+    ok = t["ok"] and t["training_us"] <= TRAINING_LIMIT_US and r.get("trim_sum_errors") == 0
+    return ok, figures
 
 
 def judge_tracking(r):
@@ -145,6 +148,7 @@ def judge_tracking(r):
                "loop_dither_codes_pp": round(t["loop_dither_codes_pp"], 2),
                "vote_bias": round(t["vote_bias"], 3),
                "loop_latency_words": t.get("loop_latency_words"),
+               "threshold_codes": t["level_range"],
                "tracking_slope_ui_per_us": round(t["slope_ui_per_us"], 4)}
     low, high = LATENCY_RANGE_WORDS
     ok = (t["errors"] == 0 and t["prbs_checker_errors"] == 0 and t["fifo_error"] == 0
@@ -341,6 +345,8 @@ def run_corner(params: dict, workdir: Path, seed: int = 1) -> dict:
     r = sim.run("corner", "blams_top", "test_lane", config, settle_words(params))
     if not r["training"]["ok"]:
         raise BenchError(f"training did not end in done: {r['training']['status']}")
+    if r["trim_sum_errors"]:
+        raise BenchError(f"{r['trim_sum_errors']} trim pins differ from calibration + threshold code")
     if "wake_us" not in r.get("wake", {}):
         raise BenchError(f"no wake time: {r.get('wake')}")
     trace = r["trace"]
@@ -355,6 +361,8 @@ def run_corner(params: dict, workdir: Path, seed: int = 1) -> dict:
         "loop_dither_codes_pp": r["tracking"]["loop_dither_codes_pp"],
         "code_d": r["code_d"],
         "trims": r["trims"],
+        "threshold_code": r["level"],
+        "threshold_codes": r["tracking"]["level_range"],
         "trace": {"time_us": [t for t, _, _, _ in trace], "code_d": [c for _, c, _, _ in trace],
                   "net_votes": [v for _, _, v, _ in trace]},
         "cpu_s": cpu_s() - cpu0,

@@ -59,10 +59,12 @@ def signed_trim(code6: int) -> int:
 
 def model_figures(params: dict, workdir: Path, plot: Path | None = None) -> tuple[dict, dict]:
     """Training, tracking and wake from the logic on the model lane, then the byte's eye
-    over the dither the logic showed."""
+    over the phase dither and the threshold codes the logic showed."""
     loop = logic_bench.run_corner(params, workdir)
     dither = 0.5 * loop["dither_codes_pp"]
-    eye, picture = stateye.corner_eye(params, dither_codes=dither)
+    low, high = loop["threshold_codes"]
+    spread = max(stateye.THRESHOLD_SPREAD_CODES, 0.5 * (high - low))
+    eye, picture = stateye.corner_eye(params, dither_codes=dither, threshold_spread=spread)
     if plot is not None:
         stateye.plot(eye, picture, plot)
     fig = {
@@ -74,6 +76,8 @@ def model_figures(params: dict, workdir: Path, plot: Path | None = None) -> tupl
         "ramp_ui_per_us": loop["ramp_ui_per_us"],
         "wake_us": loop["wake_us"],
         "dither_codes": dither,
+        "threshold_spread_codes": spread,
+        "threshold_code": loop["threshold_code"],
         "code_d": loop["code_d"],
         "eye_height_at_vref_best_mv": eye["eye_height_at_vref_best_mv"],
         "slicer_window_ps": eye["slicer_window_ps"],

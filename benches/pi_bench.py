@@ -25,7 +25,8 @@ code 8 in a run of its own), the reference that the deck was checked against.
     wrapped into (-180, 180]; every step <= 0 counts, and a loop that does not sum to
     +360 deg counts once more (wrap_sum_deg is printed then); sum over both.
   - codes: the smaller number of codes measured on either interpolator.
-  - rel_inl_deg: (phase_e(c+16) - phase_d(c)) wrapped, minus 90, mean removed, worst |.|.
+  - rel_inl_deg: (phase_e(c+16) - phase_d(c)) wrapped, minus 16 x 5.625 deg, mean removed,
+    worst |.| (16 = blams.picode.EDGE_OFFSET, the lane's spacing).
   - duty_err_pct: duty = (ckb rise - ck rise) / period, the spacing that the second
     sampler group sees; worst |duty - 50 %| over codes and both chains.
   - ck_high_err_pct: the same for the high time of ck alone (ck rise to ck fall; in the
@@ -214,10 +215,11 @@ def inl(phases) -> float:
 
 
 def rel_inl(ph_d, ph_e) -> float:
-    """Worst |(phase_e(c+16) - phase_d(c)) - 90| after removing its mean."""
+    """Worst |(phase_e(c+16) - phase_d(c)) - 16 x 5.625| after removing its mean."""
     d = _phases(ph_d)
     e = _phases(ph_e)
-    r = wrap180(np.array([e[picode.edge_code(c)] - d[c] for c in range(CODES)]) - 90.0)
+    spacing = picode.EDGE_OFFSET * STEP_DEG
+    r = wrap180(np.array([e[picode.edge_code(c)] - d[c] for c in range(CODES)]) - spacing)
     r -= r.mean()
     return float(np.max(np.abs(r)))
 
@@ -514,7 +516,7 @@ def lean_run(corner: str, vdd: float) -> dict:
     for p in ("d", "e"):
         rise = crossings(t, w[f"v(ck{p})"], vdd / 2, True)
         fall = crossings(t, w[f"v(ck{p})"], vdd / 2, False)
-        offset = 0 if p == "d" else picode.EDGE_OFFSET
+        offset = 0 if p == "d" else blocks.PI_DECK_EDGE_OFFSET
         by_code = {}
         for k, t_step in enumerate(steps_at[p]):
             code = (k + 2 + offset) % CODES

@@ -6,7 +6,8 @@
 Reads what `make model` left in build/runs/model_<corner>/: params.json (the block
 parameters the statistical eye used) and loop.json (the logic's dither, which sets the
 byte's worst bit as the model bench found it).  The curve is the worst bit's worse data
-slicer, at its threshold (VREF + its residual offset), from model/stateye.py's eye and
+slicer, at its threshold (VREF + its residual offset + the step of the threshold code
+the model holds for it), from model/stateye.py's eye and
 model/bathtub.py; the bar under it is the range the loop puts that slicer's sample in.
 """
 from __future__ import annotations
@@ -27,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import stateye  # noqa: E402
 from model.bathtub import bathtub, opening  # noqa: E402
-from model.params import UI_S, ModelError, load  # noqa: E402
+from model.params import UI_S, ModelError, TrimDac, load  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 BER_FLOOR = 1e-16          # FFT rounding of the densities, about 1e-19 a bin, sums to this
@@ -38,8 +39,9 @@ class PlotError(RuntimeError):
     pass
 
 
-def run_inputs(folder: Path) -> tuple[dict, float, str]:
-    """Parameters, the dither (codes, half peak-to-peak) and the date of a model run."""
+def run_inputs(folder: Path) -> tuple[dict, float, float, str]:
+    """Parameters, the dither (codes, half peak-to-peak), the threshold codes held about
+    the balance (each way) and the date of a model run."""
     params_file, loop_file = folder / "params.json", folder / "loop.json"
     for f in (params_file, loop_file):
         if not f.is_file():
@@ -48,21 +50,24 @@ def run_inputs(folder: Path) -> tuple[dict, float, str]:
     try:
         loop = json.loads(loop_file.read_text())
         dither = 0.5 * float(loop["dither_codes_pp"])
+        low, high = loop["threshold_codes"]
+        spread = max(stateye.THRESHOLD_SPREAD_CODES, 0.5 * (float(high) - float(low)))
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
-        raise PlotError(f"{loop_file}: no dither_codes_pp ({err})") from err
+        raise PlotError(f"{loop_file}: no dither_codes_pp or threshold_codes ({err})") from err
     if not np.isfinite(dither) or dither < 0:
         raise PlotError(f"{loop_file}: dither {dither!r} not a finite number >= 0")
     date = time.strftime("%Y-%m-%d", time.gmtime(params_file.stat().st_mtime))
-    return params, dither, date
+    return params, dither, spread, date
 
 
-def corner_bathtub(params: dict, dither: float) -> dict:
+def corner_bathtub(params: dict, dither: float, spread: float) -> dict:
     """The byte's figures as the model bench takes them, and the worst bit's bathtub."""
-    figures, eye = stateye.corner_eye(params, dither_codes=dither)
+    figures, eye = stateye.corner_eye(params, dither_codes=dither, threshold_spread=spread)
     k = figures["eye_height_bit"]
     bit = figures["bits"][k]
     slicer = SLICER[bit["group"]]
-    v_th = eye.vref + 1e-3 * bit["offsets_mv"][slicer]
+    v_th = (eye.vref + 1e-3 * bit["offsets_mv"][slicer]
+            + TrimDac(params, "data").step(bit["at_threshold_code"]))
     t, ber = bathtub(eye, v_th)
     x = (t - eye.t_cross) / UI_S
     left, right = opening(x, ber, stateye.BER)
@@ -126,10 +131,10 @@ def main(argv=None) -> int:
     cpu = time.process_time()
     try:
         for corner in a.corners:
-            params, dither, date = run_inputs(runs / f"model_{corner}")
+            params, dither, spread, date = run_inputs(runs / f"model_{corner}")
             if params["corner"] != corner:
                 raise PlotError(f"model_{corner}/params.json holds corner {params['corner']}")
-            curves.append(corner_bathtub(params, dither))
+            curves.append(corner_bathtub(params, dither, spread))
             dates.add(date)
     except (PlotError, ModelError) as err:
         print(f"plot_bathtub: {err}", file=sys.stderr)

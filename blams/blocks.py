@@ -123,6 +123,10 @@ DUTY_TOL_PCT = 0.5               # converter's clock duty settled
 SLOT_TOL_DEG = 0.75              # a code's last two periods agree within this
 SLOT_LATE_S = 3.8e-9             # measured edges come at least this long after a step
 FINAL_EDGES = 8
+# pi_codes.sp steps the edge interpolator 16 codes after the data one in each slot; each
+# interpolator's phases are kept by its own code, so the lane's spacing
+# (picode.EDGE_OFFSET) may differ from this pairing
+PI_DECK_EDGE_OFFSET = 16
 
 
 def wck_refs(w: dict) -> np.ndarray:
@@ -167,7 +171,7 @@ def pi_codes(w: dict, tsd: float, tse: float, vdd: float) -> dict:
     ref = wck_refs(w)
     out, chg = {}, {}
     for clk, t0, offset in (("ckd", tsd, 0), ("ckdb", tsd, 0),
-                            ("cke", tse, picode.EDGE_OFFSET), ("ckeb", tse, picode.EDGE_OFFSET)):
+                            ("cke", tse, PI_DECK_EDGE_OFFSET), ("ckeb", tse, PI_DECK_EDGE_OFFSET)):
         edges = ms.crossings(t, w[f"v({clk})"], vdd / 2, rising=True)
         steps = t0 + np.arange(1, CODES + 1) * PI_DWELL
         late = SLOT_LATE_S if clk in ("ckd", "cke") else SLOT_LATE_S - PERIOD / 2

@@ -232,3 +232,23 @@ exists and has been run; "planned" names the part that will carry it.
      - The gear steps down, 1/2, 1/4 and 1/8 code a word, before the proportional step.
      - Covered: model.wake_us at three corners (doc/failures.rst item 88); logic bench
        cases 1 to 3.
+   * - R23
+     - VREF is a fixed 0.70 VDDQ: 25 mV under the crossing level at fast, where the
+       termination is low, and 23 mV over it at slow; the byte's eye at VREF is 0.338 UI
+       wide at fast against 0.4.
+     - serious
+     - A threshold loop in the logic: a common trim code from the balance of the edge
+       samples over the transitions, +-16 codes, on top of the calibration; the
+       sequencer waits until it has settled.
+     - Covered: model.eye_width_ui at three corners (doc/failures.rst item 97); logic
+       bench cases 1 to 3; the planted VREF fault, which takes it past its range.
+   * - R24
+     - The Alexander loop puts the data sample half a UI from the median crossing, 0.1
+       to 0.17 UI before the lopsided eye's tallest point: height 79 / 72 / 63 mV at tt /
+       slow / fast against 100.
+     - serious
+     - None adopted: a data clock 3 codes later against the edge clock meets the row
+       (113 / 112 / 106 mV) but departs from the specification's 90 degrees between
+       the interpolators.
+     - Open: signoff/pending, read_eye_height (doc/failures.rst items 66, 96, 97).
+

@@ -430,3 +430,33 @@ The logic's OpenROAD flow
 95. The timing of the routed design found drivers without parasitics: the nine unused
     reg_wdata[15:7] inputs and the tree's dummy loads.  Fix: the bench fails only on an
     unannotated driver that has loads.
+
+The read eye of the byte (model), attempts 2 and 3
+--------------------------------------------------
+
+Model on the block runs of 2026-12-20 (samplers extracted), the logic under cocotb on the
+model lane; worst bit of the byte at 1e-12, height mV / width UI at tt / slow / fast.
+Attempt 1 is item 66 (79.3 / 0.436, 118.2 / 0.436, 14.8 / 0.338).
+
+96. Attempt 2, timing: the data clock moved later against the edge clock, the edge
+    interpolator at c + 11, then c + 13 (a scan of 16 to 9).  At c + 11 the sample went
+    past the eye's peak (22.0 / -8.7 / -31.0 mV); c + 13 gave 116.3 / 109.3 / 59.1 mV
+    at VREF, and with the threshold loop of item 97 113.0 / 112.4 / 105.8 mV and 0.433 /
+    0.422 / 0.423 UI, which meets both rows.  Not adopted: the specification sets the
+    data and edge interpolators 90 degrees apart (13 codes are 73.1 degrees), and at
+    c + 13 the two interpolators' relative error is 4.0 to 5.4 degrees against the plan's
+    4.
+97. Attempt 3, threshold: the loop also moves the slicers' threshold from the edge
+    samples it takes (rtl/blams_threshold.sv): on a transition an edge sample of 1 says
+    the signal at the crossing stood above the threshold, and a surplus of ones steps a
+    common trim code up (+-16 codes, windows of 32 words until settled, then 256).  At
+    c + 16: 79.0 / 72.1 / 62.7 mV, 0.433 / 0.422 / 0.423 UI; the code settles at 0, -11
+    and +9.  Adopted: the width meets its row at every corner and the worst height rises
+    from 14.8 to 62.7 mV, while the height at slow falls from 118.2 mV, since the balance
+    puts the threshold at the crossing level at the edge instant, not at the eye's
+    middle at the data instant (VREF, at 0.70 VDDQ, stands 25 mV under the crossing
+    level at fast, where the termination is low, and 23 mV over it at slow).  The first
+    loop (32-word windows throughout) let the code wander over 3 to 4 codes while
+    tracking; 256-word windows once settled hold it within a code.  Open: the height
+    needs the data sample later against the edge sample (item 96), which the
+    specification's 90 degrees rule out, or less ISI ahead of the slicers.

@@ -12,10 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
+from blams.picode import EDGE_OFFSET as EDGE_CODE_OFFSET
+
 UI_S = 625e-12
 WCK_PERIOD_S = 2 * UI_S
 CODES = 64
-EDGE_CODE_OFFSET = 16
 PINS = ("ckd", "ckdb", "cke", "ckeb")
 SLICERS = ("t0d", "t0e", "t1d", "t1e")
 SETTLE_KEYS = ("pi", "cml2cmos", "term", "vref", "samplers")
@@ -319,7 +320,7 @@ def crosstalk_voltage(edges: Edges, name: str, bits, boundaries, times, level_be
 class Interpolators:
     """Phase (degrees of WCK against WCK I rising) of each sampler clock pin at a code.
 
-    ckd, ckdb: data interpolator at code c; cke, ckeb: edge interpolator at c + 16.
+    ckd, ckdb: data interpolator at code c; cke, ckeb: edge interpolator at c + EDGE_CODE_OFFSET.
     Codes may be fractional: phases in between are linear on the unwrapped table.
     """
 
@@ -345,10 +346,12 @@ class Interpolators:
 
     def delays(self, code_d: float) -> dict:
         """Each pin's rising edge against WCK I (s), the data clock in [0, T) and the others
-        unwrapped about it: ckdb about +T/2, cke about +T/4, ckeb about +3T/4."""
+        unwrapped about it: ckdb about +T/2, cke and ckeb EDGE_CODE_OFFSET codes after
+        ckd and ckdb."""
         d = self.pin_phase("ckd", code_d) % 360.0
         out = {"ckd": d}
-        for pin, nominal in (("ckdb", 180.0), ("cke", 90.0), ("ckeb", 270.0)):
+        edge = EDGE_CODE_OFFSET * 360.0 / CODES
+        for pin, nominal in (("ckdb", 180.0), ("cke", edge), ("ckeb", 180.0 + edge)):
             rel = (self.pin_phase(pin, code_d) - d - nominal + 180.0) % 360.0 - 180.0
             out[pin] = d + nominal + rel
         return {p: v / 360.0 * WCK_PERIOD_S for p, v in out.items()}
@@ -379,6 +382,12 @@ class TrimDac:
 
     def trip_shift(self, code6: int) -> float:
         return float(np.interp(signed_trim(code6), self.codes, self.shift))
+
+    def step(self, code: float) -> float:
+        """Trip-point shift (V) at a signed code, fractional codes linear between."""
+        if not -31 <= code <= 31:
+            raise ModelError(f"trim code {code} outside -31..31")
+        return float(np.interp(code, self.codes, self.shift))
 
     def residual_bound(self) -> float:
         """Half the largest step the calibration can land between (V): adjacent measured

@@ -7,7 +7,9 @@ the distribution of the victim's ISI over random bits (double-edge: a rise or a 
 at each boundary, whichever the bit pair makes), each neighbour's crosstalk over its
 own random bits, Gaussian noise and Gaussian sampling jitter.  Figures are read at
 the 1e-12 contour about each slicer's own threshold, at the phases where the model's
-clock recovery holds the sampling clocks.
+clock recovery holds the sampling clocks.  The threshold is VREF, the slicer's residual
+offset and the step of the common trim code that the logic's threshold loop holds
+about the balance of its edge samples.
 """
 from __future__ import annotations
 
@@ -28,6 +30,8 @@ BER = 1e-12
 NOISE_MV = 1.0
 RJ_UI = 0.02
 DITHER_CODES = 1.0
+THRESHOLD_SPREAD_CODES = 1.0   # threshold codes held about the balance, each way
+THRESHOLD_LIMIT_CODES = 16     # common code range of the logic's threshold loop
 PHASES_PER_UI = 128
 FAR_REFS_PER_UI = 4            # phases at which the far tail's density is built
 DV_FAR = 2e-6                  # grid of the far tail's density (V)
@@ -299,6 +303,13 @@ class Eye:
         early = self.P[(0, 1)][:, below].sum(axis=1) + self.P[(1, 0)][:, ~below].sum(axis=1)
         return early / (self.P[(0, 1)].sum(axis=1) + self.P[(1, 0)].sum(axis=1))
 
+    def ones_fraction(self, v_threshold: float) -> np.ndarray:
+        """Share of the edge samples at each phase over the transitions n -> n+1 that lie
+        above the threshold."""
+        above = self.grid.v > v_threshold
+        moving = self.P[(0, 1)] + self.P[(1, 0)]
+        return moving[:, above].sum(axis=1) / moving.sum(axis=1)
+
     def at(self, curve: np.ndarray, t) -> np.ndarray:
         return np.interp(t, self.t, curve, left=np.nan, right=np.nan)
 
@@ -352,6 +363,59 @@ def lock_codes(eye: Eye, params: dict, pi: Interpolators, skew_s: float,
     return out
 
 
+# ---- threshold loop ---------------------------------------------------------------------
+
+def thresholds(eye: Eye, bit: dict, dacs: dict, level: float) -> dict:
+    """Each slicer's threshold: VREF, its residual offset and the common code's step."""
+    return {s: eye.vref + v + dacs["edge" if s.endswith("e") else "data"].step(level)
+            for s, v in bit["offsets_v"].items()}
+
+
+def edge_surplus(eye: Eye, params: dict, pi: Interpolators, bit: dict, dacs: dict,
+                 level: float) -> float:
+    """(ones - zeros) / transitions of both groups' edge samples at the lock point that
+    the threshold code `level` gives."""
+    th = thresholds(eye, bit, dacs, level)
+    code = lock_codes(eye, params, pi, bit["skew_s"], th)[0]
+    ph = sampling_phases(params, pi, code, bit["skew_s"])
+    centre = eye.t_cross + UI_S
+    ones = [eye.at(eye.ones_fraction(th[s]), near(ph[s], centre)) for s in ("t0e", "t1e")]
+    return float(2.0 * np.mean(ones) - 1.0)
+
+
+def threshold_balance(eye: Eye, params: dict, pi: Interpolators, bit: dict,
+                      dacs: dict) -> float:
+    """Common code (fractional) where the edge samples hold as many ones as zeros over the
+    transitions; the surplus falls as the code raises the threshold.  With no balance in
+    range the loop stands at its limit, as the logic holds it there."""
+    lo, hi = -THRESHOLD_LIMIT_CODES, THRESHOLD_LIMIT_CODES
+    s_lo = edge_surplus(eye, params, pi, bit, dacs, lo)
+    s_hi = edge_surplus(eye, params, pi, bit, dacs, hi)
+    if s_lo < s_hi:
+        raise ModelError(f"threshold loop: the edge surplus rises with the code "
+                         f"({s_lo:+.3f} at {lo}, {s_hi:+.3f} at {hi})")
+    if s_hi >= 0:
+        return float(hi)
+    if s_lo <= 0:
+        return float(lo)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        s_mid = edge_surplus(eye, params, pi, bit, dacs, mid)
+        if s_mid > 0:
+            lo, s_lo = mid, s_mid
+        else:
+            hi, s_hi = mid, s_mid
+    return lo + s_lo / (s_lo - s_hi)
+
+
+def threshold_codes(balance: float, spread: float) -> list[int]:
+    """Whole codes the loop can hold: within `spread` of the balance, at least the two
+    codes about it."""
+    codes = [k for k in range(-THRESHOLD_LIMIT_CODES, THRESHOLD_LIMIT_CODES + 1)
+             if abs(k - balance) <= spread]
+    return codes or [int(math.floor(balance)), int(math.floor(balance)) + 1]
+
+
 # ---- the byte ---------------------------------------------------------------------------
 
 def draw_byte(params: dict, seed: int = BYTE_SEED, bits: int = BYTE_BITS) -> list[dict]:
@@ -370,10 +434,30 @@ def draw_byte(params: dict, seed: int = BYTE_SEED, bits: int = BYTE_BITS) -> lis
 
 
 def bit_figures(eye: Eye, params: dict, pi: Interpolators, bit: dict, window_s: float,
-                dither_codes: float, ber: float = BER) -> dict:
-    """Worst height over both lock points, both groups and the dither range; width at
-    each group's threshold less the slicer window."""
-    th = {s: eye.vref + v for s, v in bit["offsets_v"].items()}
+                dither_codes: float, ber: float = BER, threshold_spread: float | None = None
+                ) -> dict:
+    """Worst height over the threshold codes the loop holds (threshold_spread None: VREF
+    alone), both lock points, both groups and the dither range; width at each group's
+    threshold less the slicer window, the worst over the threshold codes."""
+    dacs = {k: TrimDac(params, k) for k in ("data", "edge")}
+    if threshold_spread is None:
+        balance, levels = None, [0]
+    else:
+        balance = threshold_balance(eye, params, pi, bit, dacs)
+        levels = threshold_codes(balance, threshold_spread)
+    per_level = [_bit_at_level(eye, params, pi, bit, window_s, dither_codes, ber,
+                               thresholds(eye, bit, dacs, k)) for k in levels]
+    for k, f in zip(levels, per_level):
+        f["level"] = k
+    out = min(per_level, key=lambda f: f["height_v"])
+    narrow = min(per_level, key=lambda f: f["width_s"])
+    out.update(width_s=narrow["width_s"], width_slicer=narrow["width_slicer"],
+               width_level=narrow["level"], balance=balance, levels=levels)
+    return out
+
+
+def _bit_at_level(eye: Eye, params: dict, pi: Interpolators, bit: dict, window_s: float,
+                  dither_codes: float, ber: float, th: dict) -> dict:
     codes = lock_codes(eye, params, pi, bit["skew_s"], th)
     centre = eye.t_cross + 0.5 * UI_S
     worst = None
@@ -407,20 +491,22 @@ def worst(figures: dict) -> tuple:
 
 def corner_eye(params: dict, *, noise_mv: float = NOISE_MV, rj_ui: float = RJ_UI,
                dither_codes: float = DITHER_CODES, ber: float = BER,
-               seed: int = BYTE_SEED) -> tuple[dict, Eye]:
+               seed: int = BYTE_SEED,
+               threshold_spread: float | None = THRESHOLD_SPREAD_CODES) -> tuple[dict, Eye]:
     """Figures of a corner (see eyes) and the eye they were read from."""
     cpu = time.process_time()
     eye = Eye(params, noise_mv, rj_ui)
     pi = Interpolators(params)
     window, slope = deadzone_s(params, eye.edges)
     byte = draw_byte(params, seed)
-    per_bit = [bit_figures(eye, params, pi, b, window, dither_codes, ber) for b in byte]
+    per_bit = [bit_figures(eye, params, pi, b, window, dither_codes, ber, threshold_spread)
+               for b in byte]
     k_h, height = worst({b["bit"]: f["height_v"] for b, f in zip(byte, per_bit)})
     k_w, width = worst({b["bit"]: f["width_s"] for b, f in zip(byte, per_bit)})
     h_vref = eye.height(eye.vref, ber)
     figures = {
         "corner": params["corner"], "ber": ber, "noise_mv": noise_mv, "rj_ui": rj_ui,
-        "dither_codes": dither_codes,
+        "dither_codes": dither_codes, "threshold_spread_codes": threshold_spread,
         "eye_height_mv": 1e3 * height, "eye_height_bit": k_h,
         "eye_width_ui": width / UI_S, "eye_width_bit": k_w,
         "eye_height_at_vref_best_mv": 1e3 * float(np.max(h_vref)),
@@ -435,7 +521,9 @@ def corner_eye(params: dict, *, noise_mv: float = NOISE_MV, rj_ui: float = RJ_UI
                   "lock_codes": [round(c, 2) for c in f["lock_codes"]],
                   "height_mv": 1e3 * f["height_v"], "at_code": round(f["code"], 2),
                   "phase_range_ui": [round(x, 4) for x in f["phase_range_ui"]],
-                  "group": f["group"], "width_ui": f["width_s"] / UI_S}
+                  "group": f["group"], "width_ui": f["width_s"] / UI_S,
+                  "threshold_balance": None if f["balance"] is None else round(f["balance"], 2),
+                  "threshold_codes": f["levels"], "at_threshold_code": f["level"]}
                  for b, f in zip(byte, per_bit)],
     }
     figures["cpu_s"] = time.process_time() - cpu
@@ -522,11 +610,12 @@ def summary(figures: dict) -> str:
             "slope_mv_per_ps", "residual_offset_bound_mv", "tail_exponent", "t_tail_ns", "cpu_s")
     lines = [f"{k} = {figures[k]:.4g}" if isinstance(figures[k], float) else f"{k} = {figures[k]}"
              for k in keys]
-    lines.append("bit  skew_ui  lock_codes     height_mv  at_code  group  width_ui")
+    lines.append("bit  skew_ui  lock_codes     height_mv  at_code  group  width_ui  threshold")
     for b in figures["bits"]:
         lines.append(f"{b['bit']:3d}  {b['skew_ui']:7.3f}  {str(b['lock_codes']):13s}  "
                      f"{b['height_mv']:9.1f}  {b['at_code']:7.2f}  {b['group']:5d}  "
-                     f"{b['width_ui']:8.3f}")
+                     f"{b['width_ui']:8.3f}  {b['at_threshold_code']:+d} of "
+                     f"{b['threshold_codes']} (balance {b['threshold_balance']})")
     return "\n".join(lines)
 
 
@@ -536,9 +625,13 @@ def main(argv=None) -> int:
     ap.add_argument("--plot")
     ap.add_argument("--json", help="write the figures here")
     ap.add_argument("--dither", type=float, default=DITHER_CODES)
+    ap.add_argument("--threshold-spread", type=float, default=THRESHOLD_SPREAD_CODES,
+                    help="threshold codes held about the balance, each way; negative: VREF")
     args = ap.parse_args(argv)
+    spread = args.threshold_spread if args.threshold_spread >= 0 else None
     try:
-        figures, eye = corner_eye(load(args.params), dither_codes=args.dither)
+        figures, eye = corner_eye(load(args.params), dither_codes=args.dither,
+                                  threshold_spread=spread)
     except ModelError as err:
         print(f"model: {err}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 // Shared functions of the Blams logic
 package blams_pkg;
 
+  // edge interpolator code - data code (blams.picode.EDGE_OFFSET)
   localparam int EDGE_OFFSET = 16;
 
   // PRBS-7, b[n] = b[n-6] ^ b[n-7]; bit 0 of a word is the earliest bit
@@ -52,6 +53,18 @@ package blams_pkg;
     on_q = quadrant[0] ? 5'd16 - {1'b0, code[3:0]} : {1'b0, code[3:0]};
     for (int j = 0; j < 16; j++) th[j] = (5'(j) < on_q);
     return {quadrant[1] ^ quadrant[0], quadrant[1], th};
+  endfunction
+
+  // signed-magnitude trim (bit 5 = sign, 1 raises the trip point) moved by a signed
+  // number of codes, held at +-31
+  function automatic logic [5:0] trim_add(input logic [5:0] trim, input logic signed [5:0] step);
+    logic signed [7:0] x;
+    if (step == 6'sd0) return trim;
+    x = trim[5] ? $signed({3'b0, trim[4:0]}) : -$signed({3'b0, trim[4:0]});
+    x = x + 8'(step);
+    if (x > 8'sd31) x = 8'sd31;
+    else if (x < -8'sd31) x = -8'sd31;
+    return x > 8'sd0 ? {1'b1, x[4:0]} : {1'b0, 5'(-x)};
   endfunction
 
   function automatic logic [3:0] bin2gray(input logic [3:0] b);

@@ -41,14 +41,16 @@ module blams_regs #(
   input  logic        aligned,
   input  logic [3:0]  shift,
   input  logic        offset,
-  input  logic signed [5:0] net_votes
+  input  logic signed [5:0] net_votes,
+  input  logic signed [5:0] level
 );
 
   localparam logic [7:0] A_CONTROL = 8'h00, A_STATUS = 8'h01, A_CODE = 8'h02,
                          A_CODE_OVERRIDE = 8'h03, A_TRIM_T0D = 8'h04, A_TRIM_T0E = 8'h05,
                          A_TRIM_T1D = 8'h06, A_TRIM_T1E = 8'h07, A_ERRORS = 8'h08,
                          A_WORDS = 8'h09, A_FREQ = 8'h0a, A_ALIGN = 8'h0b,
-                         A_VOTES = 8'h0c, A_SEED = 8'h0d;
+                         A_VOTES = 8'h0c, A_SEED = 8'h0d,
+                         A_LEVEL = 8'h0e;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -79,10 +81,11 @@ module blams_regs #(
 
   // separate nets keep the read mux free of constant selects (Icarus)
   logic [5:0]  trim_t0d, trim_t0e, trim_t1d, trim_t1e;
-  logic [15:0] net_votes_word;
+  logic [15:0] net_votes_word, level_word;
 
   assign {trim_t1e, trim_t1d, trim_t0e, trim_t0d} = trim;
   assign net_votes_word = 16'(net_votes);
+  assign level_word = 16'(level);
 
   always_comb
     case (reg_addr)
@@ -101,6 +104,7 @@ module blams_regs #(
       A_ALIGN:         reg_rdata = {10'd0, aligned, offset, shift};
       A_VOTES:         reg_rdata = net_votes_word;
       A_SEED:          reg_rdata = {9'd0, seed};
+      A_LEVEL:         reg_rdata = level_word;
       default:         reg_rdata = '0;
     endcase
 

@@ -86,6 +86,8 @@ module blams_top #(
   logic [3:0]  cal_fail_mask;
   logic [5:0]  code_d, code_e;
   logic        locked, aligned, offset, gen_run, check_error;
+  logic signed [5:0] level;
+  logic        level_settled;
   logic [3:0]  shift;
   logic [15:0] gen_word, error_count, word_count;
   logic signed [15:0] freq;
@@ -110,8 +112,9 @@ module blams_top #(
   ) u_seq (
     .clk(clk100), .rst_n(rst100_n), .restart(restart), .idle(idle),
     .fifo_valid(fifo_valid), .cal_done(cal_done), .cal_fail_mask(cal_fail_mask),
-    .locked(locked), .aligned(aligned), .rx_valid(rx_valid), .check_error(check_error),
-    .en_term(en_term_seq), .en_clk(en_clk), .en_samp(en_samp), .cal(cal), .rst_rx(rst_rx),
+    .locked(locked && level_settled), .aligned(aligned), .rx_valid(rx_valid),
+    .check_error(check_error), .en_term(en_term_seq), .en_clk(en_clk), .en_samp(en_samp),
+    .cal(cal), .rst_rx(rst_rx),
     .train_req(train_req), .cal_start(cal_start), .vote_en(vote_en), .gear(gear),
     .freq_clear(freq_clear), .lock_clear(lock_clear), .align_search(align_search),
     .check_clear(check_clear), .done(done), .cal_fail(cal_fail), .lock_fail(lock_fail),
@@ -125,10 +128,18 @@ module blams_top #(
     .trim_t1e(trim_cal[3]), .busy(), .done(cal_done), .fail_mask(cal_fail_mask)
   );
 
-  // trims are static after calibration; the override comes from the register block
+  // threshold: a common trim code on top of the calibration, from the edge samples
+  blams_threshold u_threshold (
+    .clk(clk100), .rst_n(rst100_n), .valid(fifo_valid), .data(word_data),
+    .edges(word_edge), .enable(vote_en && !gear && !freeze && !code_override_en),
+    .clear(freq_clear), .level(level), .settled(level_settled)
+  );
+
+  // the override comes from the register block
   always_ff @(posedge clk100 or negedge rst100_n)
     if (!rst100_n) trim_out <= '0;
-    else trim_out <= trim_override_en ? trim_override : trim_cal;
+    else if (trim_override_en) trim_out <= trim_override;
+    else for (int s = 0; s < 4; s++) trim_out[s] <= blams_pkg::trim_add(trim_cal[s], level);
 
   assign {trim_t1e, trim_t1d, trim_t0e, trim_t0d} = trim_out;
 
@@ -166,7 +177,8 @@ module blams_top #(
     .prbs_fail(prbs_fail), .rx_valid(rx_valid), .locked(locked), .fifo_error(fifo_error),
     .state(state_code), .cal_fail_mask(cal_fail_mask), .code_d(code_d), .code_e(code_e),
     .trim(trim_out), .error_count(error_count), .word_count(word_count), .freq(freq),
-    .aligned(aligned), .shift(shift), .offset(offset), .net_votes(net_votes)
+    .aligned(aligned), .shift(shift), .offset(offset), .net_votes(net_votes),
+    .level(level)
   );
 
   // transmit: 16:8 at clk200; a write turns the termination off and the driver on

@@ -5,6 +5,7 @@ blams_rxfifo.sv
 blams_burst.sv
 blams_cdr.sv
 blams_cal.sv
+blams_threshold.sv
 blams_prbs.sv
 blams_align.sv
 blams_ser16.sv

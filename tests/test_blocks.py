@@ -129,7 +129,7 @@ def test_code_pins_of_the_interpolator_deck_follow_the_decoder():
         return hi if (slot - first) % period < width else lo
 
     for slot in range(0, 66):                 # slot 0: before the first step
-        for pre, code in (("pd", slot % 64), ("pe", picode.edge_code(slot % 64))):
+        for pre, code in (("pd", slot % 64), ("pe", (slot + b.PI_DECK_EDGE_OFFSET) % 64)):
             for name, v in picode.pins(code).items():
                 assert level(f"{pre}_{name}", slot) == v, (pre, name, slot)
 

@@ -1,5 +1,6 @@
 """Measurements and judges of the logic bench (benches/logic/loop_measure.py, benches/logic_bench.py)."""
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -47,6 +48,26 @@ def test_code_from_pins_garbled(sgn_i, sgn_q, th):
 def test_edge_code():
     assert checks.edge_code_ok(50, 2)
     assert not checks.edge_code_ok(2, 50)
+    assert not checks.edge_code_ok(50, 63)          # 13 codes: not the lane's spacing
+
+
+def test_trim_sum_signs_and_limits():
+    assert checks.trim_sum(32 | 3, 2) == 32 | 5          # +3 + 2
+    assert checks.trim_sum(3, 5) == 32 | 2               # -3 + 5
+    assert checks.trim_sum(32 | 3, -5) == 2              # +3 - 5
+    assert checks.trim_sum(32 | 30, 5) == 32 | 31        # held at +31
+    assert checks.trim_sum(28, -9) == 31                 # held at -31
+    assert checks.trim_sum(32, 0) == 32                  # untouched without a step
+    assert checks.trim_sum(32 | 4, -4) == 0
+    with pytest.raises(ValueError):
+        checks.trim_sum(64, 1)
+
+
+def test_logic_and_python_share_the_edge_spacing():
+    from blams import picode
+    text = (ROOT / "rtl" / "blams_pkg.sv").read_text()
+    m = re.search(r"localparam int EDGE_OFFSET = (\d+);", text)
+    assert m and int(m.group(1)) == picode.EDGE_OFFSET == 16
 
 
 # ---- words ------------------------------------------------------------------------
@@ -276,5 +297,13 @@ def test_missing_simulator(tmp_path, monkeypatch):
 def test_unreadable_result_fails_the_case():
     ok, figures = logic_bench.judge_training({"training": {"ok": True, "training_us": 150.0}})
     assert not ok and figures == {"training_us": 150.0}
+    ok, _ = logic_bench.judge_training({"training": {"ok": True, "training_us": 5.0}})
+    assert not ok                                    # no check of the trim pins
+    ok, _ = logic_bench.judge_training({"training": {"ok": True, "training_us": 5.0},
+                                        "level": 3, "trim_sum_errors": 1})
+    assert not ok
+    ok, _ = logic_bench.judge_training({"training": {"ok": True, "training_us": 5.0},
+                                        "level": 3, "trim_sum_errors": 0})
+    assert ok
     with pytest.raises(KeyError):
         logic_bench.judge_wake({"wake": {"wake_us": 1.0}})

@@ -11,7 +11,7 @@ from scipy.stats import norm
 
 from model import stateye as se
 from model.lane_td import ModelLane
-from model.params import UI_S, Edges, Interpolators, ModelError, check, load
+from model.params import UI_S, Edges, Interpolators, ModelError, TrimDac, check, load
 
 CASES = Path(__file__).resolve().parent / "cases"
 SYNTHETIC = CASES / "model_params_synthetic.json"
@@ -104,6 +104,40 @@ def test_lock_balances_the_edge_votes_with_the_edge_aperture(synthetic):
         # the loop splits group 1's later clock (duty error) evenly about the crossing
         assert t0 < crossing < t1
         assert 0.5 * (t0 + t1) == pytest.approx(crossing, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("below_mv", [12.0, -9.0])
+def test_threshold_loop_balances_at_the_middle(synthetic, below_mv):
+    """Symmetric ramps cross at the middle level, so the edge samples balance at the code
+    whose step lifts VREF (set below_mv under the middle) back onto it."""
+    p = with_channel(synthetic, ramp)
+    middle = 0.5 * (p["read"]["v_high"] + p["read"]["v_low"])
+    p["vref_v"] = middle - 1e-3 * below_mv
+    eye = se.Eye(p, noise_mv=1.0, rj_ui=0.02)
+    pi = Interpolators(p)
+    dacs = {k: TrimDac(p, k) for k in ("data", "edge")}
+    bit = {"bit": 0, "skew_s": 0.0, "offsets_v": {s: 0.0 for s in ("t0d", "t0e", "t1d", "t1e")}}
+    want = float(np.interp(1e-3 * below_mv, dacs["edge"].shift, dacs["edge"].codes))
+    got = se.threshold_balance(eye, p, pi, bit, dacs)
+    assert got == pytest.approx(want, abs=0.3)
+    assert se.edge_surplus(eye, p, pi, bit, dacs, round(want) - 2) > 0
+    assert se.edge_surplus(eye, p, pi, bit, dacs, round(want) + 2) < 0
+
+
+def test_threshold_codes_held_about_the_balance():
+    assert se.threshold_codes(8.45, 1.0) == [8, 9]
+    assert se.threshold_codes(-10.6, 1.0) == [-11, -10]
+    assert se.threshold_codes(0.0, 1.0) == [-1, 0, 1]
+    assert se.threshold_codes(3.5, 0.2) == [3, 4]
+
+
+def test_trim_step_at_a_signed_code(synthetic):
+    dac = TrimDac(synthetic, "data")
+    assert dac.step(0) == pytest.approx(0.0, abs=1e-12)
+    assert dac.step(16) == pytest.approx(1e-3 * (38.023 + 1.2), abs=1e-9)
+    assert dac.step(-16) == pytest.approx(1e-3 * (-40.423 + 1.2), abs=1e-9)
+    with pytest.raises(ModelError):
+        dac.step(32)
 
 
 def test_worst_in_both_orders():

@@ -167,7 +167,7 @@ def model_run(folder: Path, corner="tt", loop=True) -> Path:
     d.mkdir(parents=True)
     shutil.copy(SYNTHETIC, d / "params.json")
     if loop:
-        (d / "loop.json").write_text(json.dumps({"dither_codes_pp": 2.0}))
+        (d / "loop.json").write_text(json.dumps({"dither_codes_pp": 2.0, "threshold_codes": [-1, 1]}))
     return d
 
 

@@ -19,7 +19,8 @@ SLICERS = ("t0d", "t0e", "t1d", "t1e")
 
 A_CONTROL, A_STATUS, A_CODE, A_CODE_OVERRIDE = 0x00, 0x01, 0x02, 0x03
 A_TRIM = {"t0d": 0x04, "t0e": 0x05, "t1d": 0x06, "t1e": 0x07}
-A_ERRORS, A_WORDS, A_FREQ, A_ALIGN, A_VOTES, A_SEED = 0x08, 0x09, 0x0A, 0x0B, 0x0C, 0x0D
+A_ERRORS, A_WORDS, A_FREQ, A_ALIGN, A_VOTES, A_SEED, A_LEVEL = (0x08, 0x09, 0x0A, 0x0B, 0x0C,
+                                                         0x0D, 0x0E)
 
 OUTPUTS = ("pd_sgn_i", "pd_sgn_q", "pd_th", "pe_sgn_i", "pe_sgn_q", "pe_th", "trim_t0d",
            "trim_t0e", "trim_t1d", "trim_t1e", "en_term", "en_clk", "en_samp", "cal", "rst_rx",
@@ -78,7 +79,8 @@ class Bench:
         self.prev_code = None
         self.edge_code_errors = 0
         self.steps = 0
-        self.trace = []             # (time_us, code_d, net votes) a word
+        self.trace = []             # (time_us, code_d, net votes, phase) a word
+        self.levels = []            # threshold code a word
         self.cycle = 0
         self.rx = []                # (cycle, time_ps, word) of valid words
         self.recording = False
@@ -144,6 +146,7 @@ class Bench:
             self.steps += 1
             self.trace.append((now_us(), code_d, dut.u_cdr.net_votes.value.to_signed(),
                                int(dut.u_cdr.phase.value) / 4096))
+            self.levels.append(dut.u_threshold.level.value.to_signed())
             self.running = bool(pins["en_clk"]) and not pins["rst_rx"]
 
             # the recovered clock follows the interpolator: one code moves it 19.5 ps

@@ -29,6 +29,16 @@ def edge_code_ok(code_d: int, code_e: int) -> bool:
     return code_e == (code_d + EDGE_OFFSET) % CODES
 
 
+def trim_sum(trim: int, step: int) -> int:
+    """Sign-magnitude trim (bit 5 set: positive) moved by step codes, held at +-31."""
+    if not 0 <= trim < 64 or not -31 <= step <= 31:
+        raise ValueError(f"trim {trim} or step {step} out of range")
+    if step == 0:
+        return trim
+    x = max(-31, min(31, ((trim & 31) if trim & 32 else -(trim & 31)) + step))
+    return 32 | x if x > 0 else -x
+
+
 def prbs_bits(seed: int) -> list[int]:
     return prbs7(seed, PERIOD)
 

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
 from loop_measure import (UI_CODES, dither_pp, error_free_from, first_index, first_reaction,
-                    slope_ui_per_us, vote_bias, word_errors)
+                    slope_ui_per_us, trim_sum, vote_bias, word_errors)
 from harness import (A_CODE_OVERRIDE, A_CONTROL, A_ERRORS, A_STATUS, SLICERS, Bench, config,
                      now_us, write_result)
 from model.lane_td import ModelLane
@@ -75,6 +75,14 @@ async def main_scenario(dut):
     result = {"training": await train(bench, CFG["training_words"])}
     result["code_d"] = bench.trace[-1][1]
     result["trims"] = {s: int(getattr(dut, "trim_" + s).value) for s in SLICERS}
+    result["level"] = dut.u_threshold.level.value.to_signed()
+    # the trim pins are registered: they show this level one clock later
+    calibrated = int(dut.trim_cal.value)
+    await RisingEdge(dut.clk100)
+    await ReadOnly()
+    result["trim_sum_errors"] = sum(
+        int(getattr(dut, "trim_" + s).value) != trim_sum(calibrated >> 6 * i & 63, result["level"])
+        for i, s in enumerate(SLICERS))
     if not result["training"]["ok"]:
         return result
     if CFG.get("ramp_after_training"):
@@ -86,6 +94,7 @@ async def main_scenario(dut):
     words = await record(bench, CFG["tracking_words"])
     codes = [c for _, c, _, _ in bench.trace[first:]]
     phases = [p for _, _, _, p in bench.trace[first:]]
+    levels = bench.levels[first:]
     errors = word_errors(0x7F, words)
     result["tracking"] = {
         "bits": 16 * len(words), "errors": sum(errors),
@@ -95,6 +104,7 @@ async def main_scenario(dut):
         "prbs_checker_errors": await bench.read(A_ERRORS),
         "fifo_error": (await bench.read(A_STATUS)) >> 7 & 1,
         "edge_code_errors": bench.edge_code_errors,
+        "level_range": [min(levels), max(levels)],
         "status": bench.status(),
     }
     # idle inside the drift, then wake
@@ -134,6 +144,7 @@ async def main_scenario(dut):
     if CFG.get("latency", True):
         result["tracking"]["loop_latency_words"] = await latency(bench)
     result["trace"] = bench.trace
+    result["levels"] = bench.levels
     result["states"] = bench.states
     return result
 

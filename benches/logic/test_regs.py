@@ -7,9 +7,10 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from blams.picode import EDGE_OFFSET
 from loop_measure import code_from_pins
-from harness import (A_CODE, A_CODE_OVERRIDE, A_CONTROL, A_ERRORS, A_SEED, A_STATUS, A_TRIM,
-                     OUTPUTS, config, read_register, unknown_bits, write_register,
+from harness import (A_CODE, A_CODE_OVERRIDE, A_CONTROL, A_ERRORS, A_LEVEL, A_SEED, A_STATUS,
+                     A_TRIM, OUTPUTS, config, read_register, unknown_bits, write_register,
                      write_result)
 
 WORD_PS = 10_000
@@ -63,6 +64,7 @@ async def register_test(dut) -> dict:
     await regs.write(A_CODE, 0x1234)
     check("code is read-only", await regs.read(A_CODE), before)
     check("unmapped address", await regs.read(0xEE), 0)
+    check("threshold code before training", await regs.read(A_LEVEL), 0)
 
     # code override reaches both interpolators' pins
     for code in (0, 5, 16, 31, 47, 63):
@@ -76,9 +78,9 @@ async def register_test(dut) -> dict:
         pins_e = code_from_pins(int(dut.pe_sgn_i.value), int(dut.pe_sgn_q.value),
                                 int(dut.pe_th.value))
         check(f"data pins at code {code}", pins_d, code)
-        check(f"edge pins at code {code}", pins_e, (code + 16) % 64)
+        check(f"edge pins at code {code}", pins_e, (code + EDGE_OFFSET) % 64)
         check(f"code register at code {code}", await regs.read(A_CODE),
-              ((code + 16) % 64) << 8 | code)
+              ((code + EDGE_OFFSET) % 64) << 8 | code)
     check("control", await regs.read(A_CONTROL), 0x4)
 
     # trim override reaches the pins and reads back
