@@ -74,6 +74,7 @@ def corner_bathtub(params: dict, dither: float, spread: float) -> dict:
     at_vref = opening(x, bathtub(eye, eye.vref)[1], stateye.BER)
     return {"corner": params["corner"], "x_ui": x, "ber": ber, "bit": k, "slicer": slicer,
             "offset_mv": bit["offsets_mv"][slicer], "phase_range_ui": bit["phase_range_ui"],
+            "threshold_mv": 1e3 * (v_th - eye.vref),
             "opening_ui": right - left, "walls_ui": (left, right),
             "opening_at_vref_ui": at_vref[1] - at_vref[0],
             "contour_width_at_vref_ui": figures["eye_width_at_vref_ui"],
@@ -92,7 +93,7 @@ def plot(curves: list[dict], dates: set, path: Path) -> None:
         ber = np.where(c["ber"] > 0, c["ber"], np.nan)
         ax.semilogy(c["x_ui"][keep], ber[keep], color=col, lw=1.2,
                     label=f"{c['corner']}: bit {c['bit']} {c['slicer']} at VREF "
-                          f"{c['offset_mv']:+.1f} mV: {c['opening_ui']:.3f} UI")
+                          f"{c['threshold_mv']:+.1f} mV: {c['opening_ui']:.3f} UI")
         lo, hi = c["phase_range_ui"]
         y = BER_FLOOR * 10 ** (0.5 + 0.7 * n)
         ax.plot([lo, hi], [y, y], color=col, lw=3, solid_capstyle="butt")
@@ -140,7 +141,7 @@ def main(argv=None) -> int:
         print(f"plot_bathtub: {err}", file=sys.stderr)
         return 1
     for c in curves:
-        print(f"{c['corner']}: worst bit {c['bit']} ({c['slicer']}, VREF {c['offset_mv']:+.2f} mV), "
+        print(f"{c['corner']}: worst bit {c['bit']} ({c['slicer']}, VREF {c['threshold_mv']:+.2f} mV), "
               f"dither +-{c['dither_codes']:.2f} codes, height {c['eye_height_mv']:.1f} mV")
         print(f"  bathtub_opening_ui = {c['opening_ui']:.4f}  walls {c['walls_ui'][0]:.4f} .. "
               f"{c['walls_ui'][1]:.4f} UI; sample range {c['phase_range_ui'][0]:.4f} .. "

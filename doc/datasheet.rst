@@ -27,65 +27,86 @@ drive one ngspice transient of the whole lane: the bench channel, the DRAM bench
 neighbours, a preamble, a 64-bit PRBS-7 read burst (seed 0x7F), turnaround, a 64-bit
 PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs of
 2026-12-20 on this machine; the samplers extracted, the other blocks schematic, the
-codes from the model and the logic.  (The block runs and the samplers' transients cost
-more on the extraction: 289 against 163 CPU s at tt.)
+codes from the model and the logic (``make lane CORNER=C``, the logic with its
+threshold loop and stepped gear).  (The block runs and the samplers' transients cost
+more on the extraction: about 290 against 163 CPU s at tt.)
 
 =======================================  ==========  ==========  ==========  ==============
 figure                                   tt          slow        fast        limit
 =======================================  ==========  ==========  ==========  ==============
 code_d found by the logic (edge +16)     58          52          1           --
-trims t0d, t0e, t1d, t1e                 0, 0, 0, 0  0, 0, 0, 0  0, 0, 0, 0  --
+threshold code (all four trims)          0           -11         +9          +-16 (range)
 lane.errors (read + write, 128 bits)     0           0           0           0
-lane.read_energy_pj_per_bit              8.46        6.95        10.30       <= 18 at tt
-read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  326 / 0.69  --
-read eye at the slicer input (mV)        296         313         290         --
+lane.read_energy_pj_per_bit              8.46        6.97        10.34       <= 18 at tt
+read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  327 / 0.69  --
+read eye at the slicer input (mV)        296         312         291         --
 model's eye at the same instants (mV)    297         314         291         --
-lane.eye_height_error_pct                0.44        0.53        0.08        <= 20
-data clock vs read eye middle (UI)       +0.09       +0.19       +0.05       --
+lane.eye_height_error_pct                0.44        0.73        0.10        <= 20
+data clock vs read eye middle (UI)       +0.09       +0.19       +0.08       --
 write eye at the DRAM pad (mV / UI)      285 / 0.70  287 / 0.62  336 / 0.81  --
 term_ohm (read, low level)               58.95       66.91       51.99       51 .. 69
 drv_pd_ohm (write, low level)            39.12       45.59       33.19       34 .. 46
 vref_mv                                  839.7       798.6       881.6       0.70 VDDQ
 channel delay (ps)                       657         626         701         --
-lane transient CPU (s)                   400         331         445         900 (plan)
-block runs, model and logic CPU (s)      289         286         293         300 (plan)
+lane transient CPU (s)                   455         380         489         900 (plan)
+block runs and model CPU (s)             292         293         285         300 (plan)
 =======================================  ==========  ==========  ==========  ==============
 
 The slicer-input eye is the noiseless opening at each data slicer's input (after its
 mux) over the bits it decides, at its own clock's rising edges plus the aperture
 centre from the same run's block measurement (-156 ps at tt on the extraction); the
 model's is taken at the same instants over the same bits with the same neighbours'
-bits, and the error row compares the two.  The trims are all zero: the extracted
-group's clocked offset at code 0 (0.5 to 1.0 mV) is under half the trim's 2.2 mV step;
-with mismatch the offset bench shows codes from -9 to +7.  The trained code puts the
+bits, and the error row compares the two.  The calibration's trims are all zero (the
+extracted group's clocked offset at code 0, 0.5 to 1.0 mV, is under half the trim's
+2.2 mV step; with mismatch the offset bench shows codes from -9 to +7), and the
+threshold loop adds its common code to all four: the crossing level stands 23 mV under
+VREF at slow and 25 mV over it at fast (design review R23).  The trained code puts the
 data clock within 0.19 UI of the pad eye's middle at every corner (the extracted
 group's aperture comes 40 to 45 ps earlier than the schematic's, and the clock with
 it).  The
 operating point comes from source stepping at every corner (1.2 to 1.9 CPU s; the
 transient fallback of the first lane is gone, doc/failures.rst item 41).  A short run
-proves no low error rate.  Picture: ``doc/img/eyes_tt.png`` (``make eyes``, from the tt
-lane run on the schematic samplers of 2026-12-20, before the layout): the read eye at the IP pad with the data clock pins' edges marked (the
-decision comes an aperture, about 0.19 UI, before them) and the write eye at the DRAM
-pad.
+proves no low error rate.  Pictures: ``doc/img/eyes_tt.png``, ``eyes_slow.png``,
+``eyes_fast.png`` (``make eyes CORNER=C`` or ``make plots``, benches/plot_eye.py), from
+the lane runs above: the read eye at the IP pad with the data clock pins' edges marked
+(the decision comes an aperture, about 0.25 UI, before them) and the write eye at the
+DRAM pad, noiseless.
 
-Read energy by block group (the same runs; the plan's section 9 budget in brackets):
+Energy by block group (the same runs, one supply source a group; ``python3
+benches/lane_bench.py --analyse build/runs/lane_C --params build/runs/model_C/params.json``
+re-reads them).  Read and write: the supply energy over the 64 bits of each burst at
+the IP pad, pJ/bit.  Idle: the power with en_term, en_clk, en_samp and oe low, mW, from
+the model bench's block runs at the same corner (each group's current with its enable
+low; VREF on), except the TX clock path (vdd_tx over the read window, where it runs as
+in idle) and the deserialisers (vdd_des before WCK's first edge, clocks still), which
+the block runs do not hold.  The plan's section 9 budget (tt) in the last column.
 
-==================================  ======  ======  ======  ===========
-group (supply pin)                  tt      slow    fast    plan (tt)
-==================================  ======  ======  ======  ===========
-termination (vddq_term)             4.45    3.73    5.25    4.5
-interpolators + cml2cmos (vdd_pi)   2.01    1.55    2.58    2.2
-clock buffers (vdd_ck)              0.24    0.21    0.28    0.3
-samplers + DACs (vdd_samp)          1.19    0.94    1.51    0.5
-deserialisers + dividers (vdd_des)  0.15    0.14    0.18    1.0
-vref (vddq_vref)                    0.09    0.08    0.11    0.1
-TX clocks idle, ser, mux (vdd_tx)   0.33    0.29    0.40    0.6
-driver and ESD (vddq_drv)           0.00    0.00    0.00    --
-total                               8.46    6.95    10.30   9.2 (18)
-==================================  ======  ======  ======  ===========
+==================================  ==================  ==================  ==================  ===========
+group (supply pin)                  tt read/write/idle  slow                fast                plan (read)
+==================================  ==================  ==================  ==================  ===========
+termination (vddq_term)             4.45 / 0.00 / 0.00  3.73 / 0.00 / 0.00  5.25 / 0.00 / 0.00  4.5
+interpolators + cml2cmos (vdd_pi)   2.01 / 2.01 / 0.02  1.55 / 1.55 / 0.02  2.58 / 2.58 / 0.01  2.2
+clock buffers (vdd_ck)              0.24 / 0.24 / 0.00  0.21 / 0.21 / 0.00  0.28 / 0.28 / 0.00  0.3
+samplers + DACs (vdd_samp)          1.19 / 1.19 / 0.00  0.97 / 0.97 / 0.05  1.56 / 1.57 / 0.00  0.5
+deserialisers + dividers (vdd_des)  0.15 / 0.15 / 0.00  0.14 / 0.14 / 0.00  0.17 / 0.18 / 0.02  1.0
+vref (vddq_vref)                    0.09 / 0.09 / 0.14  0.08 / 0.08 / 0.13  0.11 / 0.11 / 0.18  0.1
+TX clocks, ser, mux (vdd_tx)        0.33 / 0.72 / 0.53  0.29 / 0.61 / 0.46  0.40 / 0.85 / 0.63  0.6
+driver and ESD (vddq_drv)           0.00 / -0.10 / 0.00 0.00 / -0.09 / 0.00 0.00 / -0.10 / 0.00 --
+total (pJ/bit; idle mW)             8.46 / 4.30 / 0.69  6.97 / 3.48 / 0.66  10.34 / 5.45 / 0.84 9.2 (18)
+power in the burst (mW)             13.5 / 6.9          11.1 / 5.6          16.5 / 8.7          --
+DRAM's 60 ohm in write (bench)      4.35                3.75                4.98                --
+==================================  ==================  ==================  ==================  ===========
 
-The samplers' line exceeds the plan's 0.5 pJ/bit (the limiting preamplifiers of the
-third sampler design); the total meets the row (18) and the stretch (12) at tt.
+Read energy at tt: 8.46 pJ/bit against the specification's 18 pJ/bit and its 12 pJ/bit
+stretch (both met, transistors, samplers extracted).  The samplers' line exceeds the
+plan's 0.5 pJ/bit (the limiting preamplifiers of the third sampler design).  In write
+the IP's termination is off and the pad's 60 ohm is the DRAM's, a bench part on its own
+supply: its energy is shown apart and in no total.  The write total holds the receive
+path too (en_clk and en_samp stay high through the write in the lane: 3.6 of the 4.30
+pJ/bit at tt).  The driver's line is slightly negative in write: in runs of ones the pad
+stands a few mV over VDDQ and the pull-up returns current to its supply.  The
+samplers' idle line at slow is their leakage at 125 C (42 uA); the deserialisers' 23 uA
+at fast with their clocks still was not analysed.
 
 Idle and wake
 -------------
@@ -93,27 +114,33 @@ Idle and wake
 In idle the logic lowers en_term, en_clk and en_samp: the termination, both
 interpolators with their converters and both sampler groups switch off, and the
 frequency integrator keeps the code moving with the drift.  VREF stays on.  Supply
-currents and enable-to-settled times from the model bench's block runs (``make model``,
-schematic, 2026-12-20):
+currents and enable-to-settled times from the block runs of the lane runs above (the
+model bench's, samplers extracted, 2026-12-20): interpolator phase within 2 degrees of
+its final value, cml2cmos duty within 0.5 %, termination current within 1 %, the
+samplers' bias current within 1 %, VREF within 1 mV.
 
 ==============================  ============  ============  ============
 figure                          tt            slow          fast
 ==============================  ============  ============  ============
 interpolators off / on (uA)     14.1 / 2573   14.8 / 2095   7.5 / 3234
-samplers off / on (uA)          0.06 / 1377   0.72 / 1123   0.01 / 1695
+samplers off / on (uA)          0.06 / 1377   42.5 / 1123   0.01 / 1695
 termination off (uA)            0.013         0.14          0.005
 PI / cml2cmos settle (ns)       25.1 / 16.1   37.8 / 19.1   13.7 / 11.2
-term / samplers settle (ns)     1.1 / 14.4    1.1 / 18.3    0.9 / 11.7
+term / samplers settle (ns)     1.1 / 16.1    1.1 / 20.4    0.9 / 13.0
 VREF settle, if switched (ns)   121           128           99
-model.wake_us (model)           1.72          1.40          1.40
+idle power (mW, table above)    0.69          0.66          0.84
+model.wake_us (model)           1.40          1.08          1.08
 ==============================  ============  ============  ============
 
 In idle the IP still draws the TX clock path, which stays on because its divider makes
-the logic's clk100 and clk200 (vdd_tx: 0.53 mW at tt, from 0.33 pJ/bit of the read run),
-VREF (0.14 mW) and the interpolators' 17 uW off: about 0.69 mW at tt, 5 % of the
-13.5 mW of a read.  model.wake_us is the time from the idle input falling to the first of 500
-error-free words on the model's lane, with restart waits derived from the settle
-times above; the loop re-acquires with its gear and re-aligns the words.
+the logic's clk100 and clk200 (vdd_tx, 0.53 mW at tt), VREF (0.14 mW) and the
+interpolators' 17 uW off: 0.69 mW at tt, 5 % of the 13.5 mW of a read.  model.wake_us
+is the time from the idle input falling, after 10 us of idle in the 0.05 UI/us drift,
+to the start of 500 error-free words on the model's lane under the real logic, with
+the restart wait derived from the settle times above (6 words at tt); the loop
+re-acquires with its stepped gear, the threshold loop resumes settled, and the words are
+aligned again.  With a single gear of 1/2 code a word the wake took 2.035 us at tt
+(doc/failures.rst item 88).
 
 The model: statistical eye of a byte
 ------------------------------------
@@ -136,50 +163,60 @@ doc/notes/model.rst has the equations.
 ====================================  ========  ========  ========  ==========
 figure                                tt        slow      fast      limit
 ====================================  ========  ========  ========  ==========
-model.eye_height_mv (worst bit)       79.3      118.2     14.8      >= 100
-model.eye_width_ui (worst bit)        0.436     0.436     0.338     >= 0.4
+model.eye_height_mv (worst bit)       79.0      72.1      62.7      >= 100
+model.eye_width_ui (worst bit)        0.433     0.422     0.423     >= 0.4
+threshold code (logic)                0         -11       +9        +-16
 tallest opening at VREF (mV)          165       193       109       --
-dither used (codes, +-)               1.47      1.41      1.76      1 (plan)
+dither used (codes, +-)               1.47      1.41      1.64      1 (plan)
 slicer window (ps)                    29.9      30.2      31.7      --
-v* (mV)                               9.6       11.8      8.7       --
-model.training_us                     3.25      3.25      3.25      <= 100
+model.training_us                     3.24      6.44      5.80      <= 100
 model.tracking_errors / bits          0/64000   0/64000   0/64000   0, >= 64000
 model.ramp_ui_per_us                  0.05      0.05      0.05      >= 0.05
-model.wake_us                         2.035     1.075     1.075     <= 2
-block runs (CPU s)                    219       209       222       --
+model.wake_us                         1.40      1.08      1.08      <= 2
+block runs and model (CPU s)          292       293       285       --
 ====================================  ========  ========  ========  ==========
 
-Pictures: ``doc/img/model_eye_tt.png``, ``model_eye_slow.png``, ``model_eye_fast.png``
-(the eye with its contours at 1e-3, 1e-6 and 1e-12 and the data sample's range) and
-``doc/img/training_tt.png`` (code and net votes against time: training, the ramp,
-idle, wake).  On the schematic's block figures the same runs gave 84.6 / 126.8 / 22.7
-mV, 0.457 / 0.456 / 0.356 UI and a wake of 1.72 / 1.40 / 1.40 us: the extraction's
-larger v* and window cost about 5 to 8 mV, and the wake at tt now misses its row (2.035
-us against 2; signoff/pending).  The height misses at tt and fast and the width at
-fast: the loop centres
-the data sample in time, about 0.1 UI before the tallest point of the lopsided eye, and
-at fast VREF sits under the eye's centre (doc/failures.rst item 66, signoff/pending).
+Figures from the model steps of the lane runs above (``make lane``; ``make model`` runs
+the same steps and stops there).  Pictures: ``doc/img/model_eye_tt.png``,
+``model_eye_slow.png``, ``model_eye_fast.png`` (the eye with its contours at 1e-3, 1e-6
+and 1e-12 and the data sample's range), ``doc/img/training_tt.png`` (code and net votes
+against time: training, the ramp, idle, wake), drawn by the model from the same block
+parameters, and ``doc/img/bathtub.png`` (``make plots``, benches/plot_bathtub.py with
+model/bathtub.py): the BER against sampling phase of the byte's worst bit at its data
+slicer's threshold (VREF + residual offset + the threshold code's step), with the range
+the loop puts its sample in; openings at 1e-12 of 0.481 / 0.472 / 0.475 UI at tt /
+slow / fast (before the slicers' window), an estimate under the model's noise and jitter.
+
+The width meets its row at every corner since the threshold loop (doc/failures.rst
+item 97).  The height misses at every corner: the loop puts the data sample half a UI
+from the median crossing, 0.1 to 0.17 UI before the lopsided eye's tallest point, and
+the threshold loop puts the threshold at the crossing level, which at slow is 23 mV
+under the eye's middle at the data instant (118.2 mV there at VREF before the loop).
+A data clock 3 codes later against the edge clock meets the row (113 / 112 / 106 mV,
+item 96) but departs from the specification's 90 degrees between the interpolators.
+Three recorded attempts (items 66, 96, 97); signoff/pending.
 
 The logic
 ---------
 
 Run: ``make logic`` (``python3 benches/logic_bench.py``, bench ``logic``): the logic
 under cocotb on Icarus 13 with the model's lane at tt (model/params_tt.json, generated
-by ``python3 -m blams.blocks --corner tt``), 2026-12-20, about 25 CPU s.  RTL and model.
+by ``python3 -m blams.blocks --corner tt`` on the extracted samplers), 2026-12-20, 36 CPU
+s.  RTL and model.
 
 ==== ============================================ ===========================================
 case what                                         figures
 ==== ============================================ ===========================================
-1    training from reset to done                  3.2 to 3.6 us
-2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 2.8 to 3.1 codes p-p,
+1    training from reset to done                  2.93 us, threshold code 0
+2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 3.13 codes p-p,
                                                   loop latency 8 words
-3    10 us idle in the drift, then wake           wake 1.4 to 1.7 us, code within 3.2 codes
+3    10 us idle in the drift, then wake           wake 1.08 us, code within 2.0 codes
 4    offset beyond the trim range on one slicer   cal_fail after 1.33 us
 5    DRAM silent                                  lock_fail after 11.34 us
 6    recovered clock at 18 phases against clk100  0 words dropped or repeated of 35920
 7    16 divider rotations                         16 aligned bit for bit
-8    burst from another seed (0x5F)               align_fail after 3.78 us
-9    registers                                    0 errors in 41 checks
+8    burst from another seed (0x5F)               align_fail after 4.09 us
+9    registers                                    0 errors in 42 checks
 10   calibration with 1 mV rms noise              same codes as without noise
 11   16:8 stage                                   0 errors, bit 0 first
 R    reset test                                   0 output bits x or z
@@ -243,7 +280,7 @@ Run: ``make sampler CORNER=c`` (``benches/sampler_bench.py``), 2026-12-20, with 
 enable pin high; the plan's section 5 definitions (100 ps bench edge, VREF +- 100 mV,
 C2Q at the StrongARM outputs after an opposite decision, 10 % push-out; tau fitted over
 static inputs of +-1 to +-8 mV about the trip point).  "sch" is the schematic
-(``signoff sim signoff/samplers.toml sampler --schematic``), "ext" the drawn group's
+(``signoff sim signoff/blams.toml sampler --schematic``), "ext" the drawn group's
 extraction (``layout/samplers.py``, Magic, capacitance only; ``make sampler`` simulates
 it).  Design: input mux, three-stage limiting CML preamplifier with the trim DAC on its
 first stage, StrongARM, NOR SR latch; an enable opens the bias reference and pulls the
@@ -276,6 +313,15 @@ zone by about 20 ps.  The trim LSB read from the clocked trip points (codes 0 an
 is 4.6 to 4.9 mV on the extraction, where the trip point moves about 0.6 mV with the
 decisions before it (item 83); the DC trip points of the extraction give 2.2 mV a code
 at slow (model block run), as on the schematic, and +-31 codes span 66 to 89 mV.
+
+signoff/samplers.toml judges the drawn group alone: its sampler bench (``python3
+benches/sampler_bench.py --clocks bench``) drives ckd and cke from bench ramps fitted to
+clkbuf's own 20-80 % edges on the group (28.8 / 27.6 ps at tt, 39.8 / 38.6 at slow,
+21.7 / 20.3 at fast; ``--clkbuf-edges`` measures them) through clkbuf's mean output
+resistance (166, 226, 125 ohm).  On the extraction, 2026-12-20, against the clkbuf
+columns above: dead zone 68.5 / 86.4 / 55.4 ps, setup 1.8 to 2.3 ps longer and hold
+1.3 to 1.8 ps earlier, C2Q0 1.2 to 2.1 ps shorter, aperture skew 0.11 / 0.33 / 0.07 ps
+at tt / slow / fast (the row: 15 ps at slow, met).
 
 Residual offset after the calibration's SAR trim (``signoff sim signoff/blams.toml
 offset --samples 20``, 20 mismatch samples, all four slicers): extracted 2.5 mV at slow
@@ -403,7 +449,12 @@ settling 66 to 191 ns.  Mended on the way: VREF's decap (200.5 ns at ff_wcs), th
 serdes decks' operating point at ss and -40 C, and the interpolator deck's dwell; the
 two crossings that a locked corner can state (slow at -40 C; fast at 125 C and 1.14 V)
 are project rows of the sign-off, and the pre-driver skew and the termination's
-leakage there stand in signoff/pending.
+leakage there stand in signoff/pending, each with three recorded attempts and
+out_of_reach in signoff/blams.toml (doc/failures.rst items 89 to 92, pad bench,
+schematic): a pull-down release that follows the threshold narrows the skew's spread
+over five corners from 75.6 to 10 to 15 ps but costs 80 to 130 ps of skew or the
+break-before-make; no thin-oxide switch within the termination's 6 ohm share and the
+pad's 500 fF gets under 5.3 uA with the pad 60 mV over VDDQ.
 
 Channel (bench part)
 --------------------
@@ -421,7 +472,10 @@ ac, ladder vs model to 3.2 GHz  0.197 dB      <= 0.3 dB
 pulse, ladder vs FFT of S21     1.64 %        <= 3 % of the peak
 ==============================  ============  ==================
 
-Picture: ``channel/channel.png`` (loss and FEXT against frequency, model and ladder).
+Picture: ``doc/img/channel.png`` (``make plots``, channel/plot_channel.py): the
+ladder's loss and both FEXT terms against frequency from ngspice .ac to 3.2 GHz, the
+exact RLGC model over them, 800 MHz marked; at 2 GHz -10.90 dB loss, -23.83 dB FEXT
+(run channel_plot, 2026-12-20).
 
 Not built yet
 -------------

@@ -226,3 +226,18 @@ def test_time_domain_loop_locks_where_the_eye_says(synthetic, synthetic_figures)
         codes.append(acc % 64)
     want = min(synthetic_figures["bits"][0]["lock_codes"], key=lambda c: abs(c - 23))
     assert np.mean(codes[-1000:]) == pytest.approx(want, abs=0.5)
+
+
+def test_threshold_balance_bisects_and_stands_at_the_limit(monkeypatch):
+    """A surplus falling through zero at 3.25 codes gives 3.25; one that stays positive
+    (negative) over the range leaves the loop at +16 (-16), as the logic holds it; one
+    that rises with the code is refused."""
+    def run(f):
+        monkeypatch.setattr(se, "edge_surplus", lambda eye, p, pi, bit, dacs, k: f(k))
+        return se.threshold_balance(None, None, None, None, None)
+    assert run(lambda k: 0.1 * (3.25 - k)) == pytest.approx(3.25, abs=1e-9)
+    assert run(lambda k: 0.1 * (-7.5 - k)) == pytest.approx(-7.5, abs=1e-9)
+    assert run(lambda k: 0.5 - 0.01 * k) == se.THRESHOLD_LIMIT_CODES
+    assert run(lambda k: -0.5 - 0.01 * k) == -se.THRESHOLD_LIMIT_CODES
+    with pytest.raises(se.ModelError):
+        run(lambda k: 0.1 * k)

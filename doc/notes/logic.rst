@@ -25,6 +25,7 @@ blams_top      ties the blocks, resets, trim and write-mode registers
 blams_seq      training sequencer, idle and wake, statuses
 blams_cal      SAR offset search of the four slicers in parallel
 blams_cdr      Alexander votes, second-order bang-bang loop, lock detector, pin decoder
+blams_threshold the slicers' common threshold code from the edge samples' balance
 blams_rxfifo   8-word Gray-pointer FIFO from rck100 to clk100
 blams_burst    dram_train and the burst's start flag, on rck100
 blams_align    word alignment against the seeded generator, 32 candidates
@@ -99,6 +100,7 @@ address name           type contents
 0x0B    ALIGN          ro   [3:0] bit shift, [4] word offset, [5] aligned
 0x0C    VOTES          ro   net votes of the last word, signed
 0x0D    SEED           rw   [6:0] seed of the burst generator (a write of 0 is ignored)
+0x0E    LEVEL          ro   [5:0] the threshold loop's common trim code, signed
 ======= ============== ==== ==============================================================
 
 Unmapped addresses read 0.  Statuses are sticky until a restart.
@@ -167,7 +169,7 @@ Filter.  The phase accumulator P holds 6 integer and 12 fractional bits of a cod
 the frequency integrator F is signed with 12 fractional bits.  Every word
 
     F <- F + K_I s        (K_I = 2^-12 code a word per word; held during the gear)
-    P <- P + F + K_P s    (K_P = 1/16 code, 1/2 code during the gear)
+    P <- P + F + K_P s    (K_P = 1/16 code; 1/2, 1/4, 1/8 code during the gear)
 
 and code_d = floor(P) mod 64, code_e = code_d + 16.  F is added every word, also when no
 votes come, which is what carries the code through idle.  The pins are registered from
@@ -192,6 +194,22 @@ K_P = 1/16 code brings these to 2.44 and 2.79 codes, and 1/32 code only to 1.97 
 while wake grows from 1.40 to 1.72 us, so K_P is 1/16 code.  That is still above the
 +-1 code of the sampling placement budget, and the model bench takes the height over the
 dither that the logic shows at its corner (half the pins' peak-to-peak), not the budget's.
+
+Gear.  Acquisition starts with a gear of 1/2 code a word for the first 25 words, then
+1/4 for 12 and 1/8 for 13.  At 1/2 code a word the loop's limit cycle is about +-4
+codes (K_P D); stepping down leaves the phase within about a code of lock when K_P
+takes over, so the frequency integrator does not wind away while the proportional path
+walks the phase back (wake 2.035 us at tt with a single gear, 1.1 to 1.4 us stepped).
+
+Threshold.  blams_threshold adds a common signed code, within +-16, to the four
+calibrated trims.  On a transition the edge sample tells whether the signal at the
+crossing instant stood above the threshold; over a window of words, a surplus of ones
+past a bound raises the code by one, a surplus of zeros lowers it.  Windows are 32 words
+(bound 8) until the code stops or turns, then 256 words (bound 64), which holds it within
+about a code while the phase dithers.  The sequencer takes lock only once the threshold
+has settled; calibration runs with the code at 0, and a reset or restart clears it.  It
+puts the threshold at the crossing level, which VREF misses by 25 mV at fast and 23 mV at
+slow (the termination's spread); register 0x0e reads the code.
 
 Lock.  Over windows of 32 words the detector counts words with at least one transition
 and sums the signs.  The loop is taken as locked when at least 24 words had transitions

@@ -132,6 +132,14 @@ turn, 32 codes apart); we take the worse.  The data slicers then sit where ckd a
 put them at that code, so the relative error of the two interpolators, the aperture skew
 and group 1's duty-cycle error all move the data sample off the edge + 0.5 UI.
 
+The threshold loop.  The logic adds a common trim code k (within +-16) to every slicer,
+so each threshold is VREF + its residual offset + the trim DAC's step at k.  For each
+bit the model finds the k where the edge samples over the transitions, taken at the
+lock, hold as many ones as zeros, each trial code with its own lock point (a bisection on
+the surplus, which falls as k rises; past the range the loop stands at its limit, as
+the logic does), and takes the worst over the whole codes within the spread the logic
+showed about that balance (at least one code each way).
+
 The slicer window is 2 v* / s, with s the smaller of the rise's and the fall's slopes at
 VREF in the lane's own responses (0.79 mV/ps on the synthetic set, against the sampler
 bench's 2 mV/ps); for v* = 7.8 mV it is 19.7 ps.
@@ -139,7 +147,8 @@ bench's 2 mV/ps); for v* = 7.8 mV it is 19.7 ps.
 What is counted.
 
 - ``model.eye_height_mv``: for each bit of the byte and each of its two data slicers,
-  2 x the smaller distance from the slicer's threshold (VREF + its residual offset) to the
+  2 x the smaller distance from the slicer's threshold (VREF + its residual offset + the
+  threshold code's step) to the
   inner 1e-12 contours, at the worst phase of the range the data sample can take: the
   lock code +- the dither (1 code unless the logic bench's dither is given), widened by
   half the slicer window each side (inside the window the edge votes carry no

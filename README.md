@@ -9,12 +9,20 @@ phase interpolators on the forwarded 800 MHz WCK, and is deserialised to 16-bit 
 POD driver on the same pad.  Read timing is held by an Alexander bang-bang phase
 detector, whose dead zone the slicers' small, equal setup and hold times are meant to
 keep narrow.  Every block of the data path is hand-written SPICE on the kit's sg13_lv
-devices, rppd and rhigh resistors, cap_cmim capacitors and ESD diodes, run in ngspice.
+devices, rppd and rhigh resistors, cap_cmim capacitors and ESD diodes, run in ngspice;
+the sampler group of one phase is drawn (gdstk), checked (KLayout DRC, netgen LVS) and
+extracted (Magic) back into every run.  The logic (SystemVerilog, routed through the
+kit's stock OpenROAD flow) trains the lane by itself: slicer-offset calibration, phase
+acquisition and tracking with a second-order bang-bang loop, a threshold loop that sets
+the slicers' common trim from the edge samples, word alignment and a PRBS-7 check; in
+idle it turns off termination, interpolators and slicers while the loop's frequency
+integrator keeps the phase moving, and wakes to error-free tracking in under 1.5 us
+(model).  Read energy at typical: 8.46 pJ/bit, termination and clocks included.
 
 ```
              WCK I/Q 800 MHz (CML, 50 ohm)
                  |                         |
-            pi (data)                  pi (edge)          code_e = code_d + 16
+            pi (data)                  pi (edge)          code_e = code_d + 16 (90 deg)
           cml2cmos + clkbuf         cml2cmos + clkbuf
            ckd/ckdb |                 cke/ckeb |
  PAD --+-- samplers[0]: data@ckd,  edge@cke  --> des1to8 x2 --+
@@ -25,44 +33,61 @@ devices, rppd and rhigh resistors, cap_cmim capacitors and ESD diodes, run in ng
   +-- drv40 <- predrv <- mux2to1 (800 MHz) <- ser8to2 <- byte @ 200 MHz (logic)
                             WCK I -> cml2cmos -> clkbuf -> ck800 -> /2 /2 /2 (clk200, clk100)
  vref: rhigh divider 0.70 VDDQ + cap_cmim
+ logic (rtl/, clk100): calibration, Alexander loop -> codes, threshold loop -> trims, PRBS, idle
 ```
 
 ## Results
 
-The sampler group is drawn (layout/samplers.py): every run that simulates it takes its
-extracted netlist (Magic, capacitance only), and those figures are "extracted"; the
-other blocks are hand-written netlists with junction areas and wire-load estimates
-("schematic").  "Model" figures are from the NumPy model fed by transistor block runs
-at the same corner (the samplers extracted), with the logic (SystemVerilog under cocotb
-on Icarus) closing its loops around it.  Runs named "signoff run" are `signoff run
-signoff/blams.toml` (or signoff/samplers.toml) in CI on a clean clone; the other runs
-are the make targets named, run on 2026-12-20.  doc/datasheet.rst has the full tables.
+Every row of the specification, with its figure at each corner it is judged at (tt:
+tt, 1.20 V, 27 C; slow: ss, wcs passives, 1.14 V, 125 C; fast: ff, bcs passives,
+1.26 V, -40 C).  Source: "extracted" where the sampler group is simulated from its drawn
+and extracted netlist (Magic, capacitance only), "schematic" for the hand-written
+netlists with junction areas and wire-load estimates, "model" for the NumPy model fed by
+transistor block runs at the same corner with the logic (SystemVerilog under cocotb on
+Icarus) closing its loops around it.  Runs: the make targets named, on 2026-12-20, on
+this repository's last commit but documentation (`make lane CORNER=C` ran the lane, its
+block runs, the model and the logic at each corner); "CI" is `signoff run` on a clean
+clone.  doc/datasheet.rst has the full tables and each run.
 
-| figure | tt | slow | fast | limit | source | run |
+| row (specification) | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| lane.errors (read + write, 128 bits) | 0 | 0 | 0 | 0 | schematic, samplers extracted | `make lane` |
-| codes the logic found (code_d; trims) | 58; 0 | 52; 0 | 1; 0 | -- | model + logic | `make lane` |
-| lane.read_energy_pj_per_bit | 8.46 | 6.95 | 10.30 | <= 18 at tt (stretch 12) | schematic, samplers extracted | `make lane` |
-| lane.eye_height_error_pct (model vs lane) | 0.44 | 0.53 | 0.08 | <= 20 | model, lane | `make lane` |
-| model.eye_height_mv (byte, 1e-12) | 79.3 | 118.2 | 14.8 | >= 100 | model | `make model` |
-| model.eye_width_ui (byte, 1e-12) | 0.436 | 0.436 | 0.338 | >= 0.4 | model | `make model` |
-| model.training_us | 3.25 | 3.25 | 3.25 | <= 100 | model + logic | `make model` |
-| model.tracking_errors / bits (0.05 UI/us) | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0 / >= 64000 | model + logic | `make model` |
-| model.wake_us | 2.035 | 1.075 | 1.075 | <= 2 | model + logic | `make model` |
-| offset.residual_mv (20 samples) | -- | 2.5 | 3.3 | <= 12 | samplers extracted | `signoff sim ... offset` |
-| sampler.deadzone_ps | 68.2 | 85.8 | 54.6 | <= 30 at slow | extracted | `make sampler` |
-| sampler.aperture_skew_ps | 0.25 | 0.11 | 0.04 | <= 15 at slow | extracted | `make sampler` |
-| samplers.area_um2 / wiring_fF | 4442 / 398 | | | -- | layout | `signoff run signoff/samplers.toml` |
-| pi.inl_deg / nonmonotonic_steps | 3.95 / 0 | see datasheet | see datasheet | <= 15 at slow / 0 | schematic | `make pi` |
-| logic.failures / cases / reset_unknown_outputs | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | bench logic |
+| read and write bursts error-free, codes the logic found: lane.errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 128 bits | extracted samplers, schematic rest | `make lane` |
+| residual slicer offset after trim, worst of 20 mismatch samples (mV) | -- | 2.5 | 3.3 | <= 12 | extracted | CI, bench offset |
+| edge sampler dead zone, 100 ps bench edge (ps) | 68.2 | **85.8** | 54.6 | <= 30 at slow (stretch 12) | extracted | `make sampler` |
+| data and edge aperture centres (ps) | 0.25 | 0.11 | 0.04 | <= 15 at slow | extracted | `make sampler` |
+| interpolators monotonic over 64 codes: steps not advancing / codes | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | schematic | `make pi` |
+| interpolator INL (deg) | 3.95 | 3.91 | 4.37 | <= 15 at slow | schematic | `make pi` |
+| read energy, termination and clocks included (pJ/bit) | 8.46 | 6.97 | 10.34 | <= 18 at tt (stretch 12) | extracted samplers, schematic rest | `make lane` |
+| read eye height at 1e-12, worst bit of the byte (mV) | **79.0** | **72.1** | **62.7** | >= 100 | model | `make lane` |
+| read eye width at 1e-12, worst bit of the byte (UI) | 0.433 | 0.422 | 0.423 | >= 0.4 | model | `make lane` |
+| training (us) | 3.24 | 6.44 | 5.80 | <= 100 | model | `make lane` |
+| tracking a 0.05 UI/us ramp: errors / bits | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0, >= 64000 bits | model | `make lane` |
+| wake from idle to error-free tracking (us) | 1.40 | 1.08 | 1.08 | <= 2 | model | `make lane` |
+| model against transistors on eye height (%) | 0.44 | 0.73 | 0.10 | <= 20 | model, lane | `make lane` |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | `make logic` |
+| logic through the stock OpenROAD flow: DRC after routing | FLOW_DRC | | | 0 | layout (logic) | `make flow` |
+| worst setup / hold slack, slow and fast, 5 % derate (ns) | FLOW_SLACK | | | >= 0 / >= 0 | layout (logic) | `make flow` |
+| planted faults caught (two circuit, one logic, one layout) | FAULTS | | | 4 of 4 | each its row | CI |
 
-Not met: the read eye's height (tt, fast) and width (fast) in the model, the wake time
-at tt in the model (2.035 us against 2), the dead zone (after three recorded attempts
-on the schematic and three on the layout), the plan's sampler and loop-dither budgets,
-two plan budgets at crossed corners, the planted VREF fault (its row, the eye height,
-fails without it), and what is not built yet (the logic's OpenROAD flow);
-signoff/pending lists each with its reason and figure.  The sampler group's layout
-passes the kit's DRC deck and netgen's LVS (signoff/samplers.toml).
+Figures in bold miss their row; each stands in signoff/pending with its reason and best
+figure, after three recorded attempts (doc/failures.rst): the dead zone (three attempts
+on the schematic, three on the layout) and the read eye's height.  The height is met by
+a data clock 3 codes later against the edge clock (113 / 112 / 106 mV in the model),
+which departs from the specification's 90 degrees between the interpolators, and was
+not adopted.  Project rows at crossed corners (the plan's budgets where a locked corner
+can state them): pre-driver skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 125 C
+and 1.14 V (15 ps), termination off-leakage 5.7 uA at the latter (1 uA), each out of
+reach after three recorded attempts.  The plan's own budgets that miss (sampler
+set-up/hold, C2Q0/tau, energy, input capacitance, trim step, layout dead-zone growth,
+loop dither) are listed in signoff/pending too.  A short transistor run proves no low
+error rate: the lane compares 128 bits a corner, and a rate from the model is an
+estimate under its 1 mV rms noise and 0.02 UI rms jitter.
+
+Pictures (doc/img/): channel.png (loss and crosstalk), eyes_<corner>.png (the read and
+write eyes of the lane runs), model_eye_<corner>.png (the model's statistical eye),
+bathtub.png (the model's bathtub at 1e-12), training_tt.png (code and votes over
+training, the ramp, idle and wake), samplers_layout.png (the drawn sampler group);
+`make plots`, `make model CORNER=C` and `make layout-plot` draw them.
 
 ## Set up and run (fresh machine)
 
