@@ -201,21 +201,21 @@ The logic
 
 Run: ``make logic`` (``python3 benches/logic_bench.py``, bench ``logic``): the logic
 under cocotb on Icarus 13 with the model's lane at tt (model/params_tt.json, generated
-by ``python3 -m blams.blocks --corner tt`` on the extracted samplers), 2026-12-20, 36 CPU
+by ``python3 -m blams.blocks --corner tt`` on the extracted samplers), 2026-12-20, 30 CPU
 s.  RTL and model.
 
 ==== ============================================ ===========================================
 case what                                         figures
 ==== ============================================ ===========================================
-1    training from reset to done                  2.93 us, threshold code 0
-2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 3.13 codes p-p,
+1    training from reset to done                  3.24 us, threshold code -1
+2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 3.06 codes p-p,
                                                   loop latency 8 words
-3    10 us idle in the drift, then wake           wake 1.08 us, code within 2.0 codes
+3    10 us idle in the drift, then wake           wake 1.08 us, code within 1.0 code
 4    offset beyond the trim range on one slicer   cal_fail after 1.33 us
 5    DRAM silent                                  lock_fail after 11.34 us
 6    recovered clock at 18 phases against clk100  0 words dropped or repeated of 35920
 7    16 divider rotations                         16 aligned bit for bit
-8    burst from another seed (0x5F)               align_fail after 4.09 us
+8    burst from another seed (0x5F)               align_fail after 3.46 us
 9    registers                                    0 errors in 42 checks
 10   calibration with 1 mV rms noise              same codes as without noise
 11   16:8 stage                                   0 errors, bit 0 first

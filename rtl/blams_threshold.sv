@@ -27,14 +27,22 @@ module blams_threshold
   output logic        settled
 );
 
+  // the word registered first: a word of latency in a loop of 32- and 256-word windows,
+  // and the FIFO's read mux stays out of this cone
+  logic [15:0] data_q, edges_q;
+  logic        valid_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {data_q, edges_q, valid_q} <= '0;
+    else {data_q, edges_q, valid_q} <= {data, edges, valid};
+
   // transitions: position 0 is the previous word's bit 15, as in the phase detector
   logic        prev_d15, prev_e15, prev_ok;
   logic [16:0] d_ext;
   logic [15:0] e_ext, trans;
   logic signed [5:0] net;
 
-  assign d_ext = {data, prev_d15};
-  assign e_ext = {edges[14:0], prev_e15};
+  assign d_ext = {data_q, prev_d15};
+  assign e_ext = {edges_q[14:0], prev_e15};
 
   always_comb
     for (int k = 0; k < 16; k++) trans[k] = d_ext[k] ^ d_ext[k+1] && (k > 0 || prev_ok);
@@ -44,7 +52,7 @@ module blams_threshold
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {prev_d15, prev_e15, prev_ok} <= '0;
-    else if (valid) {prev_d15, prev_e15, prev_ok} <= {data[15], edges[15], 1'b1};
+    else if (valid_q) {prev_d15, prev_e15, prev_ok} <= {data_q[15], edges_q[15], 1'b1};
     else prev_ok <= 1'b0;
 
   // window sum and step: 256 words of 16 transitions at most fit in 13 bits and sign
@@ -68,7 +76,7 @@ module blams_threshold
     end else if (!enable) begin
       words <= '0;
       surplus <= '0;
-    end else if (valid) begin
+    end else if (valid_q) begin
       if (last) begin
         words <= '0;
         surplus <= '0;
