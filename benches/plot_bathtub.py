@@ -13,7 +13,6 @@ model/bathtub.py; the bar under it is the range the loop puts that slicer's samp
 from __future__ import annotations
 
 import argparse
-import io
 import json
 import os
 import sys
@@ -26,6 +25,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from blams.picture import save_small_png  # noqa: E402
 from model import stateye  # noqa: E402
 from model.bathtub import bathtub, opening  # noqa: E402
 from model.params import UI_S, ModelError, TrimDac, load  # noqa: E402
@@ -112,12 +112,7 @@ def plot(curves: list[dict], dates: set, path: Path) -> None:
     ax.legend(fontsize=7, loc="upper center", title="opening at 1e-12", title_fontsize=7)
     fig.text(0.01, 0.01, "benches/plot_bathtub.py", fontsize=6)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png")
-    plt.close(fig)
-    # a 64-colour palette keeps the picture small in the repository
-    from PIL import Image
-    Image.open(buf).convert("RGB").quantize(64, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
+    save_small_png(fig, path)
 
 
 def main(argv=None) -> int:

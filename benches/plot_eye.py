@@ -11,7 +11,6 @@ samplers' extracted netlist or their schematic.
 from __future__ import annotations
 
 import argparse
-import io
 import re
 import sys
 from pathlib import Path
@@ -24,6 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane_bench as lb  # noqa: E402
 from blams import measure as ms  # noqa: E402
 from blams import picode, spice  # noqa: E402
+from blams.picture import save_small_png  # noqa: E402
 from blams.raw import RawError, read_raw  # noqa: E402
 
 TRACE_DT = 2e-12
@@ -154,13 +154,7 @@ def main() -> int:
     fig.text(0.01, 0.01, "benches/plot_eye.py", fontsize=6)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     out = a.out or ROOT / "doc" / "img" / f"eyes_{a.corner}.png"
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png")
-    plt.close(fig)
-    # a 64-colour palette keeps the picture small in the repository
-    from PIL import Image
-    Image.open(buf).convert("RGB").quantize(64, method=Image.Quantize.FASTOCTREE).save(
-        out, optimize=True)
+    save_small_png(fig, out)
     print(f"# wrote {out}")
     return 0
 

@@ -10,7 +10,6 @@ RLGC model of channel/build_channel.py drawn over it.
 from __future__ import annotations
 
 import argparse
-import io
 import math
 import os
 import sys
@@ -28,6 +27,7 @@ sys.path.insert(0, str(HERE))
 import build_channel as bc  # noqa: E402
 import checks  # noqa: E402
 from blams import raw, spice  # noqa: E402
+from blams.picture import save_small_png  # noqa: E402
 
 F_NYQUIST = 800e6
 F_MIN_TOP = 2e9            # the sweep must reach this
@@ -97,12 +97,7 @@ def plot(f, lad: dict, mod: dict, run: str, date: str, path: Path) -> None:
                  f"(run {run}, {date}) and the exact RLGC model", fontsize=8)
     fig.text(0.01, 0.01, "channel/plot_channel.py", fontsize=6)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png")
-    plt.close(fig)
-    # a 64-colour palette keeps the picture small in the repository
-    from PIL import Image
-    Image.open(buf).convert("RGB").quantize(64, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
+    save_small_png(fig, path)
 
 
 def main(argv=None) -> int:

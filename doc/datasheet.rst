@@ -35,21 +35,21 @@ more on the extraction: about 290 against 163 CPU s at tt.)
 figure                                   tt          slow        fast        limit
 =======================================  ==========  ==========  ==========  ==============
 code_d found by the logic (edge +16)     58          52          1           --
-threshold code (all four trims)          0           -11         +9          +-16 (range)
+threshold code (all four trims)          0           -10         +9          +-16 (range)
 lane.errors (read + write, 128 bits)     0           0           0           0
 lane.read_energy_pj_per_bit              8.46        6.97        10.34       <= 18 at tt
 read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  327 / 0.69  --
 read eye at the slicer input (mV)        296         312         291         --
 model's eye at the same instants (mV)    297         314         291         --
-lane.eye_height_error_pct                0.44        0.73        0.10        <= 20
+lane.eye_height_error_pct                0.44        0.68        0.10        <= 20
 data clock vs read eye middle (UI)       +0.09       +0.19       +0.08       --
 write eye at the DRAM pad (mV / UI)      285 / 0.70  287 / 0.62  336 / 0.81  --
 term_ohm (read, low level)               58.95       66.91       51.99       51 .. 69
 drv_pd_ohm (write, low level)            39.12       45.59       33.19       34 .. 46
 vref_mv                                  839.7       798.6       881.6       0.70 VDDQ
 channel delay (ps)                       657         626         701         --
-lane transient CPU (s)                   455         380         489         900 (plan)
-block runs and model CPU (s)             292         293         285         300 (plan)
+lane transient CPU (s)                   455         464         489         900 (plan)
+block runs and model CPU (s)             292         307         285         300 (plan)
 =======================================  ==========  ==========  ==========  ==============
 
 The slicer-input eye is the noiseless opening at each data slicer's input (after its
@@ -163,17 +163,17 @@ doc/notes/model.rst has the equations.
 ====================================  ========  ========  ========  ==========
 figure                                tt        slow      fast      limit
 ====================================  ========  ========  ========  ==========
-model.eye_height_mv (worst bit)       79.0      72.1      62.7      >= 100
+model.eye_height_mv (worst bit)       79.0      71.6      62.7      >= 100
 model.eye_width_ui (worst bit)        0.433     0.422     0.423     >= 0.4
-threshold code (logic)                0         -11       +9        +-16
+threshold code (logic)                0         -10       +9        +-16
 tallest opening at VREF (mV)          165       193       109       --
-dither used (codes, +-)               1.47      1.41      1.64      1 (plan)
+dither used (codes, +-)               1.47      1.44      1.64      1 (plan)
 slicer window (ps)                    29.9      30.2      31.7      --
-model.training_us                     3.24      6.44      5.80      <= 100
+model.training_us                     3.24      6.12      5.80      <= 100
 model.tracking_errors / bits          0/64000   0/64000   0/64000   0, >= 64000
 model.ramp_ui_per_us                  0.05      0.05      0.05      >= 0.05
 model.wake_us                         1.40      1.08      1.08      <= 2
-block runs and model (CPU s)          292       293       285       --
+block runs and model (CPU s)          292       307       285       --
 ====================================  ========  ========  ========  ==========
 
 Figures from the model steps of the lane runs above (``make lane``; ``make model`` runs

@@ -460,3 +460,17 @@ Attempt 1 is item 66 (79.3 / 0.436, 118.2 / 0.436, 14.8 / 0.338).
     tracking; 256-word windows once settled hold it within a code.  Open: the height
     needs the data sample later against the edge sample (item 96), which the
     specification's 90 degrees rule out, or less ISI ahead of the slicers.
+98. With the threshold loop in the logic, ABC in generic synthesis took 80 s (3 s
+    before; 184 s in the flow's two ABC passes).  Cause: the loop's popcount and window
+    sum hung on the FIFO's combinational read mux, beside the phase detector's, and ABC
+    worked the joined cone; alone the module synthesises in under a second.  Fix: the
+    loop takes the word from a register (one word of latency in windows of 32 and 256
+    words): 4 s, and 17 s for the flow's synthesis.  Model and logic figures moved by
+    one threshold code at slow (-11 to -10).
+99. The routed logic missed set-up by 1.29 ns at slow with the threshold loop in: the
+    repair had put a chain of 45 buffers (5.5 ns) on the phase detector's vote path
+    again (item 93).  Cause: the FIFO's storage, written on rck100 and read on clk100,
+    was timed as a one-cycle path between the two asynchronous clocks, set-up and hold,
+    so the flow's multi-corner session saw hold misses across the crossing.  Fix: every
+    rck100 to clk100 path (the FIFO's pointer, flag and storage) bounded by one period
+    with no clock latencies and no hold check, as the Gray-pointer FIFO allows.

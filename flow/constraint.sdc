@@ -63,15 +63,15 @@ set_input_delay 0 -clock clk100 [get_ports rst_n]
 set_max_delay 5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# ---- crossings between rck100 and clk100 into two-flop synchronisers: the FIFO's
-# Gray pointers and overflow flag, the burst request, and rst_rx releasing the rck100
-# reset synchroniser.  One period of bound from the launching register, no clock
-# latencies, no hold check (a first stage may take either value).  The FIFO's
-# storage is read two reader cycles after it is written, and is timed as a
-# one-cycle path at phase 0, set-up and hold, with no exception.
-set to_clk100 [get_pins {u_fifo.u_wgray_sync.meta*/D u_fifo.u_overflow_sync.meta*/D}]
-set_max_delay 10 -ignore_clock_latency -from [get_clocks rck100] -to $to_clk100
-set_false_path -hold -from [get_clocks rck100] -to $to_clk100
+# ---- crossings between rck100 and clk100.  rck100 -> clk100 is the FIFO alone: its
+# Gray write pointer and overflow flag into two-flop synchronisers, and its storage,
+# which the reader takes at least two of its cycles after the synchronised pointer says
+# it was written.  clk100 -> rck100: the Gray read pointer, the burst request and rst_rx
+# releasing the rck100 reset synchroniser.  Each bounded by one period from the
+# launching register, no clock latencies, no hold check (a first stage may take either
+# value; the storage is stable when read); nothing else is cut.
+set_max_delay 10 -ignore_clock_latency -from [get_clocks rck100] -to [get_clocks clk100]
+set_false_path -hold -from [get_clocks rck100] -to [get_clocks clk100]
 set to_rck100 [get_pins {u_fifo.u_rgray_sync.meta*/D u_burst.u_req_sync.meta*/D u_rstrck.*/RESET_B}]
 set_max_delay 10 -ignore_clock_latency -from [get_clocks clk100] -to $to_rck100
 set_false_path -hold -from [get_clocks clk100] -to $to_rck100

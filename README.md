@@ -58,12 +58,12 @@ clone.  doc/datasheet.rst has the full tables and each run.
 | interpolators monotonic over 64 codes: steps not advancing / codes | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | schematic | `make pi` |
 | interpolator INL (deg) | 3.95 | 3.91 | 4.37 | <= 15 at slow | schematic | `make pi` |
 | read energy, termination and clocks included (pJ/bit) | 8.46 | 6.97 | 10.34 | <= 18 at tt (stretch 12) | extracted samplers, schematic rest | `make lane` |
-| read eye height at 1e-12, worst bit of the byte (mV) | **79.0** | **72.1** | **62.7** | >= 100 | model | `make lane` |
+| read eye height at 1e-12, worst bit of the byte (mV) | **79.0** | **71.6** | **62.7** | >= 100 | model | `make lane` |
 | read eye width at 1e-12, worst bit of the byte (UI) | 0.433 | 0.422 | 0.423 | >= 0.4 | model | `make lane` |
-| training (us) | 3.24 | 6.44 | 5.80 | <= 100 | model | `make lane` |
+| training (us) | 3.24 | 6.12 | 5.80 | <= 100 | model | `make lane` |
 | tracking a 0.05 UI/us ramp: errors / bits | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0, >= 64000 bits | model | `make lane` |
 | wake from idle to error-free tracking (us) | 1.40 | 1.08 | 1.08 | <= 2 | model | `make lane` |
-| model against transistors on eye height (%) | 0.44 | 0.73 | 0.10 | <= 20 | model, lane | `make lane` |
+| model against transistors on eye height (%) | 0.44 | 0.68 | 0.10 | <= 20 | model, lane | `make lane` |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | `make logic` |
 | logic through the stock OpenROAD flow: DRC after routing | FLOW_DRC | | | 0 | layout (logic) | `make flow` |
 | worst setup / hold slack, slow and fast, 5 % derate (ns) | FLOW_SLACK | | | >= 0 / >= 0 | layout (logic) | `make flow` |
