@@ -81,21 +81,21 @@ low; VREF on), except the TX clock path (vdd_tx over the read window, where it r
 in idle) and the deserialisers (vdd_des before WCK's first edge, clocks still), which
 the block runs do not hold.  The plan's section 9 budget (tt) in the last column.
 
-==================================  ==================  ==================  ==================  ===========
-group (supply pin)                  tt read/write/idle  slow                fast                plan (read)
-==================================  ==================  ==================  ==================  ===========
-termination (vddq_term)             4.45 / 0.00 / 0.00  3.73 / 0.00 / 0.00  5.25 / 0.00 / 0.00  4.5
-interpolators + cml2cmos (vdd_pi)   2.01 / 2.01 / 0.02  1.55 / 1.55 / 0.02  2.58 / 2.58 / 0.01  2.2
-clock buffers (vdd_ck)              0.24 / 0.24 / 0.00  0.21 / 0.21 / 0.00  0.28 / 0.28 / 0.00  0.3
-samplers + DACs (vdd_samp)          1.19 / 1.19 / 0.00  0.97 / 0.97 / 0.05  1.56 / 1.57 / 0.00  0.5
-deserialisers + dividers (vdd_des)  0.15 / 0.15 / 0.00  0.14 / 0.14 / 0.00  0.17 / 0.18 / 0.02  1.0
-vref (vddq_vref)                    0.09 / 0.09 / 0.14  0.08 / 0.08 / 0.13  0.11 / 0.11 / 0.18  0.1
-TX clocks, ser, mux (vdd_tx)        0.33 / 0.72 / 0.53  0.29 / 0.61 / 0.46  0.40 / 0.85 / 0.63  0.6
-driver and ESD (vddq_drv)           0.00 / -0.10 / 0.00 0.00 / -0.09 / 0.00 0.00 / -0.10 / 0.00 --
-total (pJ/bit; idle mW)             8.46 / 4.30 / 0.69  6.97 / 3.48 / 0.66  10.34 / 5.45 / 0.84 9.2 (18)
-power in the burst (mW)             13.5 / 6.9          11.1 / 5.6          16.5 / 8.7          --
-DRAM's 60 ohm in write (bench)      4.35                3.75                4.98                --
-==================================  ==================  ==================  ==================  ===========
+==================================  ====================  ====================  ====================  ===========
+group (supply pin)                  tt read/write/idle    slow                  fast                  plan (read)
+==================================  ====================  ====================  ====================  ===========
+termination (vddq_term)             4.45 / 0.00 / 0.00    3.73 / 0.00 / 0.00    5.25 / 0.00 / 0.00    4.5
+interpolators + cml2cmos (vdd_pi)   2.01 / 2.01 / 0.02    1.55 / 1.55 / 0.02    2.58 / 2.58 / 0.01    2.2
+clock buffers (vdd_ck)              0.24 / 0.24 / 0.00    0.21 / 0.21 / 0.00    0.28 / 0.28 / 0.00    0.3
+samplers + DACs (vdd_samp)          1.19 / 1.19 / 0.00    0.97 / 0.97 / 0.05    1.56 / 1.57 / 0.00    0.5
+deserialisers + dividers (vdd_des)  0.15 / 0.15 / 0.00    0.14 / 0.14 / 0.00    0.17 / 0.18 / 0.02    1.0
+vref (vddq_vref)                    0.09 / 0.09 / 0.14    0.08 / 0.08 / 0.13    0.11 / 0.11 / 0.18    0.1
+TX clocks, ser, mux (vdd_tx)        0.33 / 0.72 / 0.53    0.29 / 0.61 / 0.46    0.40 / 0.85 / 0.63    0.6
+driver and ESD (vddq_drv)           0.00 / -0.10 / 0.00   0.00 / -0.09 / 0.00   0.00 / -0.10 / 0.00   --
+total (pJ/bit; idle mW)             8.46 / 4.30 / 0.69    6.97 / 3.48 / 0.66    10.34 / 5.45 / 0.84   9.2 (18)
+power in the burst (mW)             13.5 / 6.9            11.1 / 5.6            16.5 / 8.7            --
+DRAM's 60 ohm in write (bench)      4.35                  3.75                  4.98                  --
+==================================  ====================  ====================  ====================  ===========
 
 Read energy at tt: 8.46 pJ/bit against the specification's 18 pJ/bit and its 12 pJ/bit
 stretch (both met, transistors, samplers extracted).  The samplers' line exceeds the
@@ -232,16 +232,17 @@ Residual offset after trim
 Run: bench ``offset`` (``make offset CORNER=C``, ``signoff sim signoff/blams.toml
 offset --samples 20``): both sampler phases from the vref cell, the calibration's SAR on
 transistors with one decision a step, then each slicer's trip point at the code reached;
-20 mismatch samples (the kit's mismatch libraries, seeds 1 to 20), schematic,
-2026-12-20.
+20 mismatch samples (the kit's mismatch libraries, seeds 1 to 20), 2026-12-20: "sch" on
+the schematic group before the layout, "ext" on the extracted group (the clean-clone
+sign-off of d895966).
 
-==============================  ======  ======  ======
-figure                          slow    fast    limit
-==============================  ======  ======  ======
-offset.residual_mv (worst)      2.3     3.1     <= 12
-codes reached                   -10..11 -7..8   +-31
-CPU a sample (s)                16      23      60 (plan)
-==============================  ======  ======  ======
+==============================  ========  ========  ========  ========  ==========
+figure                          slow sch  fast sch  slow ext  fast ext  limit
+==============================  ========  ========  ========  ========  ==========
+offset.residual_mv (worst)      2.3       3.1       2.5       3.3       <= 12
+codes reached                   -10..11   -7..8     --        --        +-31
+CPU a sample (s)                16        23        25 to 45  25 to 45  60 (plan)
+==============================  ========  ========  ========  ========  ==========
 
 The residual is about one trim step at most, since the SAR truncates.
 
@@ -286,23 +287,23 @@ it).  Design: input mux, three-stage limiting CML preamplifier with the trim DAC
 first stage, StrongARM, NOR SR latch; an enable opens the bias reference and pulls the
 tail line low.
 
-=====================  ===========  ===========  ===========  ===========  ===========  ===========  ================
-figure                 tt sch       tt ext       slow sch     slow ext     fast sch     fast ext     limit / budget
-=====================  ===========  ===========  ===========  ===========  ===========  ===========  ================
-deadzone_ps (edge)     47.3         68.2         66.3         85.8         38.1         54.6         <= 30 at slow
-setup_ps / hold_ps     143.1/-90.9  193.9/-118.9 163.6/-91.5  219.0/-124.3 129.1/-87.4  171.6/-111.9 small, equal
-aperture_centre_ps     -119.5       -159.8       -130.5       -176.1       -110.0       -144.3       --
-aperture_skew_ps       0.19         0.25         0.07         0.11         0.12         0.04         <= 15 at slow
-c2q0_ps                84.8         87.6         115.4        124.1        64.4         64.7         <= 250 at slow
-tau_ps                 30.3         33.3         48.0         62.2         19.9         20.6         --
-threshold_mv (v*)      8.4          8.6          11.5         11.3         7.2          7.5          --
-offset at code 0 (mV)  0.12         0.59         0.19         0.96         0.12         0.46         --
-trim_lsb_mv            2.48         4.67         2.24         4.63         2.98         4.85         <= 4
-energy_fj (decision)   598          604          474          481          760          766          --
-inp cap (fF)           36.3         46.7         34.1         44.9         38.8         48.9         <= 40 (plan)
-vref / clock pin (fF)  47.2 / 7.5   55.7 / 9.9   45.5 / 7.1   54.3 / 9.7   49.4 / 7.8   57.5 / 10.1  --
-qout_c2q_ps            219.9        224.9        304.3        318.2        161.6        162.0        ~300 at slow
-=====================  ===========  ===========  ===========  ===========  ===========  ===========  ================
+=====================  ============  ============  ============  ============  ============  ============  ================
+figure                 tt sch        tt ext        slow sch      slow ext      fast sch      fast ext      limit / budget
+=====================  ============  ============  ============  ============  ============  ============  ================
+deadzone_ps (edge)     47.3          68.2          66.3          85.8          38.1          54.6          <= 30 at slow
+setup_ps / hold_ps     143.1/-90.9   193.9/-118.9  163.6/-91.5   219.0/-124.3  129.1/-87.4   171.6/-111.9  small, equal
+aperture_centre_ps     -119.5        -159.8        -130.5        -176.1        -110.0        -144.3        --
+aperture_skew_ps       0.19          0.25          0.07          0.11          0.12          0.04          <= 15 at slow
+c2q0_ps                84.8          87.6          115.4         124.1         64.4          64.7          <= 250 at slow
+tau_ps                 30.3          33.3          48.0          62.2          19.9          20.6          --
+threshold_mv (v*)      8.4           8.6           11.5          11.3          7.2           7.5           --
+offset at code 0 (mV)  0.12          0.59          0.19          0.96          0.12          0.46          --
+trim_lsb_mv            2.48          4.67          2.24          4.63          2.98          4.85          <= 4
+energy_fj (decision)   598           604           474           481           760           766           --
+inp cap (fF)           36.3          46.7          34.1          44.9          38.8          48.9          <= 40 (plan)
+vref / clock pin (fF)  47.2 / 7.5    55.7 / 9.9    45.5 / 7.1    54.3 / 9.7    49.4 / 7.8    57.5 / 10.1   --
+qout_c2q_ps            219.9         224.9         304.3         318.2         161.6         162.0         ~300 at slow
+=====================  ============  ============  ============  ============  ============  ============  ================
 
 The dead zone misses after three recorded attempts on the schematic (doc/failures.rst
 items 1 to 3) and three on the layout (item 86: 87.7, 87.1 and 85.8 ps at slow); the
@@ -477,7 +478,39 @@ ladder's loss and both FEXT terms against frequency from ngspice .ac to 3.2 GHz,
 exact RLGC model over them, 800 MHz marked; at 2 GHz -10.90 dB loss, -23.83 dB FEXT
 (run channel_plot, 2026-12-20).
 
-Not built yet
--------------
+The logic through the stock OpenROAD flow
+-----------------------------------------
 
-The logic's OpenROAD flow: its rows stand in signoff/pending with their reason.
+Run: ``make flow`` (``python3 benches/flow_bench.py``, bench ``flow``): flow/run.sh runs
+the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on rtl/ with
+flow/config.mk and flow/constraint.sdc: synthesis with read_slang, floorplan,
+placement, clock tree, global and detailed routing, repair at the slow and fast corners
+(CORNERS = slow fast); then OpenSTA times the routed design on its extracted SPEF once
+with the slow Liberty (1.08 V, 125 C) and once with the fast (1.32 V, -40 C), each with
+an early and late derate of 5 % (flow/sta.tcl).  The flow's ``make lvs`` fails as
+installed and is not run.  Constraints: clk100 10 ns and clk200 5 ns (the TX divider's,
+synchronous), rck100 10 ns asynchronous to clk100; the crossings are the FIFO's (Gray
+pointers, overflow flag and storage, rck100 to clk100) and, the other way, its read
+pointer, the burst request and rst_rx into two-flop synchronisers, each bounded by one
+period with no clock latency and no hold check; nothing else is cut.  Port budgets:
+core-side ports from the tree's mean arrival (3 ns each way), the deserialised words
+1 ns after rck100 falls, the byte to ser8to2 at clk200 falling, interpolator codes,
+trims and enables as levels within 7 ns.
+
+==============================  ==============  ==================
+figure                          value           limit
+==============================  ==============  ==================
+flow.drc_violations             FLOW_DRC        0
+flow.setup_slack_ns (worse)     FLOW_SETUP      >= 0
+flow.hold_slack_ns (worse)      FLOW_HOLD       >= 0
+flow.derate_pct                 5               >= 5
+flow.corners                    2               >= 2
+standard cells / area (um2)     FLOW_CELLS      --
+utilisation                     FLOW_UTIL       --
+power at tt, vectorless (mW)    FLOW_POWER      --
+flow CPU (s)                    FLOW_CPU        --
+==============================  ==============  ==================
+
+The power is OpenSTA's vectorless estimate with its default input activity at the
+typical Liberty, an upper figure for a logic that mostly holds its state between words;
+it was not compared with a simulated activity.

@@ -269,6 +269,7 @@ The read eye of the byte (model)
     data and edge interpolators are 90 degrees apart by requirement, so the remedy is in
     the read path's response (less ISI ahead of the slicers) or a trimmed termination.
     Open.
+
 Lane bench
 ----------
 

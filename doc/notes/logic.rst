@@ -18,24 +18,24 @@ stage for the write path runs on clk200.
 Modules
 -------
 
-============== ===========================================================================
-module         function
-============== ===========================================================================
-blams_top      ties the blocks, resets, trim and write-mode registers
-blams_seq      training sequencer, idle and wake, statuses
-blams_cal      SAR offset search of the four slicers in parallel
-blams_cdr      Alexander votes, second-order bang-bang loop, lock detector, pin decoder
+=============== ===========================================================================
+module          function
+=============== ===========================================================================
+blams_top       ties the blocks, resets, trim and write-mode registers
+blams_seq       training sequencer, idle and wake, statuses
+blams_cal       SAR offset search of the four slicers in parallel
+blams_cdr       Alexander votes, second-order bang-bang loop, lock detector, pin decoder
 blams_threshold the slicers' common threshold code from the edge samples' balance
-blams_rxfifo   8-word Gray-pointer FIFO from rck100 to clk100
-blams_burst    dram_train and the burst's start flag, on rck100
-blams_align    word alignment against the seeded generator, 32 candidates
-blams_prbs     PRBS-7 generator and self-synchronising checker
-blams_ser16    16:8 stage at clk200
-blams_regs     register block
-blams_sync     two-flop synchroniser
-blams_rstsync  reset synchroniser (asynchronous assert, synchronous release)
-blams_pkg      PRBS, popcount, Gray and interpolator-pin functions
-============== ===========================================================================
+blams_rxfifo    8-word Gray-pointer FIFO from rck100 to clk100
+blams_burst     dram_train and the burst's start flag, on rck100
+blams_align     word alignment against the seeded generator, 32 candidates
+blams_prbs      PRBS-7 generator and self-synchronising checker
+blams_ser16     16:8 stage at clk200
+blams_regs      register block
+blams_sync      two-flop synchroniser
+blams_rstsync   reset synchroniser (asynchronous assert, synchronous release)
+blams_pkg       PRBS, popcount, Gray and interpolator-pin functions
+=============== ===========================================================================
 
 ``rst_n`` is synchronised into each of the three clock domains.  The rck100 domain is
 also held in reset by ``rst_rx``, so that the FIFO's writer and the burst logic restart
