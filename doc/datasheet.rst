@@ -481,7 +481,8 @@ exact RLGC model over them, 800 MHz marked; at 2 GHz -10.90 dB loss, -23.83 dB F
 The logic through the stock OpenROAD flow
 -----------------------------------------
 
-Run: ``make flow`` (``python3 benches/flow_bench.py``, bench ``flow``): flow/run.sh runs
+Run: ``make flow`` (``python3 benches/flow_bench.py``, bench ``flow``), 2026-12-20 on this
+repository's RTL, one thread, 20 minutes: flow/run.sh runs
 the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on rtl/ with
 flow/config.mk and flow/constraint.sdc: synthesis with read_slang, floorplan,
 placement, clock tree, global and detailed routing, repair at the slow and fast corners
@@ -497,19 +498,19 @@ core-side ports from the tree's mean arrival (3 ns each way), the deserialised w
 1 ns after rck100 falls, the byte to ser8to2 at clk200 falling, interpolator codes,
 trims and enables as levels within 7 ns.
 
-==============================  ==============  ==================
-figure                          value           limit
-==============================  ==============  ==================
-flow.drc_violations             FLOW_DRC        0
-flow.setup_slack_ns (worse)     FLOW_SETUP      >= 0
-flow.hold_slack_ns (worse)      FLOW_HOLD       >= 0
-flow.derate_pct                 5               >= 5
-flow.corners                    2               >= 2
-standard cells / area (um2)     FLOW_CELLS      --
-utilisation                     FLOW_UTIL       --
-power at tt, vectorless (mW)    FLOW_POWER      --
-flow CPU (s)                    FLOW_CPU        --
-==============================  ==============  ==================
+==============================  ========================  ======
+figure                          value                     limit
+==============================  ========================  ======
+flow.drc_violations             0                         0
+flow.setup_slack_ns (worse)     0.707 (slow; fast 1.787)  >= 0
+flow.hold_slack_ns (worse)      0.045 (fast; slow 0.183)  >= 0
+flow.derate_pct                 5                         >= 5
+flow.corners                    2                         >= 2
+standard cells / area (um2)     7928 / 128723             --
+utilisation                     45.1 %                    --
+power at tt, vectorless (mW)    26.8                      --
+flow CPU (s)                    1198 (one thread)         --
+==============================  ========================  ======
 
 The power is OpenSTA's vectorless estimate with its default input activity at the
 typical Liberty, an upper figure for a logic that mostly holds its state between words;

@@ -475,3 +475,9 @@ Attempt 1 is item 66 (79.3 / 0.436, 118.2 / 0.436, 14.8 / 0.338).
     so the flow's multi-corner session saw hold misses across the crossing.  Fix: every
     rck100 to clk100 path (the FIFO's pointer, flag and storage) bounded by one period
     with no clock latencies and no hold check, as the Gray-pointer FIFO allows.
+100. The flow took 1,590 CPU s (26 minutes) on two threads, which with the faulted
+     model runs would have taken CI past its 200 CPU minutes.  Cause: the clock tree and
+     global routing spent as much CPU on their threads as on their work (73 and 173 CPU s
+     on two threads, 23 and 138 on one), and the detailed router's first passes work off
+     some 2,000 violations at 55 % utilisation.  Fix: one thread and 40 % utilisation,
+     1,198 CPU s (20 minutes), routed clean with +0.71 ns set-up and +0.05 ns hold.

@@ -15,8 +15,10 @@ work="${work:-$root/build/flow}"
 mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
+# one thread: 1200 CPU s against 1590 on two, where the clock tree and global routing
+# spend as much CPU on threads as on routing (runs of 2026-12-20)
 args=(-C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" BLAMS_ROOT="$root"
-      WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}")
+      WORK_HOME="$work" NUM_CORES="${NUM_CORES:-1}")
 # a fresh run each time: the flow's make would otherwise keep stale stages
 make "${args[@]}" clean_all >/dev/null
 make "${args[@]}" ${FLOW_TARGET:-finish}

@@ -65,9 +65,9 @@ clone.  doc/datasheet.rst has the full tables and each run.
 | wake from idle to error-free tracking (us) | 1.40 | 1.08 | 1.08 | <= 2 | model | `make lane` |
 | model against transistors on eye height (%) | 0.44 | 0.68 | 0.10 | <= 20 | model, lane | `make lane` |
 | logic bench: failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | `make logic` |
-| logic through the stock OpenROAD flow: DRC after routing | FLOW_DRC | | | 0 | layout (logic) | `make flow` |
-| worst setup / hold slack, slow and fast, 5 % derate (ns) | FLOW_SLACK | | | >= 0 / >= 0 | layout (logic) | `make flow` |
-| planted faults caught (two circuit, one logic, one layout) | FAULTS | | | 4 of 4 | each its row | CI |
+| logic through the stock OpenROAD flow: DRC after routing | 0 | | | 0 | layout (logic) | `make flow` |
+| worst setup / hold slack, slow and fast, 5 % derate (ns) | 0.707 / 0.045 | | | >= 0 / >= 0 | layout (logic) | `make flow` |
+| planted faults caught (two circuit, one logic, one layout) | see below | | | 4 of 4 | each its row | CI |
 
 Figures in bold miss their row; each stands in signoff/pending with its reason and best
 figure, after three recorded attempts (doc/failures.rst): the dead zone (three attempts
@@ -93,22 +93,26 @@ training, the ramp, idle and wake), samplers_layout.png (the drawn sampler group
 
 Two commands, each setting up what it needs (Python packages from PyPI, pinned in
 requirements.txt; ngspice 45, Icarus Verilog, Yosys with read_slang, Magic, netgen, the
-`signoff` command and the IHP SG13G2 kit under `$PDK_ROOT`, default `/opt/pdk`, must be
-installed; both first draw and extract the sampler group):
+`signoff` command, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and, for
+`make flow`, OpenROAD with the kit's stock OpenROAD flow under `$FLOW_HOME` (default
+`/opt/orfs/flow`) must be installed; both first draw and extract the sampler group):
 
     make lane      # set-up, then the lane at typical, trained by its own logic (main job)
     make test      # set-up, then the project's tests (pytest)
 
 `make lane` runs `benches/model_lane.py lane` at tt: the lean block runs on transistors
-(220 to 280 CPU s with the extracted samplers), the model, the logic under cocotb on
+(270 to 300 CPU s with the extracted samplers), the model, the logic under cocotb on
 the model's lane (training, 64,000 bits of a 0.05 UI/us ramp, idle and wake; about 10
 CPU s), then one ngspice transient of the whole lane on the codes the logic found
-(about 400 CPU s at tt on the machine of 2026-12-20), and prints every figure.  `make model` stops before the lane
-transient and draws doc/img/model_eye_<corner>.png and doc/img/training_<corner>.png.
+(about 455 CPU s at tt on the machine of 2026-12-20), and prints every figure.  `make
+model` stops before the lane transient and draws doc/img/model_eye_<corner>.png and
+doc/img/training_<corner>.png.
 
 Other targets: `make layout`, `make extract` and `make layout-plot` (the sampler
 group's GDS, its extraction, doc/img/samplers_layout.png), `make logic` (the logic
-bench), `make synth` (Yosys, no latch),
+bench), `make synth` (Yosys, no latch), `make flow` (the logic through the stock
+OpenROAD flow, timed at slow and fast; build/flow/), `make plots` (channel, eyes,
+bathtub),
 `make offset CORNER=slow|fast` (the mismatch run), `make channel`, `make sampler`,
 `make pi`, `make pad`, `make serdes`, `make vref` (block benches; `CORNER=slow|fast`),
 `make crossed` (every block bench at the four crossed corners, outside CI), `make
