@@ -29,7 +29,9 @@ PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs of
 2026-12-20 on this machine; the samplers extracted, the other blocks schematic, the
 codes from the model and the logic (``make lane CORNER=C``, the logic with its
 threshold loop and stepped gear).  (The block runs and the samplers' transients cost
-more on the extraction: about 290 against 163 CPU s at tt.)
+more on the extraction: about 290 against 163 CPU s at tt.)  The sign-off's run of record
+(``signoff run signoff/blams.toml`` in CI on a clean clone of d858823) gave the same
+figures for every row of this table that it judges.
 
 =======================================  ==========  ==========  ==========  ==============
 figure                                   tt          slow        fast        limit

@@ -45,9 +45,9 @@ and extracted netlist (Magic, capacitance only), "schematic" for the hand-writte
 netlists with junction areas and wire-load estimates, "model" for the NumPy model fed by
 transistor block runs at the same corner with the logic (SystemVerilog under cocotb on
 Icarus) closing its loops around it.  Runs: the make targets named, on 2026-12-20, on
-this repository's last commit but documentation (`make lane CORNER=C` ran the lane, its
-block runs, the model and the logic at each corner); "CI" is `signoff run` on a clean
-clone.  doc/datasheet.rst has the full tables and each run.
+the code of the run of record (`make lane CORNER=C` ran the lane, its block runs, the
+model and the logic at each corner); "CI" is `signoff run` in the run of record on a
+clean clone, which gave the same figures for every row above.  doc/datasheet.rst has the full tables and each run.
 
 | row (specification) | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ clone.  doc/datasheet.rst has the full tables and each run.
 | logic bench: failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | `make logic` |
 | logic through the stock OpenROAD flow: DRC after routing | 0 | | | 0 | layout (logic) | `make flow` |
 | worst setup / hold slack, slow and fast, 5 % derate (ns) | 0.707 / 0.045 | | | >= 0 / >= 0 | layout (logic) | `make flow` |
-| planted faults caught (two circuit, one logic, one layout) | see below | | | 4 of 4 | each its row | CI |
+| planted faults caught (two circuit, one logic, one layout) | 4 of 4 | | | 4 of 4 | trim sign: residual_offset; VREF leg: read_eye_width; loop coasting: logic bench; strap short: LVS | CI |
 
 Figures in bold miss their row; each stands in signoff/pending with its reason and best
 figure, after three recorded attempts (doc/failures.rst): the dead zone (three attempts
@@ -79,7 +79,8 @@ can state them): pre-driver skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 
 and 1.14 V (15 ps), termination off-leakage 5.7 uA at the latter (1 uA), each out of
 reach after three recorded attempts.  The plan's own budgets that miss (sampler
 set-up/hold, C2Q0/tau, energy, input capacitance, trim step, layout dead-zone growth,
-loop dither) are listed in signoff/pending too.  A short transistor run proves no low
+loop dither) are listed in signoff/pending too, and so is CI's CPU time (250 minutes
+against the 200 it is held to; see CI time).  A short transistor run proves no low
 error rate: the lane compares 128 bits a corner, and a rate from the model is an
 estimate under its 1 mV rms noise and 0.02 UI rms jitter.
 
@@ -121,18 +122,21 @@ margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
 ## CI time
 
 `bash .ci/run` installs what is missing, draws and extracts the sampler group (`make
-layout extract`, seconds), runs `make test` (about 35 CPU s), `signoff run
-signoff/blams.toml` and `signoff run signoff/samplers.toml`.  The runs of record with the
-drawn samplers (clean clones, an empty HOME, 8 cores, 2026-12-20) took 55 and 49
-minutes and 171 and 174 CPU minutes; the second (on the commit after 0452ec0, both
-configurations SIGNOFF OPEN, exit 0): blams.toml 44 minutes (its rows 16, its three
-planted faults 28), samplers.toml 4 minutes (DRC, LVS and extraction about 10 s, the
-sampler bench on the extraction at slow).  The extraction makes the samplers' runs
-dearer: the block runs of the model take 210 to 290 CPU s a corner (150 to 170 on the
-schematic), the sampler bench 260 to 340 (120), an offset sample 25 to 45 (16 to 23),
-and the offset bench's 40 samples under the planted trim fault, where the SAR runs every
-trim to 31, set the faults' length.  174 CPU minutes is under the 200 the plan allows;
-a 2-core machine needs about 90 of the 120 minutes at which CI stops.
+layout extract`, seconds), runs `make test` (342 tests, about 65 s), `signoff run
+signoff/blams.toml` and `signoff run signoff/samplers.toml`.  The run of record (clean
+clone of d858823, an empty HOME, 8 cores, 2026-12-20): exit 0, blams.toml SIGNOFF OPEN
+(spec 28 of 33 items; the three planted faults caught) in 69 minutes (rows 33, faults
+36, the faults one at a time), samplers.toml SIGNOFF PASS in 5 minutes; 75 minutes wall
+and **250 CPU minutes, over the 200 that CI is held to**: on a 2-core machine it would
+need about 125 minutes and stop at 120.  Where it goes (CPU minutes, estimated from the
+runs' own figures and times): the offset bench's 40 mismatch samples about 30 and the
+same 40 under the planted trim fault, where every trip point lies 70 to 100 mV out and
+takes some 20 transients, about 60; the lane at three corners 46 (block runs 5, lane
+transient 7 to 8 a corner); the model at three corners and again under the VREF fault,
+about 35; the flow 18; the sampler benches of both configurations 10; the rest 15.  The
+same unchanged benches ran 40 to 75 % longer in wall time than in the run of d895966
+(174 CPU minutes), so part of the growth is the machine's load.  signoff/pending lists
+the miss (ci_cpu) with the ways out that were not taken.
 
 ## Sign-off
 
