@@ -155,6 +155,12 @@ Python module, both from PyPI) and extracted by `make extract` (`signoff extract
 which runs Magic and netgen: both must be installed); `make lane`, `make test` and the
 benches of the samplers use that extraction.
 
+Release: `signoff run signoff/samplers.toml --release` gives SIGNOFF PASS (2026-12-20).
+`signoff run signoff/blams.toml --release` was not run; its bar stands open on the dead
+zone and the read eye's height, each with its analysis and three recorded attempts in
+doc/failures.rst, while the three crossed-corner project rows are unmet and recorded as
+out of reach (`out_of_reach` in signoff/blams.toml, records in doc/attempts/).
+
 ## Layout of the repository
 
 | folder | what |
