@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -213,13 +214,42 @@ def _vec(d: dict, name: str) -> np.ndarray:
 # the checks
 # ----------------------------------------------------------------------------
 
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def same_netlist(committed: str, fresh: str, digits: int = 6) -> str | None:
+    """None when two netlists agree: the same words, and numbers printed to `digits`
+    significant digits within one unit of the last one (the fits differ there from one
+    CPU's floating point to another's).  Otherwise the first difference, as text."""
+    a, b = committed.split("\n"), fresh.split("\n")
+    if len(a) != len(b):
+        return f"{len(a)} lines against {len(b)}"
+    for n, (la, lb) in enumerate(zip(a, b), start=1):
+        wa, wb = la.split(), lb.split()
+        if len(wa) != len(wb):
+            return f"line {n}: {la!r} against {lb!r}"
+        for x, y in zip(wa, wb):
+            if x == y:
+                continue
+            if not (NUMBER.match(x) and NUMBER.match(y)):
+                return f"line {n}: {x!r} against {y!r}"
+            fx, fy = float(x), float(y)
+            unit = 10.0 ** (math.floor(math.log10(max(abs(fx), abs(fy)))) - (digits - 1))
+            if abs(fx - fy) > 1.01 * unit:
+                return f"line {n}: {x} against {y}"
+    return None
+
+
 def check_fresh(p=None) -> tuple[object, object]:
-    """Rebuild in memory; channel3.sp must be byte-equal.  Returns (params, fits)."""
+    """Rebuild in memory; channel3.sp must agree with it (same_netlist).  Returns
+    (params, fits)."""
     if not bc.SUBCKT.is_file():
         raise CheckError(f"{bc.SUBCKT} missing: run python3 channel/build_channel.py")
     p, ft, text = bc.build(p)
-    if bc.SUBCKT.read_text() != text:
-        raise CheckError("channel3.sp differs from what build_channel.py writes: rerun it")
+    diff = same_netlist(bc.SUBCKT.read_text(), text)
+    if diff is not None:
+        raise CheckError(f"channel3.sp differs from what build_channel.py writes ({diff}): "
+                         "rerun it")
     return p, ft
 
 

@@ -481,3 +481,23 @@ Attempt 1 is item 66 (79.3 / 0.436, 118.2 / 0.436, 14.8 / 0.338).
      on two threads, 23 and 138 on one), and the detailed router's first passes work off
      some 2,000 violations at 55 % utilisation.  Fix: one thread and 40 % utilisation,
      1,198 CPU s (20 minutes), routed clean with +0.71 ns set-up and +0.05 ns hold.
+
+Benches, plots and checks
+-------------------------
+
+101. The channel's freshness check (channel/checks.py) failed on another machine of the
+     same kind with the same pinned packages: channel3.sp as rebuilt differed in the
+     sixth digit of four values (2.79667 against 2.79666 ohm).  Cause: the fit's floating
+     point differs from one CPU to another and the check asked for equal bytes.  Fix:
+     the same words, and each number within one unit of its sixth printed digit.
+102. The eye pictures of the lane were titled "schematic" whatever netlist made them.
+     Cause: the title was a literal.  Fix: the title names the netlist of the run.
+103. The bathtub's legend gave the slicers' residual offset where the threshold code
+     was meant.  Fix: the legend reads the threshold code the logic settled at.
+104. With the planted VREF fault the model stopped with an error instead of a figure: the
+     threshold balance lay past the loop's +-16 codes.  Cause: the model treated an
+     out-of-range balance as its own failure.  Fix: the threshold stands at the limit,
+     as the logic's saturating code does, and the eye is taken there.
+105. signoff stopped on the crossed-corner rows with out_of_reach given as sentences.
+     Cause: the key takes the files of the three attempts' records.  Fix: the records
+     under doc/attempts/, one a file.

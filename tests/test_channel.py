@@ -202,5 +202,18 @@ def test_subckt_header_ports_and_count():
 
 # ---------------------------------------------------------------- the checks, in full
 
+def test_same_netlist_allows_one_unit_of_the_sixth_digit_only():
+    a = "rs2a1 a1_s1 a1_s2 2.79667\nls4a1 a1_s3 a1_s4 4.37652e-10\n"
+    assert ck.same_netlist(a, a.replace("2.79667", "2.79666")) is None
+    assert ck.same_netlist(a, a.replace("4.37652e-10", "4.37653e-10")) is None
+    # two units, a factor of 10, a sign, a node and a line count all differ
+    assert "2.79665" in ck.same_netlist(a, a.replace("2.79667", "2.79665"))
+    assert ck.same_netlist(a, a.replace("4.37652e-10", "4.37652e-09")) is not None
+    assert ck.same_netlist(a, a.replace("2.79667", "-2.79667")) is not None
+    assert "a1_s9" in ck.same_netlist(a, a.replace("a1_s2 2", "a1_s9 2"))
+    assert ck.same_netlist(a, a + "c1 a 0 1f\n") is not None
+    assert ck.same_netlist(a, a.replace(" 2.79667", "")) is not None
+
+
 def test_checks_pass():
     assert ck.main() == 0
