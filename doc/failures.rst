@@ -491,9 +491,9 @@ Benches, plots and checks
      point differs from one CPU to another and the check asked for equal bytes.  Fix:
      the same words, and each number within one unit of its sixth printed digit.
 102. The eye pictures of the lane were titled "schematic" whatever netlist made them.
-     Cause: the title was a literal.  Fix: the title names the netlist of the run.
-103. The bathtub's legend gave the slicers' residual offset where the threshold code
-     was meant.  Fix: the legend reads the threshold code the logic settled at.
+     Cause: the title was a literal.  Fix: the title names the run and its netlists.
+103. The bathtub's legend gave the slicers' residual offset where the threshold was
+     meant.  Fix: the legend gives the threshold the logic settled at, in mV from VREF.
 104. With the planted VREF fault the model stopped with an error instead of a figure: the
      threshold balance lay past the loop's +-16 codes.  Cause: the model treated an
      out-of-range balance as its own failure.  Fix: the threshold stands at the limit,
