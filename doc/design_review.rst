@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got
-only the requirements and the plan; they worked concrete cases through it by hand (no
-circuit was simulated) and reported faults with their failing cases.  A second review
-of the plan and the specification added two cases (R12, R13).  A third review, of the
-lane as first landed and of the work planned after it, added R14 to R18.  This table is the
+The plan was reviewed before design work by reviewers who had no part in it and got only
+the requirements and the plan; they worked concrete cases through it by hand (no circuit
+was simulated) and reported faults with their failing cases.  A second review of the
+plan and the specification added two cases (R12, R13).  A third review, of the lane as
+first landed and of the work planned after it, added R14 to R18.  R19 to R24 are the
+design team's own findings from its runs, not a review by others.  This table is the
 project's record of each finding: the failing case, its severity, the fix taken in the
 plan or the design, and the test or run that covers it.  "Covered" names a run that
 exists and has been run; "planned" names the part that will carry it.
