@@ -12,6 +12,7 @@ from scipy.stats import norm
 from model import stateye as se
 from model.lane_td import ModelLane
 from model.params import UI_S, Edges, Interpolators, ModelError, TrimDac, check, load
+from synthetic_edges import with_channel
 
 CASES = Path(__file__).resolve().parent / "cases"
 SYNTHETIC = CASES / "model_params_synthetic.json"
@@ -22,20 +23,6 @@ TAU = 0.25 * UI_S
 @pytest.fixture(scope="module")
 def synthetic():
     return load(SYNTHETIC)
-
-
-def with_channel(params, rise_of_t, mirror=True):
-    """The parameter set with the victim's edges rise_of_t(t) (0 -> 1) and no crosstalk."""
-    p = copy.deepcopy(params)
-    r = p["read"]
-    t = np.arange(len(r["rise_v"])) * r["dt_s"]
-    x = rise_of_t(t)
-    swing = r["v_high"] - r["v_low"]
-    r["rise_v"] = (r["v_low"] + swing * x).tolist()
-    r["fall_v"] = (r["v_high"] - swing * x).tolist()
-    for k in ("a_rise_v", "a_fall_v", "b_rise_v", "b_fall_v"):
-        p["fext"][k] = [0.0] * t.size
-    return p
 
 
 def single_pole(t):

@@ -1,7 +1,6 @@
 """Tests of the datasheet's picture scripts and the bathtub (model/bathtub.py)."""
 from __future__ import annotations
 
-import copy
 import json
 import shutil
 import sys
@@ -23,6 +22,7 @@ from blams import picode  # noqa: E402
 from model import stateye as se  # noqa: E402
 from model.bathtub import bathtub, error_rate, opening  # noqa: E402
 from model.params import UI_S, ModelError, load  # noqa: E402
+from synthetic_edges import with_channel  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 SYNTHETIC = CASES / "model_params_synthetic.json"
@@ -105,16 +105,7 @@ def synthetic():
 
 def ramp_channel(params):
     """The set with a 50 ps linear ramp edge after DELAY and no crosstalk."""
-    p = copy.deepcopy(params)
-    r = p["read"]
-    t = np.arange(len(r["rise_v"])) * r["dt_s"]
-    x = np.clip((t - DELAY) / RAMP, 0, 1)
-    swing = r["v_high"] - r["v_low"]
-    r["rise_v"] = (r["v_low"] + swing * x).tolist()
-    r["fall_v"] = (r["v_high"] - swing * x).tolist()
-    for k in ("a_rise_v", "a_fall_v", "b_rise_v", "b_fall_v"):
-        p["fext"][k] = [0.0] * t.size
-    return p
+    return with_channel(params, lambda t: np.clip((t - DELAY) / RAMP, 0, 1))
 
 
 def test_jitter_only_eye_has_the_dual_dirac_bathtub(synthetic):
