@@ -501,3 +501,30 @@ Benches, plots and checks
 105. signoff stopped on the crossed-corner rows with out_of_reach given as sentences.
      Cause: the key takes the files of the three attempts' records.  Fix: the records
      under doc/attempts/, one a file.
+
+Offset bench in one transient
+-----------------------------
+
+The bench ran a transient for each SAR step and each probe of the trip search, each
+with its own operating point: 12 to 21 transients, 75 to 100 CPU s a sample at slow on
+the extraction, 175 s under the planted trim fault.  It now runs one transient, the
+SAR and the search stepped by .control at stops (runs of 2026-12-21, samples 1 to 6 at
+slow, 1 and 2 at fast: the same codes, residuals within 0.2 mV, 0.44 / 0.42 / 0.27 of
+the CPU at slow / fast / faulted).
+
+106. Data and edge slicer of a phase probed in one cycle: about a third of the data
+     level stayed in the edge slicer's decision (2 mV at slow, sample 1).  Cause: the
+     shared inp moved 150 ps before the edge slicer's aperture.  Fix: data slicers
+     probe in even cycles, edge slicers in odd ones, each level standing 0.8 ns before
+     its aperture.
+107. SAR steps 2 to 3 ns apart ended 3 of 12 slicers one code short at slow.  Cause: a
+     trim step settles over nanoseconds at slow (code 6 to 5 still one LSB off after
+     3 ns, 0.02 LSB after 9 ns).  Fix: SAR decisions 8 cycles apart with the clocks
+     stopped between them, and the first probe at cycle 48 (at 2.7 ns a fast trip point
+     came out 1 mV low).
+108. With clocks gated smoothly (no breakpoints), the solver stepped 200 ps across a
+     clock edge out of a quiet stretch and lost a decision; one SAR ran to code -16.
+     Fix: pulse-source clocks, whose corners are breakpoints.
+109. Reading the slicers 0.76 ns after the pin edge caught a near-balance decision that
+     settled only as the clock fell, and voided slow sample 6.  Fix: every slicer that
+     decided in a cycle is read at one stop, 1 ns after the last source edge.
