@@ -11,9 +11,11 @@ into the lane's clock loads (the deck's tt values of the cells' clock-pin charge
 100 um of wire).  An enable run (codes 0 and 16, en rising at 5 ns) gives settle_ns
 and places every code step of the main run on an edge of its own clock; the main run
 steps the data interpolator through codes 1..63, 0 and 1 (the edge one at c + 16) with
-three WCK periods a code and measures each code at its slot's last edge, 2.8 ns or
-more after the step (blams.blocks.pi_codes, which also requires the last two periods
-of ckd and cke to agree within 0.75 deg).  --full runs the former stepping bench
+three WCK periods a code at the locked corners and four at the crossed ones
+(blams.blocks.pi_periods), one more for codes 16 q and 16 q + 1, where a polarity
+switch flips, and measures each code at its slot's last edge, 2.55 ns (3.8 ns) or more
+after the step (blams.blocks.pi_codes, which also requires the last two periods of ckd
+and cke to agree within 0.75 deg).  --full runs the former stepping bench
 instead (5 ns a code, measured over the last 1.5 periods of each slot, settling at
 code 8 in a run of its own), the reference that the deck was checked against.
   - phase: rising edge of the clkbuf output ck (vdd/2; the sampler clock pin) against
@@ -500,27 +502,27 @@ def full_run(corner: str, vdd: float) -> dict:
 
 
 def lean_run(corner: str, vdd: float) -> dict:
-    """The model bench's stepping deck (three periods a code) and a short TX run."""
+    """The model bench's stepping deck and a short TX run."""
+    periods = blocks.pi_periods(corner)
     with ThreadPoolExecutor(max_workers=2) as ex:
-        f_codes = ex.submit(blocks.run_job, blocks.pi_job({}), corner, "pi")
+        f_codes = ex.submit(blocks.run_job, blocks.pi_job({}, periods), corner, "pi")
         f_tx = ex.submit(spice.run, tx_deck(corner), spice.run_dir(f"pi_tx_{corner}"), "tx")
         folder, log, _ = f_codes.result()
         tx_run = f_tx.result()
     al = spice.measures(log, ["tsd", "tse"])
     w = blocks._raw(folder, "out.raw")
-    ph = blocks.pi_codes(w, al["tsd"], al["tse"], vdd)["phase_deg"]
+    ph = blocks.pi_codes(w, al["tsd"], al["tse"], vdd, periods)["phase_deg"]
     t = w["time"]
-    steps_at = {"d": al["tsd"] + np.arange(1, CODES + 1) * blocks.PI_DWELL,
-                "e": al["tse"] + np.arange(1, CODES + 1) * blocks.PI_DWELL}
+    bounds = {p: blocks.pi_steps(al[f"ts{p}"], periods) for p in ("d", "e")}
     res = {}
     for p in ("d", "e"):
         rise = crossings(t, w[f"v(ck{p})"], vdd / 2, True)
         fall = crossings(t, w[f"v(ck{p})"], vdd / 2, False)
         offset = 0 if p == "d" else blocks.PI_DECK_EDGE_OFFSET
         by_code = {}
-        for k, t_step in enumerate(steps_at[p]):
+        for k, (t_step, t_next) in enumerate(zip(bounds[p][:-1], bounds[p][1:])):
             code = (k + 2 + offset) % CODES
-            last = rise[(rise > t_step + 0.1e-9) & (rise <= t_step + blocks.PI_DWELL + 0.1e-9)]
+            last = rise[(rise > t_step + 0.1e-9) & (rise <= t_next + 0.1e-9)]
             if last.size < 2:
                 raise PiMeasureError(f"{p} code {code}: fewer than two edges in its slot")
             high = duty_pct(rise, fall, PERIOD, last[-2], last[-2] + 0.6 * PERIOD)
@@ -532,7 +534,7 @@ def lean_run(corner: str, vdd: float) -> dict:
             by_code[code] = (ph[f"ck{p}"][code], duty, (vd.max() - vd.min()) / 2 * 1e3, high)
         res[p] = by_code
     out = {"by_code": res}
-    t0, t1 = min(steps_at["d"][0], steps_at["e"][0]), float(t[-1])
+    t0, t1 = min(bounds["d"][0], bounds["e"][0]), float(t[-1])
     i_pi = blocks.mean_current(t, w["i(vpi)"], t0, t1)
     i_ck = blocks.mean_current(t, w["i(vck)"], t0, t1)
     out["currents_ua"] = {"i_pi_cml2cmos": i_pi * 1e6, "i_clkbuf": i_ck * 1e6}

@@ -115,13 +115,19 @@ def _need(w: dict, names: list[str]) -> None:
 
 # ---- interpolators ------------------------------------------------------------------
 
-PI_DWELL = 4 * PERIOD + PERIOD / CODES     # as pi_codes.sp
+PI_PERIODS = 3                   # WCK periods a code at the locked corners (pi_codes.sp:
+                                 # nper, dwell)
+PI_PERIODS_CROSSED = 4           # at the crossed ones: ss devices at -40 C still move
+                                 # 0.87 deg in the third period
+PI_XLONG = PERIOD                # with three periods a code, one more in the slots of
+                                 # codes 16 q and 16 q + 1 (pi_codes.sp: xlong, nlong)
 PI_TEN = 5e-9
 PI_TENRUN = 95e-9
 SETTLE_TOL_DEG = 2.0             # interpolator phase settled
 DUTY_TOL_PCT = 0.5               # converter's clock duty settled
 SLOT_TOL_DEG = 0.75              # a code's last two periods agree within this
-SLOT_LATE_S = 3.8e-9             # measured edges come at least this long after a step
+SLOT_LATE_S = 0.05e-9            # a measured edge comes (periods - 1) WCK periods and
+                                 # at least this long after its step
 FINAL_EDGES = 8
 # pi_codes.sp steps the edge interpolator 16 codes after the data one in each slot; each
 # interpolator's phases are kept by its own code, so the lane's spacing
@@ -134,21 +140,50 @@ def wck_refs(w: dict) -> np.ndarray:
     return ms.crossings(w["time"], w["v(wck_ip)"] - w["v(wck_in)"], 0.0, rising=True)
 
 
-def slot_phases(t_ref, t_edges, t_steps, period: float = PERIOD,
-                late: float = SLOT_LATE_S) -> tuple[np.ndarray, np.ndarray]:
+def pi_periods(corner: str) -> int:
+    """WCK periods a code of pi_codes.sp at a corner."""
+    return PI_PERIODS if corner in spice.corners(project=False) else PI_PERIODS_CROSSED
+
+
+def pi_dwell(periods: int = PI_PERIODS) -> float:
+    """A short slot of pi_codes.sp: whole WCK periods and one code of phase."""
+    return periods * PERIOD + PERIOD / CODES
+
+
+def pi_xlong(periods: int = PI_PERIODS) -> float:
+    """Extra length of the long slots of pi_codes.sp (none with four periods a code)."""
+    return PI_XLONG if periods < PI_PERIODS_CROSSED else 0.0
+
+
+def pi_nlong(n):
+    """Long slots before the n-th code step of pi_codes.sp (steps n = 0 or 1 mod 16,
+    which hold codes 16 q and 16 q + 1)."""
+    n = np.asarray(n)
+    return (n - 1) // 16 + (n + 14) // 16
+
+
+def pi_steps(t_start: float, periods: int = PI_PERIODS) -> np.ndarray:
+    """Bounds of the 64 measured slots of one interpolator in pi_codes.sp, whose first
+    step (to code 1, not measured) is at t_start: slot k runs from [k] to [k + 1]; the
+    n-th step comes at t_start + (n - 1) dwell + nlong(n) xlong."""
+    n = np.arange(2, CODES + 3)
+    return t_start + (n - 1) * pi_dwell(periods) + pi_nlong(n) * pi_xlong(periods)
+
+
+def slot_phases(t_ref, t_edges, t_bounds, late: float, period: float = PERIOD
+                ) -> tuple[np.ndarray, np.ndarray]:
     """Phase of a clock in each code slot, and the change over its last period.
 
-    Slot k runs from t_steps[k] to t_steps[k + 1] (the last one for one dwell); its
-    clock edges count from 0.1 ns after its step to 0.1 ns after the next step (an edge
-    that close to a step still shows the old code).  The phase is that of the slot's
-    last edge, which must come at least `late` after the step; the change is its
-    wrapped difference to the edge one period before (NaN when that one is not in the
-    slot).
+    Slot k runs from t_bounds[k] (its code step) to t_bounds[k + 1]; its clock edges
+    count from 0.1 ns after its step to 0.1 ns after the next step (an edge that close
+    to a step still shows the old code).  The phase is that of the slot's last edge,
+    which must come at least `late` after the step; the change is its wrapped
+    difference to the edge one period before (NaN when that one is not in the slot).
     """
-    steps = np.asarray(t_steps, dtype=float)
-    if steps.ndim != 1 or steps.size < 2 or np.any(np.diff(steps) <= 0):
+    bounds = np.asarray(t_bounds, dtype=float)
+    if bounds.ndim != 1 or bounds.size < 3 or np.any(np.diff(bounds) <= 0):
         raise BlockError("code steps missing or not increasing")
-    ends = np.append(steps[1:], steps[-1] + (steps[-1] - steps[-2]))
+    steps, ends = bounds[:-1], bounds[1:]
     e = np.asarray(t_edges, dtype=float)
     ph, chg = [], []
     for k, (a, b) in enumerate(zip(steps, ends)):
@@ -163,9 +198,10 @@ def slot_phases(t_ref, t_edges, t_steps, period: float = PERIOD,
     return np.array(ph), np.array(chg)
 
 
-def pi_codes(w: dict, tsd: float, tse: float, vdd: float) -> dict:
+def pi_codes(w: dict, tsd: float, tse: float, vdd: float, periods: int = PI_PERIODS) -> dict:
     """Phases of ckd, ckdb (data interpolator) and cke, ckeb (edge interpolator) against
-    WCK I, by each interpolator's own code, from the stepping run."""
+    WCK I, by each interpolator's own code, from the stepping run of `periods` WCK
+    periods a code."""
     _need(w, ["time", "v(wck_ip)", "v(wck_in)", "v(ckd)", "v(ckdb)", "v(cke)", "v(ckeb)"])
     t = w["time"]
     ref = wck_refs(w)
@@ -173,9 +209,10 @@ def pi_codes(w: dict, tsd: float, tse: float, vdd: float) -> dict:
     for clk, t0, offset in (("ckd", tsd, 0), ("ckdb", tsd, 0),
                             ("cke", tse, PI_DECK_EDGE_OFFSET), ("ckeb", tse, PI_DECK_EDGE_OFFSET)):
         edges = ms.crossings(t, w[f"v({clk})"], vdd / 2, rising=True)
-        steps = t0 + np.arange(1, CODES + 1) * PI_DWELL
-        late = SLOT_LATE_S if clk in ("ckd", "cke") else SLOT_LATE_S - PERIOD / 2
-        ph, ch = slot_phases(ref, edges, steps, late=late)
+        late = SLOT_LATE_S + (periods - 1) * PERIOD
+        if clk in ("ckdb", "ckeb"):
+            late -= PERIOD / 2
+        ph, ch = slot_phases(ref, edges, pi_steps(t0, periods), late)
         # measured slot k (0..63) holds the data code k + 2 (code 1 again at the end)
         codes = [(k + 2 + offset) % CODES for k in range(CODES)]
         by_code = np.full(CODES, np.nan)
@@ -263,7 +300,7 @@ def pi_enable(w: dict, vdd: float, t_en: float, t_end: float) -> dict:
 # ---- sampler ------------------------------------------------------------------------
 
 SAMPLER = {"t0": 1e-9, "per": PERIOD, "pin": 100e-12, "ta": -206e-12, "dte": 4e-12,
-           "nsweep": 42}
+           "nsweep": 36}
 # static trials about VREF, 2 mV and up: the drawn group's dynamic offset (trim code 0)
 # is up to about 1 mV at slow, and a trial must keep its side of the trip point
 TAU_MV = [-16.0, 8.0, -8.0, 4.0, -4.0, 3.0, -3.0, 2.0, -2.0]     # as sampler.sp
@@ -633,8 +670,9 @@ def settle_results(w: dict, p: dict | None = None) -> dict:
 
 # ---- the whole measurement ------------------------------------------------------------
 
-def pi_job(loads: dict) -> Job:
-    params = {"ten": PI_TEN, "tenrun": PI_TENRUN}
+def pi_job(loads: dict, periods: int = PI_PERIODS) -> Job:
+    params = {"ten": PI_TEN, "tenrun": PI_TENRUN, "nper": periods,
+              "xlong": f"{pi_xlong(periods):.6g}"}
     params.update({k: f"{v * 1e15:.4f}f" for k, v in loads.items()})
     return Job("pi_codes", ["pi", "cml2cmos", "clkbuf"], params,
                {"wck.sp": benchparts.wck(T_WCK0)})
@@ -673,7 +711,7 @@ def run_all(corner: str, workers: int = JOBS) -> dict:
         keep(fut.pop("settle").result())
         loads = clock_loads(_raw(runs["settle"]["folder"], "out.raw"), vdd)
         runs["settle"]["loads"] = loads
-        fut["pi_codes"] = ex.submit(_run, (pi_job(loads), corner))
+        fut["pi_codes"] = ex.submit(_run, (pi_job(loads, pi_periods(corner)), corner))
         for f in fut.values():
             keep(f.result())
     return runs
@@ -690,7 +728,8 @@ def measure(corner: str, runs: dict | None = None) -> dict:
     # interpolators
     r = runs["pi_codes"]
     al = spice.measures(r["log"], ["tsd", "tse"])
-    codes = pi_codes(_raw(r["folder"], "out.raw"), al["tsd"], al["tse"], vdd)
+    codes = pi_codes(_raw(r["folder"], "out.raw"), al["tsd"], al["tse"], vdd,
+                     pi_periods(corner))
     en = pi_enable(_raw(r["folder"], "enable.raw"), vdd, PI_TEN, PI_TENRUN)
     ph = codes["phase_deg"]
     out["pi"] = {"phase_deg": {k: [round(float(x), 4) for x in v] for k, v in ph.items()}}

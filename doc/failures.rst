@@ -528,3 +528,32 @@ the CPU at slow / fast / faulted).
 109. Reading the slicers 0.76 ns after the pin edge caught a near-balance decision that
      settled only as the clock fell, and voided slow sample 6.  Fix: every slicer that
      decided in a cycle is read at one stop, 1 ns after the last source edge.
+
+Block runs of the model, cheaper
+--------------------------------
+
+The four block decks cost about 500 CPU s a corner on this machine, nine times in a CI
+run.  Now: three WCK periods a code in the interpolator deck (four for codes 16q and
+16q + 1, and four throughout at the crossed corners), ``.options noopiter`` where plain
+Newton fails anyway, trims set by alter in the sampler deck: 393 to 442 against 516 to
+550 CPU s at tt (runs of 2026-12-21, old and new started together); phases within
+0.22 deg at tt and slow, 0.46 deg at two codes at fast (the old run's own edges jump by
+0.3 to 0.44 deg there), sampler figures unchanged.  This supersedes item 60.
+
+110. Two WCK periods a code read ckdb up to 0.9 deg, and the codes after a polarity flip
+     up to 0.7 deg, off the four-period table at tt.  Cause: ckdb's last edge came only
+     1.9 ns after the step, and the pair switched on from hard off settles over three
+     periods.  Fix: three periods a code.
+111. Three periods everywhere read ckdb 0.38 deg off at slow (code 49), raised INL by
+     0.06 deg, and at ss and -40 C moved 0.87 deg in a slot's last period (check:
+     0.75).  Fix: one period more for codes 16q and 16q + 1; four periods at the
+     crossed corners.
+112. Longer maximum steps moved figures and were not kept: 40 ps in the interpolator
+     deck (phases 1.2 deg, no CPU saved), 500 ps in the read tail (72 uV), 1 ns in the
+     settle tail (the samplers' settling by 0.4 ns).  KLU was slower in both decks tried
+     (settle 58 against 39 s, read_edges over 134 against 81 s).
+113. Open: at slow the settle deck's operating point leaves every slicer's SR latch
+     metastable (both outputs at 0.58 V); it resolves about 2 ns into the run with
+     about 130 uA of crowbar current, so the samplers' idle current of 42.5 uA at slow
+     that the datasheet gives is mostly this; settled, it is 0.7 to 1.1 uA.  The idle
+     figures at slow stand as measured until the deck starts from a resolved latch.

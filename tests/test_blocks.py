@@ -161,18 +161,20 @@ def stepping_run(change_last=0.0, swap_edge=False):
     step, except that `change_last` deg is still to go one period before the end."""
     tsd, tse = 10e-9 + 0.4e-9, 10e-9 + 0.7e-9
     dt = 1e-12
-    t = np.arange(0, tse + 66 * b.PI_DWELL, dt)
+    t = np.arange(0, b.pi_steps(tse)[-1] + b.pi_dwell(), dt)
     ip, inn = wck(t)
     w = {"time": t, "v(wck_ip)": ip, "v(wck_in)": inn}
     for clk, t0, off, half in (("ckd", tsd, 0, 0.0), ("ckdb", tsd, 0, 180.0),
                                ("cke", tse, 16, 0.0), ("ckeb", tse, 16, 180.0)):
         if swap_edge:
             off = 16 - off
+        steps = np.concatenate([[t0], b.pi_steps(t0)])      # step n (to code n) at [n - 1]
+
         def edge(ref, at):
             # the code in force 0.3 ns before the edge (the path's latency)
-            slot = int(np.floor((at - 0.3e-9 - t0) / b.PI_DWELL)) + 1 if at - 0.3e-9 >= t0 else 0
+            slot = int(np.searchsorted(steps, at - 0.3e-9, side="right"))
             ph = phases_true((slot + off) % 64) + half
-            if slot > 0 and t0 + slot * b.PI_DWELL - at < P / 2:
+            if 0 < slot < steps.size and steps[slot] - at < P / 2:
                 ph += change_last                  # the slot's last edge still moving
             return ref + (ph % 360.0) / 360.0 * P
 
@@ -186,6 +188,30 @@ def stepping_run(change_last=0.0, swap_edge=False):
             k += 1
         w[f"v({clk})"] = clock(t, np.sort(edges))
     return w, tsd, tse
+
+
+def test_pi_slots_follow_the_deck():
+    """Three periods and a code's phase a slot, one period more for codes 16 q and
+    16 q + 1; the deck's dwell, xlong, nlong and run length say the same."""
+    bounds = b.pi_steps(0.0)
+    assert bounds.size == 65
+    for k, d in enumerate(np.diff(bounds)):        # slot k holds code k + 2
+        long_slot = (k + 2) % 16 in (0, 1)
+        assert d == pytest.approx(3 * P + P / 64 + (P if long_slot else 0.0), abs=1e-16), k
+    deck = (b.DECKS / "pi_codes.sp").read_text()
+    assert re.search(r"nper=3 dwell=\{nper\*1\.25n\+1\.25n/64\} xlong=1\.25n", deck)
+    assert b.PI_PERIODS == 3 and b.PI_XLONG == pytest.approx(P)
+    four = b.pi_job({}, 4).params
+    assert four["nper"] == 4 and float(four["xlong"]) == 0.0       # the uniform four-period run
+    assert np.diff(b.pi_steps(0.0, 4)) == pytest.approx(np.full(64, 4 * P + P / 64))
+    assert float(b.pi_job({}).params["xlong"]) == pytest.approx(P)
+    assert b.pi_periods("tt") == 3 and b.pi_periods("slow_cold") == 4
+    assert ".func nlong(n) {floor((n-1)/16)+floor((n+14)/16)}" in deck
+    for n in range(1, 67):                           # steps before the n-th on long slots
+        assert b.pi_nlong(n) == sum(1 for m in range(1, n) if m % 16 in (0, 1)), n
+    stop = re.search(r"let tstop = tsd \+ (\d+) \* dwell_c \+ (\d+) \* xlong_c", deck)
+    assert bounds[-1] == pytest.approx(                  # the last slot's end
+        int(stop.group(1)) * b.pi_dwell() + int(stop.group(2)) * b.PI_XLONG)
 
 
 def test_pi_codes_known_phases():

@@ -4,24 +4,32 @@
 .include cells.sp
 .include wck.sp
 
-* dwell: four WCK periods a code plus one code of phase, so that every code step
-* lands at the same point of its own clock's cycle; tmin: code 0 from the operating
-* point; tstart_d/_e: first code step of each interpolator (none in the enable run,
-* then set from it); en0 = 0: en_clk low until ten, then high
-.param dwell={4*1.25n+1.25n/64} tmin=10n tstart_d=1 tstart_e=1
+* dwell: nper WCK periods a code plus one code of phase, so that every code step lands
+* at the same point of its own clock's cycle; three at the locked corners (after two
+* periods a one-code step has 0.1 to 0.3 deg to go, at slow), four at the crossed ones
+* (blams.blocks.pi_periods); xlong: with three, one period more in the slots of codes
+* 0, 1, 16, 17, 32, 33, 48 and 49, where a polarity switch flips and then takes back
+* its first cell (the pair switched on from hard off still moves 0.5 deg in the third
+* period at slow); nlong(n): long slots before the n-th step.  tmin: code 0 from the
+* operating point; tstart_d/_e: first code step of each interpolator (none in the
+* enable run, then set from it); en0 = 0: en_clk low until ten, then high
+.param nper=3 dwell={nper*1.25n+1.25n/64} xlong=1.25n tmin=10n tstart_d=1 tstart_e=1
 .param en0=0 ten=5n tenrun=95n
-.csparam dwell_c={dwell} tmin_c={tmin} vdd_c={vdd} tenrun_c={tenrun}
+.func nlong(n) {floor((n-1)/16)+floor((n+14)/16)}
+.csparam dwell_c={dwell} xlong_c={xlong} tmin_c={tmin} vdd_c={vdd} tenrun_c={tenrun}
 
 * code pin: high from code `first` for `width` codes, again every `period` codes
-* (lo=1 hi=0: low instead); 50 ps edges through 100 ohm, as the logic's decoder
+* (lo=1 hi=0: low instead); 50 ps edges through 100 ohm, as the logic's decoder; every
+* 16 codes hold two long slots, so `period` codes last period * (dwell + xlong / 8)
 .subckt codepin out first=1 width=1 period=32 lo=0 hi=1 tstart=10n
-v1 src 0 pulse({lo*vdd} {hi*vdd} {tstart+(first-1)*dwell} 50p 50p {width*dwell-50p}
-+ {period*dwell})
+v1 src 0 pulse({lo*vdd} {hi*vdd} {tstart+(first-1)*dwell+xlong*nlong(first)} 50p 50p
++ {width*dwell+xlong*(nlong(first+width)-nlong(first))-50p} {period*(dwell+xlong/8)})
 r1 src out 100
 .ends codepin
 
-* data interpolator: code c from tstart_d + (c-1)*dwell, 1..63, then 0 and 1 again (the
-* first slot follows the operating point's own settling and is not measured)
+* data interpolator: code c from tstart_d + (c-1)*dwell + nlong(c)*xlong, 1..63, then 0
+* and 1 again (the first slot follows the operating point's own settling and is not
+* measured)
 xdsi pd_sgn_i codepin first=16 width=32 period=64 tstart={tstart_d}
 xdsq pd_sgn_q codepin first=32 width=32 period=64 tstart={tstart_d}
 xd0 pd_th0 codepin first=1 width=31 tstart={tstart_d}
@@ -120,9 +128,10 @@ let phd = tckd - twck - period * floor((tckd - twck) / period)
 let phe = tcke - twck - period * floor((tcke - twck) / period)
 let tsd = twck + phd + period * ceil((tmin_c - twck - phd) / period)
 let tse = twck + phe + period * ceil((tmin_c - twck - phe) / period)
-let tstop = tsd + 65 * dwell_c + 0.2n
+* 65 slots, nine of them long (codes 1, 16, 17, 32, 33, 48, 49, 0, 1)
+let tstop = tsd + 65 * dwell_c + 9 * xlong_c + 0.2n
 if tse > tsd
-  let tstop = tse + 65 * dwell_c + 0.2n
+  let tstop = tse + 65 * dwell_c + 9 * xlong_c + 0.2n
 end
 print tsd tse tstop
 alterparam tstart_d = $&tsd

@@ -3,6 +3,11 @@
 .include corner.sp
 .include cells.sp
 
+* operating point by gmin stepping at once: the plain Newton iteration that ngspice
+* tries first fails on this circuit at every corner (tt: 284 iterations in all
+* against 184, the same solution within 1 uV)
+.options noopiter
+
 * tedge: middle of the bench edge (the bit boundary); ramp: 0-100 % (60 ps 20-80 %)
 .param tedge=1n ramp=100p tspan=32n
 

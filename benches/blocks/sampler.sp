@@ -3,12 +3,19 @@
 .include corner.sp
 .include cells.sp
 
+* operating points by gmin stepping at once: the plain Newton iteration that ngspice
+* tries first fails on this circuit (at every corner but for two DC sweeps at fast);
+* the same solutions within 1 uV
+.options noopiter
+
 * t0: first clock ramp at the bench sources; per: WCK period; pin: bench source to
 * clock pin (the clkbuf, nominal); sweep: nsweep data edges from ta before the clock
-* pins, each dte later than the last; code: trim code of both slicers (DC runs)
-.param t0=1n per=1.25n pin=100p ta=-206p dte=4p nsweep=42 code=0
+* pins, each dte later than the last (36: the latest hold boundary, slow's, lies
+* between edges 28 and 30 and its cubic reads edge 32; the edges after it read
+* nothing); code: trim code of both slicers (0; the DC runs set the pins by alter)
+.param t0=1n per=1.25n pin=100p ta=-206p dte=4p nsweep=36 code=0
 .param vr={0.7*vddq} mag={abs(code)} tau0={t0+(6+nsweep)*per+pin}
-.csparam vr_c={vr} tend_c={t0+(6+nsweep+8)*per+pin+0.7n}
+.csparam vr_c={vr} vdd_c={vdd} tend_c={t0+(6+nsweep+8)*per+pin+0.7n}
 
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
@@ -99,20 +106,34 @@ set num_threads=1
 
 * trip points against trim code: DC zero of each slicer's limiting-chain output
 * (StrongARM input) with the clocks low; the clocked offset at code 0 comes from
-* the tau trials below
+* the tau trials below.  The trim pins are set by alter, the circuit kept (a reset
+* re-reads the deck); each code's sweep holds its trip point at every corner (2.1 to
+* 3.0 mV a code, under 1 mV at code 0) with 12 mV to spare, on the 2 mV grid from vlo
 let vlo = vr_c - 0.03
-let vhi = vr_c + 0.23
 foreach c -31 -16 -1 0 1 16 31
-  alterparam code = $c
-  reset
-  dc vrest $&vlo $&vhi 2m
+  let m = abs($c)
+  alter v.xtd0.v1 = vdd_c * (m - 2 * floor(m / 2))
+  alter v.xtd1.v1 = vdd_c * (floor(m / 2) - 2 * floor(m / 4))
+  alter v.xtd2.v1 = vdd_c * (floor(m / 4) - 2 * floor(m / 8))
+  alter v.xtd3.v1 = vdd_c * (floor(m / 8) - 2 * floor(m / 16))
+  alter v.xtd4.v1 = vdd_c * (floor(m / 16) - 2 * floor(m / 32))
+  alter v.xtd5.v1 = vdd_c * ($c gt 0)
+  alter v.xte0.v1 = vdd_c * (m - 2 * floor(m / 2))
+  alter v.xte1.v1 = vdd_c * (floor(m / 2) - 2 * floor(m / 4))
+  alter v.xte2.v1 = vdd_c * (floor(m / 4) - 2 * floor(m / 8))
+  alter v.xte3.v1 = vdd_c * (floor(m / 8) - 2 * floor(m / 16))
+  alter v.xte4.v1 = vdd_c * (floor(m / 16) - 2 * floor(m / 32))
+  alter v.xte5.v1 = vdd_c * ($c gt 0)
+  let lo = vlo + 2m * floor((0.118 + 2.6m * $c - 0.6m * m) / 2m)
+  let hi = vlo + 2m * ceil((0.142 + 2.6m * $c + 0.6m * m) / 2m)
+  dc vrest $&lo $&hi 2m
   meas dc zd when v(xs.xd.o3p)=v(xs.xd.o3n)
   meas dc ze when v(xs.xe.o3p)=v(xs.xe.o3n)
   let tripd = zd - 0.1 - vr_c
   let tripe = ze - 0.1 - vr_c
   echo trim_trip $c $&tripd $&tripe
 end
-alterparam code = 0
+* the deck's circuit again (trim code 0) for the transient
 reset
 
 save v(ckd) v(cke) v(xs.xd.x) v(xs.xd.y) v(xs.xe.x) v(xs.xe.y) v(inp) v(vref)

@@ -4,6 +4,11 @@
 .include corner.sp
 .include cells.sp
 
+* operating point by gmin stepping at once: the plain Newton iteration that ngspice
+* tries first fails on this circuit at every corner (tt: 1347 iterations in all
+* against 295, the same solution within 1 uV)
+.options noopiter
+
 * ten: termination, VREF and both sampler phases enabled (50 ps edges through 100 ohm);
 * tend: end of the run
 .param ten=5n tend=200n
