@@ -107,8 +107,11 @@ supply: its energy is shown apart and in no total.  The write total holds the re
 path too (en_clk and en_samp stay high through the write in the lane: 3.6 of the 4.30
 pJ/bit at tt).  The driver's line is slightly negative in write: in runs of ones the pad
 stands a few mV over VDDQ and the pull-up returns current to its supply.  The
-samplers' idle line at slow is their leakage at 125 C (42 uA); the deserialisers' 23 uA
-at fast with their clocks still was not analysed.
+samplers' idle line at slow (42 uA) is mostly not leakage: at slow the settle deck's
+operating point leaves every slicer's SR latch metastable, and it resolves about 2 ns
+into the run with some 130 uA of crowbar current; settled, the samplers draw 0.7 to
+1.1 uA there (doc/failures.rst item 113, open).  The deserialisers' 23 uA at fast with
+their clocks still was not analysed.
 
 Idle and wake
 -------------
@@ -364,11 +367,14 @@ Interpolators and clock path
 
 Run: ``make pi CORNER=c`` (``benches/pi_bench.py``), schematic, 2026-12-20: both
 interpolators through cml2cmos and clkbuf into their lane loads, stepped through all 64
-codes in one transient (four WCK periods a code, the model's block deck); phase at the
-clkbuf output against WCK I; monotonicity with each step wrapped into (-180, 180] deg
-and the 64 steps summing to +360 deg (design review R12).  ``--full`` runs the first
-bench (one settled slot a code, 109 CPU s at tt here, INL 4.13 deg); the short one took
-110 CPU s at tt.
+codes in one transient (the model's block deck, then four WCK periods a code); phase at
+the clkbuf output against WCK I; monotonicity with each step wrapped into (-180, 180]
+deg and the 64 steps summing to +360 deg (design review R12).  ``--full`` runs the
+first bench (one settled slot a code, 109 CPU s at tt here, INL 4.13 deg); the short one
+took 110 CPU s at tt.  The deck now dwells three periods a code (four after a polarity
+flip, and at the crossed corners): at tt INL 3.969 deg against 3.947, steps 4.05 / 6.92
+deg, none backward (``pi_bench.py --corner tt``, 2026-12-21; slow and fast not rerun,
+the block runs' phases there within 0.22 and 0.46 deg of the four-period table).
 
 ==========================  ========  ========  ========  ==================
 figure                      tt        slow      fast      limit / budget
