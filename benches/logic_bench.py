@@ -31,6 +31,19 @@ VOTE_BIAS_LIMIT = 0.06       # a loop without its frequency path leans 0.13 on t
 FOLLOW_LIMIT_CODES = 8.0     # code against the drift after 10 us of idle (16 if it stood)
 SLOPE_TOLERANCE = 0.1
 TRIM_SLICER = "t1e"          # the slicer given an offset beyond the trim range
+LEVEL_TOLERANCE = 1.5        # threshold code against the model's balance: a window's dead
+                             # band (0.7 code) and a code's step
+LEVEL_LIMIT = 16             # the threshold loop's range (codes)
+WRITE_RELEASE_LIMIT_US = 0.5 # reads error-free after write mode (lane and FIFO latency)
+
+# the threshold cases: VREF moved against the tt lane (the crossing level moves the other
+# way at fast and slow, 25 and 23 mV), and start phases of the data whose lock lies 15 and
+# 16 codes (half a UI) from the reset code, where acquisition windows judged before the
+# lock settled the code at 0
+VREF_LOW_MV, VREF_HIGH_MV, VREF_PAST_MV = -25.0, 25.0, -60.0
+VREF_WAKE_MV = 6.0           # VREF moved in idle: the balance moves 2.6 codes
+FAR_PHASES_UI = (0.656, 0.625)
+JUMPS_CODES = [12, -12, 14, -14, 15, -15]   # within the gear's reach; 16 is half a UI
 
 
 class BenchError(RuntimeError):
@@ -166,7 +179,7 @@ def judge_wake(r):
     ok = (w["done"] and w["wake_us"] <= WAKE_LIMIT_US and w["error_free_words"] >= 400
           and abs(w["idle_follow_error_codes"]) <= FOLLOW_LIMIT_CODES
           and not w["powered_in_idle"])
-    return ok, {"wake_us": round(w["wake_us"], 3),
+    return ok, {"wake_us": round(w["wake_us"], 3), "wake_done_us": w.get("done_us"),
                 "idle_follow_error_codes": round(w["idle_follow_error_codes"], 2)}
 
 
@@ -190,6 +203,96 @@ def judge_align_fail(r, bound_us):
     ok = (s["align_fail"] == 1 and not s["done"] and not s["cal_fail"] and not s["lock_fail"]
           and r["after_us"] is not None and r["after_us"] <= bound_us)
     return ok, {"align_fail_us": r["after_us"]}
+
+
+def judge_threshold_training(r, balance):
+    """Training ends at the model's balance, settled and within range."""
+    t = r["training"]
+    ok = (t["done"] and t["trim_sum_errors"] == 0 and t["settled"] and not t["at_limit"]
+          and abs(t["level"] - balance) <= LEVEL_TOLERANCE)
+    return ok, {"training_us": round(t["training_us"], 3), "level": t["level"],
+                "balance_codes": round(balance, 2)}
+
+
+def judge_far_starts(results, balance):
+    """Training from each far start phase ends at the balance."""
+    judged = [judge_threshold_training(r, balance) for r in results]
+    return all(ok for ok, _ in judged), {
+        "start_phases_ui": list(FAR_PHASES_UI),
+        "training_us": [f["training_us"] for _, f in judged],
+        "level": [f["level"] for _, f in judged], "balance_codes": round(balance, 2)}
+
+
+def act(r, name):
+    return next(a for a in r["acts"] if a["act"] == name)
+
+
+def judge_user_data(r):
+    """The code stays where training put it on content that moves the balance."""
+    a = act(r, "user_data")
+    held = a["level_range"] == [a["level_before"]] * 2 == [a["level_after"]] * 2
+    ok = held and a["user_bit_errors"] == 0 and a["errors_after"] == 0
+    return ok, {"user_level_range": a["level_range"], "user_bit_errors": a["user_bit_errors"],
+                "errors_after_user_data": a["errors_after"]}
+
+
+def judge_refresh(r, balance):
+    a = act(r, "wake")
+    ok = (a["done"] and a.get("error_free_words", 0) >= 100 and a["settled"]
+          and abs(a["level"] - balance) <= LEVEL_TOLERANCE)
+    return ok, {"refresh_level": [a["level_before"], a["level"]],
+                "refresh_balance_codes": round(balance, 2), "refresh_wake_us": a.get("wake_us"),
+                "refresh_done_us": a.get("done_us")}
+
+
+def judge_tracked_training(r, balance):
+    ok, figures = judge_threshold_training(r, balance)
+    a = act(r, "read")
+    figures.update(read_errors=a["errors"], read_bits=16 * a["words"])
+    return ok and a["errors"] == 0 and a["words"] >= 900, figures
+
+
+def judge_trim_override(r):
+    a = act(r, "trim_override")
+    w = a["wake"]
+    ok = (a["level_range"] == [a["level_before"]] * 2 and a["pins_held"] and w["done"]
+          and a["pins_off_after_release"] == 0 and a["errors_after"] == 0)
+    return ok, {"override_level_range": a["level_range"], "override_pins_held": a["pins_held"],
+                "override_wake_us": w.get("wake_us"), "errors_after_release": a["errors_after"]}
+
+
+def judge_past_range(r):
+    t = r["training"]
+    ok = t["done"] and t["level"] == LEVEL_LIMIT and t["at_limit"] and t["settled"]
+    return ok, {"training_us": round(t["training_us"], 3), "level": t["level"],
+                "level_register": hex(t["level_register"]), "read_errors": act(r, "read")["errors"]}
+
+
+def judge_jumps(r):
+    runs = act(r, "jumps")["runs"]
+    times = [x.get("wake_us") for x in runs]
+    ok = (len(runs) == len(JUMPS_CODES) and all(x["done"] for x in runs)
+          and all(t is not None and t <= WAKE_LIMIT_US for t in times))
+    return ok, {"jump_codes": [x["phase_codes"] for x in runs],
+                "jump_wake_us": [None if t is None else round(t, 3) for t in times],
+                "jump_done_us": [x.get("done_us") for x in runs]}
+
+
+def judge_write(r):
+    a = act(r, "write")
+    ok = (a["freq_to"] == a["freq_from"] and a["level_range"] == [a["level_from"]] * 2
+          and abs(a["follow_error_codes"]) <= FOLLOW_LIMIT_CODES
+          and a.get("error_free_after_us", WRITE_RELEASE_LIMIT_US + 1) <= WRITE_RELEASE_LIMIT_US)
+    return ok, {"write_freq": [a["freq_from"], a["freq_to"]], "write_level_range": a["level_range"],
+                "write_follow_error_codes": round(a["follow_error_codes"], 2),
+                "write_error_free_after_us": a.get("error_free_after_us")}
+
+
+def judge_long_idle(r):
+    a = act(r, "wake")
+    ok = a["done"] and a.get("wake_us", WAKE_LIMIT_US + 1) <= WAKE_LIMIT_US
+    return ok, {"long_idle_wake_us": a.get("wake_us"),
+                "long_idle_follow_error_codes": round(a["idle_follow_error_codes"], 2)}
 
 
 def judge_fifo(r):
@@ -250,6 +353,28 @@ def judge_noise_cal(r, params):
 
 # ---- the bench ---------------------------------------------------------------------
 
+def vref_params(params: dict, vref_mv: float, run_dir: Path) -> Path:
+    """The lane's parameters with VREF moved (mV), written to the run folder."""
+    path = run_dir / f"params_vref_{vref_mv:+.0f}mV.json"
+    path.write_text(json.dumps(dict(params, vref_v=params["vref_v"] + 1e-3 * vref_mv)))
+    return path
+
+
+def threshold_balance(params: dict) -> float:
+    """The model's balance of the edge samples (common code, fractional) for bit 0."""
+    from model import stateye
+    from model.params import Interpolators, TrimDac
+    eye = stateye.Eye(params)
+    dacs = {k: TrimDac(params, k) for k in ("data", "edge")}
+    bit = {"bit": 0, "skew_s": 0.0, "offsets_v": dict.fromkeys(("t0d", "t0e", "t1d", "t1e"), 0.0)}
+    return stateye.threshold_balance(eye, params, Interpolators(params), bit, dacs)
+
+
+def sequence_config(params_path: Path, acts: list, words: int, **options) -> dict:
+    return dict(options, params=str(params_path), seed=SEED, phase_ps=PHASE_PS,
+                training_words=3000, acts=acts, sim_limit_us=words * 0.01 + 20)
+
+
 def run_bench(run_dir: Path) -> int:
     sim = Simulator(run_dir)
     params_path = params_file()
@@ -274,7 +399,7 @@ def run_bench(run_dir: Path) -> int:
         else:
             try:
                 ok, figures = judge(result, *args)
-            except (KeyError, TypeError, ValueError) as e:
+            except (KeyError, TypeError, ValueError, StopIteration) as e:
                 ok, figures = False, {}
                 print(f"case {number} {title}: result unreadable ({e!r})")
         for key, value in figures.items():
@@ -320,6 +445,47 @@ def run_bench(run_dir: Path) -> int:
     case(10, "64-decision majority with 1 mV noise", noisecal, judge_noise_cal, params)
 
     case(11, "16:8 stage bit order", regs, judge_tx)
+
+    # the threshold loop: VREF moved, user data, a wake's refresh, overrides, write mode
+    run_dir = Path(run_dir)
+    balance = {mv: threshold_balance(dict(params, vref_v=params["vref_v"] + 1e-3 * mv))
+               for mv in (VREF_LOW_MV, VREF_LOW_MV + VREF_WAKE_MV, VREF_HIGH_MV)}
+    wake = {"idle_words": 200, "wake_words": 400, "after_words": 100}
+    low_path = vref_params(params, VREF_LOW_MV, run_dir)
+    low = scenario("vref_low", "blams_top", "test_sequences", sequence_config(low_path, [
+        {"act": "user_data", "word": 0x0001, "words": 3000, "after_words": 500},
+        dict(wake, act="wake", vref_mv=VREF_WAKE_MV)], 5000, phase_ui=FAR_PHASES_UI[0]))
+    half = scenario("vref_low_half_ui", "blams_top", "test_sequences", sequence_config(
+        low_path, [], 1500, phase_ui=FAR_PHASES_UI[1]))
+    case(12, "threshold from starts 15 and 16 codes off lock, VREF 25 mV low",
+         None if low is None or half is None else [low, half], judge_far_starts,
+         balance[VREF_LOW_MV])
+    case(13, "user data 0x0001 for 3000 words after training", low, judge_user_data)
+    case(14, "wake after VREF moved 6 mV in idle: threshold refreshed", low, judge_refresh,
+         balance[VREF_LOW_MV + VREF_WAKE_MV])
+
+    high = scenario("vref_high", "blams_top", "test_sequences", sequence_config(
+        vref_params(params, VREF_HIGH_MV, run_dir), [
+            {"act": "read", "words": 1000},
+            dict(wake, act="trim_override", shift=6, words=500)], 3500))
+    case(15, "threshold with VREF 25 mV high, 1000 words read", high, judge_tracked_training,
+         balance[VREF_HIGH_MV])
+    case(16, "trim override held over an idle and a wake", high, judge_trim_override)
+
+    past = scenario("vref_past", "blams_top", "test_sequences", sequence_config(
+        vref_params(params, VREF_PAST_MV, run_dir), [{"act": "read", "words": 500}], 2000))
+    case(17, "VREF 60 mV low, past the threshold's range: flagged", past, judge_past_range)
+
+    ramp = scenario("ramp", "blams_top", "test_sequences", sequence_config(
+        params_path, [
+            {"act": "read", "words": 2000},
+            {"act": "write", "words": 3000, "after_words": 500},
+            dict(wake, act="wake", idle_words=10_000),
+            dict(wake, act="jumps", phase_codes=JUMPS_CODES)], 22_000,
+        ramp_ui_per_us=RAMP_UI_PER_US))
+    case(18, "wakes after phase jumps of 12 to 15 codes in the ramp", ramp, judge_jumps)
+    case(19, "write mode for 3000 words in the ramp", ramp, judge_write)
+    case(20, "100 us idle in the drift, then wake", ramp, judge_long_idle)
 
     unknown = regs["reset_unknown_outputs"] if regs else None
     print(f"cases = {len(cases)}")

@@ -38,6 +38,7 @@ module blams_cdr
   output logic        pe_sgn_q,
   output logic [15:0] pe_th,
   output logic        locked,
+  output logic        lock_update,   // a window ended at the last edge: locked is its verdict
   output logic signed [5:0]  net_votes,
   output logic signed [15:0] freq
 );
@@ -92,9 +93,29 @@ module blams_cdr
     else phase_next = phase + PW'(freq) + step;
   end
 
-  logic [5:0] next_code, next_code_e;
-  assign next_code = phase_next[PW-1:FRAC];
-  assign next_code_e = next_code + 6'(EDGE_OFFSET);
+  // the pins: the vote comes last, through the FIFO's read and the phase detector, so
+  // the three codes it can lead to are summed and decoded ahead of it and the vote only
+  // selects (the choice is phase_next's integer part)
+  logic [PW-1:0] ahead, kp_step, stay, up, down;
+  logic [5:0]    code_stay, code_up, code_down, next_code;
+  logic [17:0]   pins_d_stay, pins_d_up, pins_d_down, pins_e_stay, pins_e_up, pins_e_down;
+  logic          go_up, go_down;
+
+  assign ahead = phase + PW'(freq);
+  assign kp_step = PW'(KP) << gear;
+  assign stay = override_en ? {override_code, {FRAC{1'b0}}} : freeze ? phase : ahead;
+  assign up = ahead + kp_step;
+  assign down = ahead - kp_step;
+  assign {code_stay, code_up, code_down} = {stay[PW-1:FRAC], up[PW-1:FRAC], down[PW-1:FRAC]};
+  assign pins_d_stay = pi_pins(code_stay);
+  assign pins_d_up = pi_pins(code_up);
+  assign pins_d_down = pi_pins(code_down);
+  assign pins_e_stay = pi_pins(code_stay + 6'(EDGE_OFFSET));
+  assign pins_e_up = pi_pins(code_up + 6'(EDGE_OFFSET));
+  assign pins_e_down = pi_pins(code_down + 6'(EDGE_OFFSET));
+  assign go_up = !override_en && !freeze && vote > 0;
+  assign go_down = !override_en && !freeze && vote < 0;
+  assign next_code = go_up ? code_up : go_down ? code_down : code_stay;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -108,33 +129,37 @@ module blams_cdr
       phase <= phase_next;
       freq <= freq_next;
       code_d <= next_code;
-      code_e <= next_code_e;
-      {pd_sgn_i, pd_sgn_q, pd_th} <= pi_pins(next_code);
-      {pe_sgn_i, pe_sgn_q, pe_th} <= pi_pins(next_code_e);
+      code_e <= next_code + 6'(EDGE_OFFSET);
+      {pd_sgn_i, pd_sgn_q, pd_th} <= go_up ? pins_d_up : go_down ? pins_d_down : pins_d_stay;
+      {pe_sgn_i, pe_sgn_q, pe_th} <= go_up ? pins_e_up : go_down ? pins_e_down : pins_e_stay;
     end
 
-  // lock: transitions in most words of a window and no steady slew
+  // lock: transitions in most words of a window and no steady slew; lock_update marks
+  // each verdict, so that the threshold loop can judge the same window's words
   logic [6:0] window, active;
   logic signed [7:0] balance;
   logic [6:0] active_next;
   logic signed [7:0] balance_next;
+  logic       window_last;
 
   assign active_next = active + 7'(|trans);
   assign balance_next = balance + 8'(vote);
+  assign window_last = valid && vote_en && window == 7'(LOCK_WINDOW - 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      {window, active, balance, locked} <= '0;
+      {window, active, balance, locked, lock_update} <= '0;
     end else if (lock_clear) begin
-      {window, active, balance, locked} <= '0;
-    end else if (valid && vote_en) begin
-      if (window == 7'(LOCK_WINDOW - 1)) begin
+      {window, active, balance, locked, lock_update} <= '0;
+    end else begin
+      lock_update <= window_last;
+      if (window_last) begin
         locked <= active_next >= 7'(LOCK_ACTIVE)
                   && balance_next <= 8'(LOCK_BALANCE) && balance_next >= -8'(LOCK_BALANCE);
         window <= '0;
         active <= '0;
         balance <= '0;
-      end else begin
+      end else if (valid && vote_en) begin
         window <= window + 7'd1;
         active <= active_next;
         balance <= balance_next;

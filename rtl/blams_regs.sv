@@ -42,7 +42,9 @@ module blams_regs #(
   input  logic [3:0]  shift,
   input  logic        offset,
   input  logic signed [5:0] net_votes,
-  input  logic signed [5:0] level
+  input  logic signed [5:0] level,
+  input  logic        level_settled,
+  input  logic        level_limit
 );
 
   localparam logic [7:0] A_CONTROL = 8'h00, A_STATUS = 8'h01, A_CODE = 8'h02,
@@ -85,7 +87,7 @@ module blams_regs #(
 
   assign {trim_t1e, trim_t1d, trim_t0e, trim_t0d} = trim;
   assign net_votes_word = 16'(net_votes);
-  assign level_word = 16'(level);
+  assign level_word = {level_limit, level_settled, 8'd0, level};
 
   always_comb
     case (reg_addr)

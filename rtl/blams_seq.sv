@@ -1,9 +1,10 @@
 // Training sequencer.  After reset (or a restart) it powers the lane up with the slicer
 // inputs at VREF, calibrates the slicer offsets, asks the DRAM for the seeded PRBS-7
-// burst and acquires phase with the loop's gear, aligns the words and checks the PRBS;
-// every step has a time-out in words that ends in its fail status.  In idle the
-// termination, interpolators and slicers are off while the loop coasts on its
-// frequency; a wake waits the restart time, then acquires and aligns again.
+// burst, acquires phase with the loop's gear and the threshold on the burst, aligns the
+// words and checks the PRBS; every step has a time-out in words that ends in its fail
+// status.  In idle the termination, interpolators and slicers are off while the loop
+// coasts on its frequency; a wake waits the restart time, then acquires phase and
+// refreshes the threshold on a new burst and aligns again.
 module blams_seq #(
   parameter int BIAS_WAIT_WORDS = 32,
   parameter int WAKE_WAIT_WORDS = 8,
@@ -23,9 +24,11 @@ module blams_seq #(
   input  logic       idle,
 
   input  logic       fifo_valid,
+  input  logic       burst_start,   // the burst's first word leaves the FIFO
   input  logic       cal_done,
   input  logic [3:0] cal_fail_mask,
   input  logic       locked,
+  input  logic       level_settled,
   input  logic       aligned,
   input  logic       rx_valid,
   input  logic       check_error,
@@ -44,6 +47,8 @@ module blams_seq #(
   output logic       lock_clear,
   output logic       align_search,
   output logic       check_clear,
+  output logic       level_en,      // the threshold adapts on the burst
+  output logic       level_refresh, // a wake: the threshold settles again from its code
 
   output logic       done,
   output logic       cal_fail,
@@ -63,6 +68,7 @@ module blams_seq #(
   logic [7:0]  good;
   logic        waking;
   logic [3:0]  fail_set;  // {prbs, align, lock, cal}
+  logic        gear_done;
 
   always_comb begin
     state_next = state;
@@ -76,12 +82,15 @@ module blams_seq #(
           if (|cal_fail_mask) fail_set[0] = 1'b1;
           else state_next = S_ACQ;
         end else if (timer >= 16'(CAL_TIMEOUT)) fail_set[0] = 1'b1;
+      // a training waits here for the threshold; a wake refreshes it beside the alignment,
+      // and an aligned lane whose refresh has not ended at the time-out has lost lock
       S_ACQ:
-        if (timer > 16'(GEAR_WORDS) && locked) state_next = S_ALIGN;
+        if (gear_done && locked && (level_settled || waking)) state_next = S_ALIGN;
         else if (timer >= 16'(ACQ_TIMEOUT)) fail_set[1] = 1'b1;
       S_ALIGN:
-        if (timer > 16'd0 && aligned) state_next = state_t'(waking ? S_DONE : S_CHECK);
-        else if (timer >= 16'(ALIGN_TIMEOUT)) fail_set[2] = 1'b1;
+        if (timer > 16'd0 && aligned && level_settled)
+          state_next = state_t'(waking ? S_DONE : S_CHECK);
+        else if (timer >= 16'(ALIGN_TIMEOUT)) fail_set[aligned ? 1 : 2] = 1'b1;
       S_CHECK:
         if (check_error || (timer > 16'd1 && !rx_valid)) fail_set[3] = 1'b1;
         else if (good == 8'(CHECK_WORDS)) state_next = S_DONE;
@@ -135,17 +144,33 @@ module blams_seq #(
       train_req <= in_loop;
     end
 
-  assign cal_start    = state == S_CAL && timer == 16'd0;
-  assign vote_en      = in_loop;
   // gear: 1/2 code a word for the first half of GEAR_WORDS, then 1/4 and 1/8, so that the
-  // hand-over to KP finds the bang-bang limit cycle at +-1 code, not +-4
-  assign gear = state != S_ACQ || timer >= 16'(GEAR_WORDS) ? 2'd0
-              : timer < 16'(GEAR_WORDS / 2) ? 2'd3
-              : timer < 16'(3 * GEAR_WORDS / 4) ? 2'd2 : 2'd1;
-  assign freq_clear   = state == S_BIAS;
-  assign lock_clear   = !in_loop || (state == S_ACQ && timer <= 16'(GEAR_WORDS));
-  assign align_search = state == S_ALIGN && timer == 16'd0;
-  assign check_clear  = state == S_CHECK && timer == 16'd0;
-  assign state_code   = state;
+  // hand-over to KP finds the bang-bang limit cycle at +-1 code, not +-4.  It counts from
+  // the burst's first word, not from ACQ: request, synchroniser, DRAM latency,
+  // deserialiser and FIFO take 13 to 14 words before the first vote
+  localparam int GW = $clog2(GEAR_WORDS + 1);
+  logic          heard;
+  logic [GW-1:0] gear_timer;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {heard, gear_timer} <= '0;
+    else if (state != S_ACQ) {heard, gear_timer} <= '0;
+    else if (!heard) heard <= burst_start;
+    else if (!gear_done) gear_timer <= gear_timer + 1'b1;
+
+  assign gear_done = heard && gear_timer == GW'(GEAR_WORDS);
+  assign gear = state != S_ACQ || gear_done ? 2'd0
+              : !heard || gear_timer < GW'(GEAR_WORDS / 2) ? 2'd3
+              : gear_timer < GW'(3 * GEAR_WORDS / 4) ? 2'd2 : 2'd1;
+
+  assign cal_start     = state == S_CAL && timer == 16'd0;
+  assign vote_en       = in_loop;
+  assign freq_clear    = state == S_BIAS;
+  assign lock_clear    = !in_loop || (state == S_ACQ && !gear_done);
+  assign level_en      = state == S_ACQ || state == S_ALIGN;
+  assign level_refresh = state == S_WAKE;
+  assign align_search  = state == S_ALIGN && timer == 16'd0;
+  assign check_clear   = state == S_CHECK && timer == 16'd0;
+  assign state_code    = state;
 
 endmodule

@@ -1,39 +1,50 @@
-// Slicer threshold tracking.  On a transition an edge sample of 1 says that the signal
-// at the crossing instant stood above the slicers' threshold, so a surplus of ones over
-// zeros means the threshold sits low.  The surplus is summed over a window of words;
-// past +bound the common trim code, which the top adds to all four slicers' calibrated
-// trims, steps up one code (raising the threshold), past -bound down one code.  The
-// first window that ends without a step, or with a step against the one before, marks
-// the threshold settled until the next clear, so a wake does not wait for a window;
-// from then on the windows are TRACK_WORDS long, which holds the code within about a
-// code of the balance while the phase dithers.
+// Slicer threshold.  On a transition an edge sample of 1 says that the signal at the
+// crossing instant stood above the slicers' threshold, so a surplus of ones over zeros
+// means the threshold sits low.  The surplus is summed over the phase loop's lock
+// windows and judged only for a window that passed after one that passed: with the phase
+// codes off lock the edge samples miss the crossing and show no surplus whatever the
+// threshold.  Past +BOUND the common trim code, which the top adds to all four slicers'
+// calibrated trims, steps up one code (raising the threshold), past -BOUND down one code.
+// The balance moves with the data's ones density, so the loop adapts only while enable
+// is high (on the known PRBS burst of a training or a wake) and holds its code
+// otherwise.  From a clear it settles after two quiet windows in a row or a step against
+// the one before.  A refresh (a wake) starts from the held code with the wider
+// REFRESH_BOUND and settles after one quiet window or a second step, so it moves the code
+// by two at most and ends within two judged windows.  A window that would step past
+// +-LIMIT sets the sticky at_limit.
 module blams_threshold
   import blams_pkg::*;
 #(
-  parameter int ACQUIRE_WORDS = 32,
-  parameter int ACQUIRE_BOUND = 8,   // about 0.7 code of the crossings' spread at tt
-  parameter int TRACK_WORDS   = 256,
-  parameter int TRACK_BOUND   = 64,
-  parameter int LIMIT         = 16
+  parameter int WINDOW_WORDS = 32,   // the lock window's length, for the sum's width
+  parameter int BOUND        = 8,    // about 0.7 code of the crossings' spread at tt
+  parameter int REFRESH_BOUND = 24,  // two standard deviations of a window's sum at tt
+  parameter int LIMIT        = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        valid,
   input  logic [15:0] data,
   input  logic [15:0] edges,
+  input  logic        count,          // the phase loop counts this word in its window
+  input  logic        window_clear,   // the phase loop's lock window restarts
+  input  logic        window_end,     // the registered word ended a lock window
+  input  logic        locked,         // and the window passed
   input  logic        enable,
   input  logic        clear,
+  input  logic        refresh,
   output logic signed [5:0] level,
-  output logic        settled
+  output logic        settled,
+  output logic        at_limit
 );
 
-  // the word registered first: a word of latency in a loop of 32- and 256-word windows,
-  // and the FIFO's read mux stays out of this cone
+  // the word registered first: a word of latency, and the FIFO's read mux stays out of
+  // this cone; the window marks travel with it
   logic [15:0] data_q, edges_q;
-  logic        valid_q;
+  logic        valid_q, count_q, window_clear_q;
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {data_q, edges_q, valid_q} <= '0;
-    else {data_q, edges_q, valid_q} <= {data, edges, valid};
+    if (!rst_n) {data_q, edges_q, valid_q, count_q, window_clear_q} <= '0;
+    else {data_q, edges_q, valid_q, count_q, window_clear_q}
+           <= {data, edges, valid, count, window_clear};
 
   // transitions: position 0 is the previous word's bit 15, as in the phase detector
   logic        prev_d15, prev_e15, prev_ok;
@@ -55,45 +66,59 @@ module blams_threshold
     else if (valid_q) {prev_d15, prev_e15, prev_ok} <= {data_q[15], edges_q[15], 1'b1};
     else prev_ok <= 1'b0;
 
-  // window sum and step: 256 words of 16 transitions at most fit in 13 bits and sign
-  localparam int WW = $clog2(TRACK_WORDS);
+  // window sum: 16 transitions a word at most, and sign
+  localparam int SW = $clog2(16 * WINDOW_WORDS) + 2;
   localparam logic signed [5:0] TOP = 6'(LIMIT), BOTTOM = -6'(LIMIT);
 
-  logic [WW-1:0]      words;
-  logic               last;
-  logic               moved, raised;     // a step since the clear, its direction
-  logic signed [13:0] upper, surplus, surplus_next;
+  logic signed [SW-1:0] surplus, surplus_next;
+  logic spoilt;                      // a word of this window came while disabled
+  logic acquired;                    // a window has passed since the lock windows restarted
 
-  assign surplus_next = surplus + 14'(net);
-  assign last = words == (settled ? WW'(TRACK_WORDS - 1) : WW'(ACQUIRE_WORDS - 1));
-  assign upper = settled ? 14'(TRACK_BOUND) : 14'(ACQUIRE_BOUND);
+  assign surplus_next = surplus + SW'(net);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {surplus, spoilt, acquired} <= '0;
+    else if (window_clear_q) {surplus, spoilt, acquired} <= '0;
+    else if (window_end) begin
+      {surplus, spoilt} <= '0;
+      if (locked) acquired <= 1'b1;
+    end else if (count_q) begin
+      surplus <= surplus_next;
+      if (!enable) spoilt <= 1'b1;
+    end
+
+  // steps, judged at the end of a passed window
+  logic judge, high, low;
+  logic signed [SW-1:0] bound;
+  logic moved, raised, quiet;        // a step since the (re)start, its direction; a quiet window
+  logic refreshing;                  // the code was found before: one quiet window settles
+
+  assign judge = window_end && locked && acquired && enable && !spoilt && !settled;
+  assign bound = refreshing ? SW'(REFRESH_BOUND) : SW'(BOUND);
+  assign high = surplus_next > bound;
+  assign low = surplus_next < -bound;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      {words, surplus, level, settled, moved, raised} <= '0;
+      {level, settled, at_limit, moved, raised, quiet, refreshing} <= '0;
     end else if (clear) begin
-      {words, surplus, level, settled, moved, raised} <= '0;
-    end else if (!enable) begin
-      words <= '0;
-      surplus <= '0;
-    end else if (valid_q) begin
-      if (last) begin
-        words <= '0;
-        surplus <= '0;
-        if (surplus_next > upper && level < TOP) begin
-          level <= level + 6'sd1;
-          {moved, raised} <= 2'b11;
-          if (moved && !raised) settled <= 1'b1;
-        end else if (surplus_next < -upper && level > BOTTOM) begin
-          level <= level - 6'sd1;
-          {moved, raised} <= 2'b10;
-          if (moved && raised) settled <= 1'b1;
-        end else begin
-          settled <= 1'b1;
-        end
+      {level, settled, at_limit, moved, raised, quiet, refreshing} <= '0;
+    end else if (refresh) begin
+      {settled, moved, quiet} <= '0;
+      refreshing <= 1'b1;
+    end else if (judge) begin
+      if (high && level < TOP) begin
+        level <= level + 6'sd1;
+        if (moved && (refreshing || !raised)) settled <= 1'b1;
+        {moved, raised, quiet} <= 3'b110;
+      end else if (low && level > BOTTOM) begin
+        level <= level - 6'sd1;
+        if (moved && (refreshing || raised)) settled <= 1'b1;
+        {moved, raised, quiet} <= 3'b100;
       end else begin
-        words <= words + 1'b1;
-        surplus <= surplus_next;
+        if (high || low) at_limit <= 1'b1;
+        if (quiet || refreshing) settled <= 1'b1;
+        quiet <= 1'b1;
       end
     end
 

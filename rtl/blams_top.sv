@@ -71,6 +71,7 @@ module blams_top #(
 
   // sequencer
   logic train_req, cal_start, vote_en, freq_clear, lock_clear, align_search;
+  logic level_en, level_refresh, level_hold, loop_en;
   logic [1:0] gear;
   logic check_clear, en_term_seq;
   logic [3:0] state_code;
@@ -85,9 +86,9 @@ module blams_top #(
   logic        cal_done;
   logic [3:0]  cal_fail_mask;
   logic [5:0]  code_d, code_e;
-  logic        locked, aligned, offset, gen_run, check_error;
+  logic        locked, lock_update, aligned, offset, gen_run, check_error;
   logic signed [5:0] level;
-  logic        level_settled;
+  logic        level_settled, level_limit;
   logic [3:0]  shift;
   logic [15:0] gen_word, error_count, word_count;
   logic signed [15:0] freq;
@@ -111,13 +112,16 @@ module blams_top #(
     .BIAS_WAIT_WORDS(BIAS_WAIT_WORDS), .WAKE_WAIT_WORDS(WAKE_WAIT_WORDS)
   ) u_seq (
     .clk(clk100), .rst_n(rst100_n), .restart(restart), .idle(idle),
-    .fifo_valid(fifo_valid), .cal_done(cal_done), .cal_fail_mask(cal_fail_mask),
-    .locked(locked && level_settled), .aligned(aligned), .rx_valid(rx_valid),
+    .fifo_valid(fifo_valid), .burst_start(fifo_valid && word_start),
+    .cal_done(cal_done), .cal_fail_mask(cal_fail_mask),
+    .locked(locked), .level_settled(level_settled),
+    .aligned(aligned), .rx_valid(rx_valid),
     .check_error(check_error), .en_term(en_term_seq), .en_clk(en_clk), .en_samp(en_samp),
     .cal(cal), .rst_rx(rst_rx),
     .train_req(train_req), .cal_start(cal_start), .vote_en(vote_en), .gear(gear),
     .freq_clear(freq_clear), .lock_clear(lock_clear), .align_search(align_search),
-    .check_clear(check_clear), .done(done), .cal_fail(cal_fail), .lock_fail(lock_fail),
+    .check_clear(check_clear), .level_en(level_en), .level_refresh(level_refresh),
+    .done(done), .cal_fail(cal_fail), .lock_fail(lock_fail),
     .align_fail(align_fail), .prbs_fail(prbs_fail), .state_code(state_code)
   );
 
@@ -128,11 +132,24 @@ module blams_top #(
     .trim_t1e(trim_cal[3]), .busy(), .done(cal_done), .fail_mask(cal_fail_mask)
   );
 
-  // threshold: a common trim code on top of the calibration, from the edge samples
+  // both loops hold while writing: the pad then carries no read, and the frequency
+  // integrator moves the phase on as in idle
+  assign loop_en = vote_en && !write;
+
+  // threshold: a common trim code on top of the calibration, from the edge samples of
+  // the burst, over the phase loop's lock windows.  It holds while writing, frozen or
+  // overridden (margin scans), and a wake then leaves its code and settled bit as they
+  // were: under the trim override the pins do not follow the code, under the others the
+  // phase does not follow the data
+  assign level_hold = write || freeze || code_override_en || trim_override_en;
+
   blams_threshold u_threshold (
     .clk(clk100), .rst_n(rst100_n), .valid(fifo_valid), .data(word_data),
-    .edges(word_edge), .enable(vote_en && !gear && !freeze && !code_override_en),
-    .clear(freq_clear), .level(level), .settled(level_settled)
+    .edges(word_edge), .count(fifo_valid && loop_en && !lock_clear),
+    .window_clear(lock_clear), .window_end(lock_update), .locked(locked),
+    .enable(level_en && !level_hold), .clear(freq_clear),
+    .refresh(level_refresh && !level_hold),
+    .level(level), .settled(level_settled), .at_limit(level_limit)
   );
 
   // the override comes from the register block
@@ -145,12 +162,12 @@ module blams_top #(
 
   blams_cdr u_cdr (
     .clk(clk100), .rst_n(rst100_n), .valid(fifo_valid), .data(word_data),
-    .edges(word_edge), .vote_en(vote_en), .gear(gear), .freeze(freeze),
+    .edges(word_edge), .vote_en(loop_en), .gear(gear), .freeze(freeze),
     .freq_clear(freq_clear), .lock_clear(lock_clear), .override_en(code_override_en),
     .override_code(code_override), .code_d(code_d), .code_e(code_e),
     .pd_sgn_i(pd_sgn_i), .pd_sgn_q(pd_sgn_q), .pd_th(pd_th),
     .pe_sgn_i(pe_sgn_i), .pe_sgn_q(pe_sgn_q), .pe_th(pe_th),
-    .locked(locked), .net_votes(net_votes), .freq(freq)
+    .locked(locked), .lock_update(lock_update), .net_votes(net_votes), .freq(freq)
   );
 
   blams_align u_align (
@@ -178,7 +195,7 @@ module blams_top #(
     .state(state_code), .cal_fail_mask(cal_fail_mask), .code_d(code_d), .code_e(code_e),
     .trim(trim_out), .error_count(error_count), .word_count(word_count), .freq(freq),
     .aligned(aligned), .shift(shift), .offset(offset), .net_votes(net_votes),
-    .level(level)
+    .level(level), .level_settled(level_settled), .level_limit(level_limit)
   );
 
   // transmit: 16:8 at clk200; a write turns the termination off and the driver on

@@ -147,6 +147,15 @@ def test_dither_too_few_codes():
         checks.dither_pp([1, 2, 3])
 
 
+def test_follow_error_modulo_64_codes():
+    # 100 us of idle in a 0.05 UI/us ramp: 161.3 codes of drift, the code 165 codes on
+    assert checks.follow_error_codes(10, (10 + 165) % 64, 161.3) == pytest.approx(3.7)
+    assert checks.follow_error_codes(10, (10 + 155) % 64, 161.3) == pytest.approx(-6.3)
+    assert checks.follow_error_codes(62, 1, 2.5) == pytest.approx(0.5)     # across the wrap
+    assert checks.follow_error_codes(20, 20, 0.0) == 0.0
+    assert -32 <= checks.follow_error_codes(0, 40, 0.0) < 32
+
+
 def test_vote_bias():
     assert checks.vote_bias([3, -2, 5, 0]) == pytest.approx(0.25)
     with pytest.raises(ValueError):
@@ -307,3 +316,61 @@ def test_unreadable_result_fails_the_case():
     assert ok
     with pytest.raises(KeyError):
         logic_bench.judge_wake({"wake": {"wake_us": 1.0}})
+
+
+# ---- threshold, gear and hold cases ------------------------------------------------
+
+def sequence_result(**acts):
+    training = {"done": True, "trim_sum_errors": 0, "settled": True, "at_limit": False,
+                "level": 11, "level_register": 0x400B, "training_us": 7.2}
+    return {"training": training, "acts": [dict(a, act=k) for k, a in acts.items()]}
+
+
+def test_threshold_training_judge():
+    ok, figures = logic_bench.judge_threshold_training(sequence_result(), 11.03)
+    assert ok and figures["level"] == 11
+    r = sequence_result()
+    r["training"]["level"] = 0                       # settled before the phase locked
+    assert not logic_bench.judge_threshold_training(r, 11.03)[0]
+    r["training"].update(level=11, at_limit=True)
+    assert not logic_bench.judge_threshold_training(r, 11.03)[0]
+    ok, figures = logic_bench.judge_far_starts([sequence_result(), sequence_result()], 11.03)
+    assert ok and figures["level"] == [11, 11]
+    assert not logic_bench.judge_far_starts([sequence_result(), r], 11.03)[0]
+
+
+def test_user_data_judge():
+    user = {"level_before": 11, "level_range": [11, 11], "level_after": 11, "user_bit_errors": 0,
+            "errors_after": 0}
+    assert logic_bench.judge_user_data(sequence_result(user_data=user))[0]
+    walked = dict(user, level_range=[-16, 11], level_after=-16)
+    assert not logic_bench.judge_user_data(sequence_result(user_data=walked))[0]
+    with pytest.raises(StopIteration):
+        logic_bench.judge_user_data(sequence_result())
+
+
+def test_past_range_judge():
+    r = sequence_result(read={"errors": 0, "words": 500})
+    r["training"].update(level=16, at_limit=True, level_register=0xC010)
+    assert logic_bench.judge_past_range(r)[0]
+    r["training"]["at_limit"] = False                 # no flag: nothing reports the limit
+    assert not logic_bench.judge_past_range(r)[0]
+
+
+def test_jumps_judge():
+    runs = [{"phase_codes": c, "done": True, "wake_us": 1.215, "done_us": 1.46}
+            for c in logic_bench.JUMPS_CODES]
+    assert logic_bench.judge_jumps(sequence_result(jumps={"runs": runs}))[0]
+    runs[3] = dict(runs[3], wake_us=2.995)
+    ok, figures = logic_bench.judge_jumps(sequence_result(jumps={"runs": runs}))
+    assert not ok and figures["jump_wake_us"][3] == 2.995
+    assert not logic_bench.judge_jumps(sequence_result(jumps={"runs": runs[:2]}))[0]
+
+
+def test_write_judge():
+    write = {"freq_from": 68, "freq_to": 68, "level_from": 0, "level_range": [0, 0],
+             "follow_error_codes": 1.6, "error_free_after_us": 0.105}
+    assert logic_bench.judge_write(sequence_result(write=write))[0]
+    for bad in ({"freq_to": 92}, {"level_range": [-1, 0]}, {"follow_error_codes": -10.0},
+                {"error_free_after_us": 3.0}):
+        assert not logic_bench.judge_write(sequence_result(write=dict(write, **bad)))[0]

@@ -12,6 +12,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from loop_measure import code_from_pins, edge_code_ok
+from model.lane_td import READ_LATENCY_WORDS, BitStream
 
 WORD_PS = 10_000
 CODE_PS = 1250.0 / 64          # one interpolator code of WCK
@@ -21,6 +22,7 @@ A_CONTROL, A_STATUS, A_CODE, A_CODE_OVERRIDE = 0x00, 0x01, 0x02, 0x03
 A_TRIM = {"t0d": 0x04, "t0e": 0x05, "t1d": 0x06, "t1e": 0x07}
 A_ERRORS, A_WORDS, A_FREQ, A_ALIGN, A_VOTES, A_SEED, A_LEVEL = (0x08, 0x09, 0x0A, 0x0B, 0x0C,
                                                          0x0D, 0x0E)
+LEVEL_SETTLED_BIT, LEVEL_LIMIT_BIT = 1 << 14, 1 << 15   # LEVEL [14], [15]; [5:0] the code
 
 OUTPUTS = ("pd_sgn_i", "pd_sgn_q", "pd_th", "pe_sgn_i", "pe_sgn_q", "pe_th", "trim_t0d",
            "trim_t0e", "trim_t1d", "trim_t1e", "en_term", "en_clk", "en_samp", "cal", "rst_rx",
@@ -61,6 +63,32 @@ async def read_register(dut, addr: int) -> int:
     dut.reg_addr.value = addr
     await Timer(1000, unit="ps")
     return int(dut.reg_rdata.value)
+
+
+class PinStream(BitStream):
+    """The model's DRAM pin, whose segments may also repeat a word of user data."""
+
+    def bits(self, k0: int, k1: int) -> np.ndarray:
+        k = np.arange(k0, k1)
+        seg = np.searchsorted(np.array(self.starts), k, side="right") - 1
+        out = np.ones(k.size, np.int8)
+        for s in np.unique(seg):
+            seq = self.seqs[s]
+            if seq is not None:
+                sel = seg == s
+                out[sel] = seq[(k[sel] - self.starts[s]) % seq.size]
+        self.used = max(self.used, k1 - 1)
+        return out
+
+    def repeat_word(self, k_start: int, word: int) -> None:
+        self.schedule(k_start, None)
+        self.seqs[-1] = np.array([(word >> j) & 1 for j in range(16)], np.int8)
+
+
+def user_data(lane, word: int) -> None:
+    """The DRAM sends `word` over and over from the next word boundary + its read latency,
+    as lane.dram() changes mode."""
+    lane.victim.repeat_word(16 * (lane.word + 1 + READ_LATENCY_WORDS), word)
 
 
 class Bench:

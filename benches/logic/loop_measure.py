@@ -108,6 +108,12 @@ def slope_ui_per_us(codes: list[int]) -> float:
     return float(slope / UI_CODES / WORD_US)
 
 
+def follow_error_codes(code_from: int, code_to: int, drift_codes: float) -> float:
+    """Code's move against the drift over an idle, signed within half a turn (64 codes):
+    both the codes and a long drift wrap."""
+    return (code_to - code_from - drift_codes + CODES / 2) % CODES - CODES / 2
+
+
 def vote_bias(net_votes: list[int]) -> float:
     """Mean sign of the words' net votes: a loop that lags a ramp leans to one side."""
     if not net_votes:

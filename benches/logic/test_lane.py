@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
 from loop_measure import (UI_CODES, dither_pp, error_free_from, first_index, first_reaction,
-                    slope_ui_per_us, trim_sum, vote_bias, word_errors)
+                          follow_error_codes, slope_ui_per_us, trim_sum, vote_bias, word_errors)
 from harness import (A_CODE_OVERRIDE, A_CONTROL, A_ERRORS, A_STATUS, SLICERS, Bench, config,
                      now_us, write_result)
 from model.lane_td import ModelLane
@@ -120,7 +120,7 @@ async def main_scenario(dut):
         wake_at, code_at = now_us(), bench.trace[-1][1]
         # the code must have followed the drift while the loop had no votes
         drift = result["tracking"]["slope_ui_per_us"] * UI_CODES * (wake_at - idle_from)
-        follow_error = (code_at - code_from + 32) % 64 - 32 - drift
+        follow_error = follow_error_codes(code_from, code_at, drift)
         bench.rx = []
         bench.recording = True
         n = await bench.wait_for(lambda: int(dut.done.value) or failed(dut), CFG["wake_words"])
@@ -128,7 +128,8 @@ async def main_scenario(dut):
         bench.recording = False
         times = [t * 1e-6 for _, t, _ in bench.rx]
         words = [w for _, _, w in bench.rx]
-        wake = {"done": bool(n) and not failed(dut), "words": len(words), "status": bench.status(),
+        wake = {"done": bool(n) and not failed(dut), "done_us": n * 0.01 if n else None,
+                "words": len(words), "status": bench.status(),
                 "idle_follow_error_codes": follow_error, "powered_in_idle": powered}
         if len(words) >= 8:
             errors = word_errors(0x7F, words, from_end=True)

@@ -100,10 +100,12 @@ address name           type contents
 0x0B    ALIGN          ro   [3:0] bit shift, [4] word offset, [5] aligned
 0x0C    VOTES          ro   net votes of the last word, signed
 0x0D    SEED           rw   [6:0] seed of the burst generator (a write of 0 is ignored)
-0x0E    LEVEL          ro   [5:0] the threshold loop's common trim code, signed
+0x0E    LEVEL          ro   [5:0] the threshold loop's common trim code, signed; [14]
+                            settled; [15] at limit: a window at +-16 still had its surplus
+                            past the bound (the balance lies out of range)
 ======= ============== ==== ==============================================================
 
-Unmapped addresses read 0.  Statuses are sticky until a restart.
+Unmapped addresses read 0.  Statuses, and LEVEL's bit 15, are sticky until a restart.
 
 Training sequence
 -----------------
@@ -121,8 +123,12 @@ CAL    SAR of the four slicers                      search ends         256 (cal
                                                                         a saturated
                                                                         slicer: cal_fail
 ACQ    cal = 0, dram_train, votes, gear for 50      a 32-word lock      1000 (lock_fail)
-       words, then the lock detector                window passes
-ALIGN  search over 32 candidates                    one matches 8 words 128 (align_fail)
+       words from the burst's first word, then the  window passes and,
+       lock detector and the threshold's windows    in a training, the
+                                                    threshold settled
+ALIGN  search over 32 candidates; at a wake the     one matches 8 words 128 (align_fail;
+       threshold's refresh beside it                and the threshold   lock_fail if
+                                                    settled             aligned)
 CHECK  checker over the aligned words               64 clean words      128 or an error
                                                                         (prbs_fail)
 DONE   tracking; idle = 1 leads to IDLE             none                none
@@ -133,12 +139,20 @@ WAKE   enables on, rst_rx for 4 words               8 words and FIFO    256 (loc
 ====== ============================================ =================== ===================
 
 A wake goes on through ACQ (with the gear) and ALIGN straight to DONE.  The check step
-is left out there because the checker keeps counting in DONE.
+is left out there because the checker keeps counting in DONE.  A wake's ACQ ends on the
+phase's first passed lock window; its ALIGN waits, beside the alignment, for the
+threshold's refresh (one judged window, two at most).
 
-In the main bench run at tt the steps took 0.34 us (BIAS), 0.98 us (CAL), 1.16 us (ACQ:
-the gear and two lock windows), 0.10 us (ALIGN) and 0.65 us (CHECK), 3.25 us from the
-reset release to done.  The wake after 10 us of idle took 0.13 us (WAKE), 0.84 us (ACQ,
-one lock window) and 0.10 us (ALIGN).
+In the main bench run at tt the steps took 0.34 us (BIAS), 0.98 us (CAL), 1.95 us (ACQ:
+13 words to the burst, the gear, one lock window and two quiet threshold windows), 0.10
+us (ALIGN) and 0.65 us (CHECK), 4.04 us from the reset release to done.  The wake after
+10 us of idle took 0.13 us (WAKE), 0.98 us (ACQ, one lock window) and 0.33 us (ALIGN with
+the threshold's refresh window); the reads were error-free 1.22 us after the wake and
+done followed at 1.44 us.
+
+Write mode (CONTROL bit 4) turns the termination off and the driver on.  The pad then
+carries no read, so both loops hold: the phase loop takes no votes, its frequency
+integrator moves the phase on as in idle, and the threshold keeps its code.
 
 Offset calibration
 ------------------
@@ -173,7 +187,11 @@ the frequency integrator F is signed with 12 fractional bits.  Every word
 
 and code_d = floor(P) mod 64, code_e = code_d + 16.  F is added every word, also when no
 votes come, which is what carries the code through idle.  The pins are registered from
-the next code through the same decoder as ``blams/picode.py``.
+the next code through the same decoder as ``blams/picode.py``.  The vote comes last,
+through the FIFO's read and the phase detector, so the three codes a word can move to
+(P + F and P + F +- the step) are summed and decoded ahead of it and the vote only
+selects the pins: the FIFO-to-pin path took 5.6 ns after the flow's synthesis at slow,
+against 8.5 ns with the sum and the decoder after the vote (2026-12-20).
 
 The 0.05 UI/us ramp is 1.6 codes/us, 0.016 code a word, about 66 steps of F.  With
 K_I = 1 LSB it takes F a few hundred words to learn the ramp after training, while the
@@ -195,27 +213,54 @@ while wake grows from 1.40 to 1.72 us, so K_P is 1/16 code.  That is still above
 +-1 code of the sampling placement budget, and the model bench takes the height over the
 dither that the logic shows at its corner (half the pins' peak-to-peak), not the budget's.
 
-Gear.  Acquisition starts with a gear of 1/2 code a word for the first 25 words, then
-1/4 for 12 and 1/8 for 13.  At 1/2 code a word the loop's limit cycle is about +-4
-codes (K_P D); stepping down leaves the phase within about a code of lock when K_P
-takes over, so the frequency integrator does not wind away while the proportional path
-walks the phase back (wake 2.035 us at tt with a single gear, 1.1 to 1.4 us stepped).
+Gear.  Acquisition runs a gear of 1/2 code a word for 25 words, then 1/4 for 12 and 1/8
+for 13, counted from the burst's first word (its start flag leaving the FIFO): the
+request, its synchroniser, the DRAM's latency, the deserialiser and the FIFO take 13 to
+14 words of ACQ before the first vote, and a gear counted from ACQ lost them from its
+top stage (11 words at 1/2 code, a reach of about 10 codes against the 16 of half a
+UI).  Until the flag the gear stands at its top stage, which without votes moves
+nothing.  At 1/2 code a word the loop's limit cycle is about +-4 codes (K_P D); stepping
+down leaves the phase within about a code of lock when K_P takes over, so the frequency
+integrator does not wind away while the proportional path walks the phase back (wake
+2.035 us at tt with a single gear, 1.1 to 1.4 us stepped).  Wakes after a jump of the
+data phase by +-12, +-14 and +-15 codes at the start of a 2 us idle in the 0.05 UI/us
+ramp took 1.215 to 1.535 us with the gear counted from the burst, and up to 2.035 us
+counted from ACQ (bench case 18).
 
 Threshold.  blams_threshold adds a common signed code, within +-16, to the four
 calibrated trims.  On a transition the edge sample tells whether the signal at the
-crossing instant stood above the threshold; over a window of words, a surplus of ones
-past a bound raises the code by one, a surplus of zeros lowers it.  Windows are 32 words
-(bound 8) until the code stops or turns, then 256 words (bound 64), which holds it within
-about a code while the phase dithers.  The sequencer takes lock only once the threshold
-has settled; calibration runs with the code at 0, and a reset or restart clears it.  It
-puts the threshold at the crossing level, which VREF misses by 25 mV at fast and 23 mV at
-slow (the termination's spread); register 0x0e reads the code.
+crossing instant stood above the threshold.  The surplus of ones over zeros is summed
+over the phase loop's own lock windows (32 words) and judged only for a window that
+passed after one that passed: while the phase is codes off lock the edge samples miss
+the crossing and the surplus stays small whatever the threshold, and a window judged
+there once settled the code at 0 where +11 was due.  Past +8 (about 0.7 code) the code
+steps up, past -8 down.  From a clear the loop settles after two quiet windows in a row
+or a step against the one before.  At a held code a window's sum spreads by about 12 rms
+(100 windows, VREF 25 mV low at tt) and moves 15 to 25 a code.
+
+The balance is where rising and falling edges cross the threshold at the same instant,
+and that moves with the data's ones density (with the earlier loop, which adapted in
+DONE, 3000 words of 0x0001 walked the code from +1 to -10: bench case 13 on that RTL),
+so the loop adapts only on the known PRBS burst: in ACQ of a training and in ACQ and
+ALIGN of a wake, never in DONE, in write mode, frozen or under an override.  A wake
+refreshes it from the held code with a bound of 24 (two standard deviations), which
+moves it only for a balance more than about a code away, and ends after one quiet window
+or a second step, so a refresh moves the code by two at most within two judged windows.
+A wake in write mode, frozen or under an override leaves the code and its settled bit as
+they were: under the trim override the pins do not follow the code, under the others the
+phase does not follow the data.  A window at +-16 whose surplus is still past the bound
+sets LEVEL's bit 15, the sign of a balance out of range.  The sequencer leaves a
+training's ACQ only once the threshold has settled; calibration runs with the code at 0,
+and a reset or restart clears it.  It puts the threshold at the crossing level, which
+VREF misses by 25 mV at fast and 23 mV at slow (the termination's spread); register 0x0e
+reads the code and its two status bits.
 
 Lock.  Over windows of 32 words the detector counts words with at least one transition
 and sums the signs.  The loop is taken as locked when at least 24 words had transitions
 and the sum is within +-12.  A slewing loop sums to about 32, and a pad without data
 has no transitions, so the DRAM's silence ends in lock_fail.  The first window starts
-when the gear ends.
+when the gear ends, and each verdict is marked (lock_update) so that the threshold
+judges the same 32 words.
 
 Receive FIFO
 ------------
@@ -276,44 +321,82 @@ Synthesis
 ---------
 
 ``make synth`` runs yosys (read_slang, generic ``synth``) and fails on a latch or on a
-problem that ``check`` finds.  The top has about 880 flops and 5700 generic cells, of
-which 264 flops are the FIFO's storage.
+problem that ``check`` finds.  The top has 954 flops and 6830 generic cells, of which 264
+flops are the FIFO's storage (2026-12-20).
 
 Bench
 -----
 
-``python3 benches/logic_bench.py`` builds the RTL in its run folder (``build/runs/logic``,
-or ``$SIGNOFF_DIR/logic``) and runs seven cocotb simulations on blams_top and one on
-the FIFO alone.  The bench drives clk100 and clk200 and the recovered clock rck100 at a set
-phase, which moves 19.5 ps with every code step as the real one does.  At each rck100
-edge it reads the pins, steps the model lane one word and puts the returned words on
-rx_data and rx_edge half a word later.  Each case has a limit in simulated words and
-prints its figures and a PASS or FAIL line.  A simulation that does not finish fails its
-cases and makes the script exit non-zero.  It also ends with cases, failures,
-reset_unknown_outputs and the CPU seconds.
+``python3 benches/logic_bench.py`` builds the RTL in its run folder
+(``build/runs/logic``, or ``$SIGNOFF_DIR/logic``) and runs twelve cocotb simulations on
+blams_top and one on the FIFO alone.  Five of them (``benches/logic/test_sequences.py``)
+train and then act on the trained lane: user data, idles with the lane moved (the data's
+phase, VREF), the trim override and write mode.  For the threshold cases the bench moves
+the lane's VREF and compares the code with the model's balance of the edge samples at
+that VREF (``model.stateye.threshold_balance``).  The bench drives clk100 and clk200 and
+the recovered clock rck100 at a set phase, which moves 19.5 ps with every code step as
+the real one does.  At each rck100 edge it reads the pins, steps the model lane one word
+and puts the returned words on rx_data and rx_edge half a word later.  Each case has a
+limit in simulated words and prints its figures and a PASS or FAIL line.  A simulation
+that does not finish fails its cases and makes the script exit non-zero.  It also ends
+with cases, failures, reset_unknown_outputs and the CPU seconds.
 
 Run of ``python3 benches/logic_bench.py`` with ``model/params_tt.json`` (the block
-parameters measured on transistors at tt), seed 1, K_P = 1/16 code, 22.8 CPU s:
+parameters measured on transistors at tt), seed 1, K_P = 1/16 code, 2026-12-20, 119 to
+143 CPU s over three runs; the last column gives the RTL before the threshold and gear
+changes of 2026-12-20 under the same bench:
 
-==== ============================================ ===========================================
-case what                                         figures
-==== ============================================ ===========================================
-1    training from reset to done                  training_us 3.25
-2    0.05 UI/us ramp over 2000 words, bits        tracking_errors 0 of 32000 bits,
-     compared with those sent                     dither_codes_pp 2.79 (loop 2.44),
-                                                  loop_latency_words 8, vote_bias -0.006
-3    10 us idle in the drift, then wake           wake_us 1.40, idle_follow_error_codes 3.21
-4    114 mV extra offset on t1e (1.5 trim ranges) cal_fail after 1.33 us, t1e flagged
-5    DRAM silent                                  lock_fail after 11.34 us
-6    FIFO alone at 18 phases, 2000 words each     0 words dropped or repeated of 35920
-7    16 divider rotations, 80 words each          16 aligned bit for bit, same latency
-8    burst from seed 0x5F                         align_fail after 3.78 us
-9    registers                                    0 errors in 41 checks
-10   8 slicers calibrated without noise and with  same codes (0 codes apart), worst
-     1 mV rms                                     residual 0.90 LSB
-11   16:8 stage                                   200 words, bit 0 first, 0 errors
-R    reset test: output bits x or z after reset   0
-==== ============================================ ===========================================
+==== ====================================== =================================== ===============
+case what                                   figures                             before
+==== ====================================== =================================== ===============
+1    training from reset to done            training_us 4.035                   3.235
+2    0.05 UI/us ramp over 2000 words, bits  tracking_errors 0 of 32000 bits,    0, 3.06 (2.64)
+     compared with those sent               dither_codes_pp 3.08 (loop 2.58),
+                                            loop_latency_words 8, vote_bias
+                                            0.002, threshold codes [0, 0]       [-1, 0]
+3    10 us idle in the drift, then wake     wake_us 1.215 (done 1.46),          1.075,
+                                            idle_follow_error_codes 0.87        0.99
+4    114 mV extra offset on t1e (1.5 trim   cal_fail after 1.33 us, t1e         same
+     ranges)                                flagged
+5    DRAM silent                            lock_fail after 11.34 us            same
+6    FIFO alone at 18 phases, 2000 words    0 words dropped or repeated of      same
+     each                                   35920
+7    16 divider rotations, 80 words each    16 aligned bit for bit, same        same
+                                            latency
+8    burst from seed 0x5F                   align_fail after 4.57 us            3.46
+9    registers                              0 errors in 42 checks               same
+10   8 slicers calibrated without noise     same codes (0 codes apart),         same
+     and with 1 mV rms                      worst residual 1.02 LSB
+11   16:8 stage                             200 words, bit 0 first, 0 errors    same
+12   VREF 25 mV low, data phases whose      codes 11 and 10 against a           0 and 0
+     lock lies 15 and 16 codes from the     balance of 11.03; 7.24 and
+     reset code (0.656, 0.625 UI)           8.20 us
+13   then 0x0001 for 3000 words, then PRBS  code held at 11; 0 bit errors       +1 to -10
+     for 500                                in both
+14   then VREF 6 mV up in a 2 us idle, wake code 11 to 9 against 8.46;          held at -8
+                                            error-free 1.535 us, done 2.10
+15   VREF 25 mV high, 1000 words read       code -10 against -10.07; 0          -11
+                                            errors in 15984 bits
+16   then the trims overridden 6 codes up   code held at -10; pins held;        -11 to -13
+     for 500 words, a 2 us idle and a wake  0 errors after the release
+17   VREF 60 mV low (past the range)        code +16, LEVEL 0xc010 (limit       no flag
+                                            and settled bits); 0 errors in
+                                            500 words
+18   last (after 20): wakes after jumps of  error-free 1.215 to 1.535 us,       1.395 to 2.355
+     +-12, +-14, +-15 codes in 2 us idles   done 1.46 to 2.10 us
+19   0.05 UI/us ramp, 2000 words read, then F held at 68; code 1.62 codes       F 70 to 118;
+     write mode for 3000 words              from the drift; code held; reads    28.0 codes
+                                            error-free 0.105 us after
+20   then 100 us of idle, wake              error-free 1.535 us; follow         1.715
+                                            error 26.72 codes (mod 64)
+R    reset test: output bits x or z after   0                                   0
+     reset
+==== ====================================== =================================== ===============
+
+Cases 12 (its first start) to 14, 15 and 16, and 19, 20 and 18 follow each other in one
+simulation each, in that order.  Before the
+changes no simulation failed, but cases 12 to 19 failed (case 15 on LEVEL's old upper
+bits, which were copies of the sign).
 
 The pass conditions beyond "no error" are these.  Case 1 needs done within 100 us.
 Case 2 also needs the checker, the FIFO and the edge pins clean, the code's slope within
@@ -324,18 +407,39 @@ dram_train low in the middle of the idle, and the code within 8 codes of the dri
 after the idle (the interpolator's INL and F's own dither moved it up to 3.2 codes at
 tt, a loop that stood would be 16 off).  Case 10 needs every noisy search within one
 code of the noiseless search of the same offsets.  The SAR truncates, so a noiseless
-residual lies between 0 and one step, and a noisy one within a step more.  Cases 4, 5 and 8 need exactly their own status, within the
-sequencer's time-outs.  The dither is printed and not judged.
+residual lies between 0 and one step, and a noisy one within a step more.  Cases 4, 5
+and 8 need exactly their own status, within the sequencer's time-outs.  The dither is
+printed and not judged.
+
+Cases 12 and 15 need done, the pins equal to calibration plus code, the settled bit,
+no limit bit and the code within 1.5 codes of the model's balance (a window's dead band
+of 0.7 code and one code's step).  Case 13 needs the code unchanged over the user data,
+the user word read without a bit error and the PRBS after it clean.  Case 14 needs the
+code within 1.5 codes of the new balance, settled, and 100 clean words after the wake.
+Case 16 needs the code unchanged and the pins at the override over the whole override,
+the wake done, and the pins at calibration plus code after the release with clean reads.
+Case 17 needs done, the code at +16 and both LEVEL bits set.  Case 18 needs every wake
+done and error-free within 2 us.  Case 19 needs the frequency integrator and the code
+unchanged over write mode, the code within 8 codes of the drift (as after an idle) and
+clean reads within 0.5 us of the release.  Case 20 needs the wake done and error-free
+within 2 us; its follow error is printed, not judged, since F's own dither of some 15
+LSB (2^-12 code a word) carries the code up to a UI over 100 us, which the gear and the
+alignment take up.  Follow errors are signed modulo 64 codes.  Each case fails with its
+change taken back in a copy (12 and 14 for windows judged only after a passed one and
+two quiet windows to settle, 13 and 14 for the hold in DONE, 14 for the refresh, 16 for
+the override's hold, 17 for the limit bit, 18 for the gear's count, 19 for write mode
+and for the follow error's modulo).
 
 ``run_corner(params, workdir, seed)`` in the same script is what the model bench calls
 at each corner.  It trains from reset, compares 4000 words (64,000 bits) of a 0.05
 UI/us ramp, idles 10 us in the drift and wakes, and returns training_us,
 tracking_errors, tracking_bits, ramp_ui_per_us, wake_us, the dither, code_d and trims
 at the end of training and a trace of time, code and net votes a word.  With the
-tt parameters it took 8.4 CPU s: training 3.25 us, 0 errors in 64,000 bits, wake
-1.40 us, all four trims at code +0 (the tt offset is 0.008 mV).
+tt parameters it took 19 CPU s (2026-12-20): training 3.715 us, 0 errors in 64,000
+bits, wake 1.215 us, the threshold code 0 throughout and all four trims at code +0 (the
+tt offset is 0.008 mV).
 
 The planted fault ``tests/faults/logic_idle_coast.patch`` makes the filter hold its
-phase whenever it has no votes.  Wake then still takes 1.40 us at tt, because the gear
-pulls the 16 codes back within the acquisition, but idle_follow_error_codes reads -15.8
-and case 3 fails.
+phase whenever it has no votes.  Wake then still takes 1.535 us at tt, because the gear
+pulls the 16 codes back within the acquisition, but idle_follow_error_codes reads -16.13
+and case 3 fails (and case 19, as write mode holds the votes too; 2026-12-20).
