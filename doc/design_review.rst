@@ -6,10 +6,12 @@ the requirements and the plan; they worked concrete cases through it by hand (no
 was simulated) and reported faults with their failing cases.  A second review of the
 plan and the specification added two cases (R12, R13).  A third review, of the lane as
 first landed and of the work planned after it, added R14 to R18.  R19 to R24 are the
-design team's own findings from its runs, not a review by others.  This table is the
-project's record of each finding: the failing case, its severity, the fix taken in the
-plan or the design, and the test or run that covers it.  "Covered" names a run that
-exists and has been run; "planned" names the part that will carry it.
+design team's own findings from its runs, not a review by others.  R25 to R33 come from
+a review of R22 and R23 by a reviewer with no part in them, who worked cases through the
+RTL and the model lane and ran the logic bench.  This table is the project's record of
+each finding: the failing case, its severity, the fix taken in the plan or the design,
+and the test or run that covers it.  "Covered" names a run that exists and has been run;
+"planned" names the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +234,7 @@ exists and has been run; "planned" names the part that will carry it.
      - serious
      - The gear steps down, 1/2, 1/4 and 1/8 code a word, before the proportional step.
      - Covered: model.wake_us at three corners (doc/failures.rst item 88); logic bench
-       cases 1 to 3.
+       cases 1 to 3, and case 18 after R27.
    * - R23
      - VREF is a fixed 0.70 VDDQ: 25 mV under the crossing level at fast, where the
        termination is low, and 23 mV over it at slow; the byte's eye at VREF is 0.338 UI
@@ -241,8 +243,9 @@ exists and has been run; "planned" names the part that will carry it.
      - A threshold loop in the logic: a common trim code from the balance of the edge
        samples over the transitions, +-16 codes, on top of the calibration; the
        sequencer waits until it has settled.
-     - Covered: model.eye_width_ui at three corners (doc/failures.rst item 97); logic
-       bench cases 1 to 3; the planted VREF fault, which takes it past its range.
+     - Covered: model.eye_width_ui at three corners (doc/failures.rst item 97); the
+       planted VREF fault, which takes it past its range; logic bench cases 12 to 17
+       (added after R30: cases 1 to 3 never moved the loop).
    * - R24
      - The Alexander loop puts the data sample half a UI from the median crossing, 0.1
        to 0.17 UI before the lopsided eye's tallest point: height 79 / 72 / 63 mV at tt /
@@ -252,4 +255,62 @@ exists and has been run; "planned" names the part that will carry it.
        (113 / 112 / 106 mV) but departs from the specification's 90 degrees between
        the interpolators.
      - Open: signoff/pending, read_eye_height (doc/failures.rst items 66, 96, 97).
-
+   * - R25
+     - The threshold loop follows the data's content: it settles where rising and
+       falling edges cross at the same instant, which moves with the ones density, and
+       it adapted in DONE on user data (0x0001 walked LEVEL from 0 to -16; at fast the
+       eye fell to -43 mV at 1e-12).
+     - serious
+     - The loop adapts on the known training PRBS only (training and wake bursts) and
+       holds in DONE; a wake refreshes it from the held code.
+     - Covered: logic bench cases 13 and 14 (doc/failures.rst item 114).
+   * - R26
+     - The threshold could settle before the phase had locked: its first window started
+       as the gear ended; VREF 25 mV low and a start 16 codes off ended training at
+       LEVEL 0 against a balance of +11.
+     - serious
+     - Windows are the phase loop's passed lock windows, counted after two in a row;
+       settling takes two quiet windows.
+     - Covered: logic bench case 12 (item 115).
+   * - R27
+     - The gear's first stage lost the 13 to 14 words before the first vote; wakes
+       after a 12 to 15.5-code jump in the ramp took up to 3.0 us (row: 2 us).
+     - moderate
+     - The gear counts from the burst's first word leaving the FIFO.
+     - Covered: logic bench case 18, 1.215 to 1.535 us (item 116).
+   * - R28
+     - The threshold loop ran on under the trim override (margin scans) and walked
+       LEVEL to -15 with no feedback.
+     - moderate
+     - Held under the override, through idle and wake.
+     - Covered: logic bench case 16 (item 117).
+   * - R29
+     - Both loops ran in write mode on the IP's own write waveform (frequency
+       integrator 70 to 118 over 3000 words in the model).
+     - moderate
+     - Votes and threshold hold while writing; the frequency integrator moves the phase
+       on as in idle.
+     - Covered: logic bench case 19 (item 118).
+   * - R30
+     - The logic bench never moved the threshold loop, though R23 named it as covering
+       it.
+     - moderate
+     - Cases with VREF moved -25, +6, +25 and -60 mV against the model's balance.
+     - Covered: logic bench cases 12 to 17 (item 119).
+   * - R31
+     - Nothing reported a threshold standing at +-16.
+     - minor
+     - LEVEL [14] settled, [15] at limit (sticky).
+     - Covered: logic bench case 17 (item 120).
+   * - R32
+     - The common trim step clips at +-31 when a calibration code and the threshold
+       together pass 31.
+     - minor
+     - None yet: a flag, or a calibration that fails past 15 codes.
+     - Open (item 123).
+   * - R33
+     - The records disagreed (wake 1.40 against 1.075 us; follow error wrapped at 32
+       codes, so a 100 us idle read -184).
+     - minor
+     - Follow error modulo 64 codes; the figures restated from one run.
+     - Covered: the logic bench's follow error (item 121); doc/notes/logic.rst.

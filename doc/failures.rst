@@ -557,3 +557,55 @@ Newton fails anyway, trims set by alter in the sampler deck: 393 to 442 against 
      about 130 uA of crowbar current, so the samplers' idle current of 42.5 uA at slow
      that the datasheet gives is mostly this; settled, it is 0.7 to 1.1 uA.  The idle
      figures at slow stand as measured until the deck starts from a resolved latch.
+
+The threshold loop and the gear, reviewed
+-----------------------------------------
+
+A review of the stepped gear (design review R22) and the threshold loop (R23) by a
+reviewer with no part in them worked cases through the RTL and the model lane; its
+findings are R25 to R32.  Logic bench figures at tt (``python3 benches/logic_bench.py``,
+2026-12-21).
+
+114. The threshold followed the data's content: the loop settles where rising and
+     falling edges cross at the same instant, a point that moves with the ones density,
+     and it kept adapting in DONE on user data (0x0001 for 6000 words walked LEVEL from 0
+     to -16).  Fix: it adapts only on the known training PRBS (acquisition in a
+     training; acquisition and alignment in a wake), holds in DONE, and a wake refreshes
+     it from the held code within a bound of 24.  Case 13 (0x0001 after training: the
+     code stays at 11; the old RTL walked it from +1 to -10), case 14.
+115. The threshold could settle before the phase had locked: its first window started
+     when the gear ended, with the phase still codes off, where the edge samples stand
+     outside the crossing and the surplus says nothing.  With VREF 25 mV low and a start
+     16 codes off, training ended at LEVEL 0 against a balance of +11.  Fix: the
+     surplus is summed over the phase loop's own 32-word lock windows, a window counts
+     only after two passed lock windows, and settling needs two quiet windows in a row.
+     Case 12 (codes 11 and 10 against a balance of 11.03).
+116. The gear's first stage lost 13 to 14 words: no vote arrives until the burst request,
+     the synchroniser, the DRAM's latency, the deserialiser and the FIFO have passed, so
+     the 1/2-code stage ran about 11 words and reached about 11 codes; wakes after a jump
+     of 12 to 15.5 codes in the 0.05 UI/us ramp took up to 3.0 us in 5 of 24 cases.  Fix:
+     the gear counts from the burst's first word leaving the FIFO.  Case 18 (+-12, +-14,
+     +-15 codes: 1.215 to 1.535 us, against 1.395 to 2.355 on the old RTL).
+117. The threshold loop ran on under the trim override and walked LEVEL to -15 with no
+     feedback.  Fix: held under the override, through idle and wake too.  Case 16.
+118. Both loops ran in write mode, on the IP's own write waveform: 3000 words moved the
+     frequency integrator from 70 to 118 in the model.  Fix: votes and threshold hold
+     while writing; the frequency integrator moves the phase on as in idle.  Case 19
+     (integrator stays at 68, code 1.62 codes from the drift, reads error-free 0.105 us
+     after release).
+119. The logic bench never moved the threshold loop (at tt LEVEL stayed in [-1, 0]).
+     Fix: cases 12 to 17 move VREF by -25, +6 (in idle), +25 and -60 mV, judged against
+     the model's balance within 1.5 codes.
+120. Nothing reported a threshold standing at +-16.  Fix: LEVEL (0x0E) reads [5:0] the
+     code, [14] settled, [15] at limit (sticky until restart).  Case 17.
+121. The bench's idle follow error wrapped at 32 codes (a 100 us idle read -184).  Fix:
+     modulo 64 codes, signed.
+122. An intermediate version of these fixes missed set-up at slow by 1.08 ns, on the path
+     from the FIFO through the vote to the interpolator pins (8.5 ns after synthesis).
+     Fix: blams_cdr works out the three codes a word can move to ahead of the vote and
+     decodes their pins; the vote selects among them (5.6 ns); the routed flow then gave
+     +0.872 ns set-up at slow, +0.058 ns hold at fast, no DRC violation.
+123. Open from the same review: trim_add clips at +-31, so the common step is not common
+     when a calibration code and the threshold together pass 31 (calibration codes -10 to
+     +11 seen in the offset runs); after a 300 us idle (15 UI of drift) the wake ended
+     in align_fail, not looked into.
