@@ -208,10 +208,11 @@ let s_a = 0
 let s_cycles = 0
 let s_alldone = 0
 
-* long steps through the quiet cycles; the clock corners cut them at every edge
+* steps of at most 100 ps: with 500 ps through the quiet cycles, a step after a stop
+* collapsed on node en at slow (sample 10; doc/failures.rst item 124)
 let s_tn = vecmax(s_rise) + s_read
 stop when time > $&s_tn
-tran 10p 150n 0 500p
+tran 10p 150n 0 100p
 while s_alldone eq 0
   let s_len = length(time)
   let s_tnow = time[s_len - 1]

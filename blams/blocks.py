@@ -141,8 +141,17 @@ def wck_refs(w: dict) -> np.ndarray:
 
 
 def pi_periods(corner: str) -> int:
-    """WCK periods a code of pi_codes.sp at a corner."""
-    return PI_PERIODS if corner in spice.corners(project=False) else PI_PERIODS_CROSSED
+    """WCK periods a code of pi_codes.sp at a corner: three at a locked corner as it
+    stands, four where the corner is crossed, by name or (under signoff's `at`) by its
+    temperature or supply."""
+    if corner not in spice.corners(project=False):
+        return PI_PERIODS_CROSSED
+    locked = spice.corner(corner)
+    now = spice.corner_values(corner)
+    if (abs(now["temp"] - float(locked["temp"])) > 1e-6
+            or abs(now["vdd"] - float(locked["vdd"])) > 1e-6):
+        return PI_PERIODS_CROSSED
+    return PI_PERIODS
 
 
 def pi_dwell(periods: int = PI_PERIODS) -> float:

@@ -609,3 +609,20 @@ findings are R25 to R32.  Logic bench figures at tt (``python3 benches/logic_ben
      when a calibration code and the threshold together pass 31 (calibration codes -10 to
      +11 seen in the offset runs); after a 300 us idle (15 UI of drift) the wake ended
      in align_fail, not looked into.
+
+The run of record that failed
+-----------------------------
+
+A clean-clone CI run of 2026-12-21 (d472a5b) ended in two errors, each a run that gave
+no value; it was stopped in its faults.
+
+124. Offset bench, slow sample 10: the transient collapsed (time step 6e-22 s at 66 ns,
+     trouble at node en) on the step after a stop, and the search then ran every trip
+     point out of range.  Cause: steps of up to 500 ps through the quiet cycles; the
+     sample runs through with steps of at most 100 ps (residual 2.3 mV, 43 against
+     37 CPU s).  Fix: 100 ps.
+125. Row pi_cold (ss, wcs, -40 C, the slow corner with signoff's `at`): "ckd code 9:
+     phase moved 0.84 deg over the last period of its slot".  Cause: the interpolator
+     deck took its four periods a code only at a corner named as a crossed one, and
+     signoff runs this row under the locked corner's name.  Fix: the deck compares the
+     temperature and supply in use with the locked corner's.

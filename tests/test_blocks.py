@@ -456,3 +456,21 @@ def test_clock_loads_known_answer():
     del w["v(ckdv)"]
     with pytest.raises(b.BlockError):
         b.clock_loads(w, VDD)
+
+
+def test_pi_periods_follow_the_corner_as_run(monkeypatch):
+    """Three periods a code at a locked corner as it stands, four where signoff's `at`
+    crosses it (ss at -40 C) or the corner is a crossed one by name."""
+    for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(k, raising=False)
+    assert b.pi_periods("slow") == b.PI_PERIODS == 3
+    assert b.pi_periods("slow_cold") == b.PI_PERIODS_CROSSED == 4
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert b.pi_periods("slow") == 3
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert b.pi_periods("slow") == 4
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert b.pi_periods("slow") == 4
