@@ -25,33 +25,31 @@ give the model its parameters, the logic trains from reset on the model's time-d
 lane, and the codes it found (data interpolator code_d, edge code_d + 16, four trims)
 drive one ngspice transient of the whole lane: the bench channel, the DRAM bench, both
 neighbours, a preamble, a 64-bit PRBS-7 read burst (seed 0x7F), turnaround, a 64-bit
-PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs of
-2026-12-20 on this machine; the samplers extracted, the other blocks schematic, the
-codes from the model and the logic (``make lane CORNER=C``, the logic with its
-threshold loop and stepped gear).  (The block runs and the samplers' transients cost
-more on the extraction: about 290 against 163 CPU s at tt.)  The sign-off's run of record
-(``signoff run signoff/blams.toml`` in CI on a clean clone of d858823) gave the same
-figures for every row of this table that it judges.
+PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs: the
+sign-off's bench lane in CI on a clean clone, 2026-12-21 (the run of record, README's CI
+time; ``make lane CORNER=C`` runs the same script); the samplers extracted, the other
+blocks schematic, the codes from the model and the logic (the threshold loop adapting on
+the training bursts only, the gear counted from the burst's first word).
 
 =======================================  ==========  ==========  ==========  ==============
 figure                                   tt          slow        fast        limit
 =======================================  ==========  ==========  ==========  ==============
-code_d found by the logic (edge +16)     58          52          1           --
-threshold code (all four trims)          0           -10         +9          +-16 (range)
+code_d found by the logic (edge +16)     59          52          0           --
+threshold code (all four trims)          0           -11         +9          +-16 (range)
 lane.errors (read + write, 128 bits)     0           0           0           0
-lane.read_energy_pj_per_bit              8.46        6.97        10.34       <= 18 at tt
-read eye at the IP pad (mV / UI)         344 / 0.78  357 / 0.84  327 / 0.69  --
-read eye at the slicer input (mV)        296         312         291         --
-model's eye at the same instants (mV)    297         314         291         --
-lane.eye_height_error_pct                0.44        0.68        0.10        <= 20
-data clock vs read eye middle (UI)       +0.09       +0.19       +0.08       --
+lane.read_energy_pj_per_bit              8.45        6.97        10.32       <= 18 at tt
+read eye at the IP pad (mV / UI)         343 / 0.78  357 / 0.84  326 / 0.69  --
+read eye at the slicer input (mV)        304         312         283         --
+model's eye at the same instants (mV)    305         314         283         --
+lane.eye_height_error_pct                0.38        0.73        0.03        <= 20
+data clock vs read eye middle (UI)       +0.12       +0.19       +0.06       --
 write eye at the DRAM pad (mV / UI)      285 / 0.70  287 / 0.62  336 / 0.81  --
 term_ohm (read, low level)               58.95       66.91       51.99       51 .. 69
-drv_pd_ohm (write, low level)            39.12       45.59       33.19       34 .. 46
+drv_pd_ohm (write, low level)            39.12       45.60       33.19       34 .. 46
 vref_mv                                  839.7       798.6       881.6       0.70 VDDQ
 channel delay (ps)                       657         626         701         --
-lane transient CPU (s)                   455         464         489         900 (plan)
-block runs and model CPU (s)             292         307         285         300 (plan)
+lane transient CPU (s)                   704         583         786         900 (plan)
+block runs and model CPU (s)             339         345         356         300 (plan)
 =======================================  ==========  ==========  ==========  ==============
 
 The slicer-input eye is the noiseless opening at each data slicer's input (after its
@@ -77,8 +75,8 @@ DRAM pad, noiseless.
 Energy by block group (the same runs, one supply source a group; ``python3
 benches/lane_bench.py --analyse build/runs/lane_C --params build/runs/model_C/params.json``
 re-reads them).  Read and write: the supply energy over the 64 bits of each burst at
-the IP pad, pJ/bit.  Idle: the power with en_term, en_clk, en_samp and oe low, mW, from
-the model bench's block runs at the same corner (each group's current with its enable
+the IP pad, pJ/bit (the run of record).  Idle: the power with en_term, en_clk, en_samp
+and oe low, mW, from the block runs of the lane runs of 2026-12-20 at the same corner (each group's current with its enable
 low; VREF on), except the TX clock path (vdd_tx over the read window, where it runs as
 in idle) and the deserialisers (vdd_des before WCK's first edge, clocks still), which
 the block runs do not hold.  The plan's section 9 budget (tt) in the last column.
@@ -87,19 +85,19 @@ the block runs do not hold.  The plan's section 9 budget (tt) in the last column
 group (supply pin)                  tt read/write/idle    slow                  fast                  plan (read)
 ==================================  ====================  ====================  ====================  ===========
 termination (vddq_term)             4.45 / 0.00 / 0.00    3.73 / 0.00 / 0.00    5.25 / 0.00 / 0.00    4.5
-interpolators + cml2cmos (vdd_pi)   2.01 / 2.01 / 0.02    1.55 / 1.55 / 0.02    2.58 / 2.58 / 0.01    2.2
+interpolators + cml2cmos (vdd_pi)   2.00 / 2.00 / 0.02    1.55 / 1.55 / 0.02    2.55 / 2.55 / 0.01    2.2
 clock buffers (vdd_ck)              0.24 / 0.24 / 0.00    0.21 / 0.21 / 0.00    0.28 / 0.28 / 0.00    0.3
-samplers + DACs (vdd_samp)          1.19 / 1.19 / 0.00    0.97 / 0.97 / 0.05    1.56 / 1.57 / 0.00    0.5
-deserialisers + dividers (vdd_des)  0.15 / 0.15 / 0.00    0.14 / 0.14 / 0.00    0.17 / 0.18 / 0.02    1.0
+samplers + DACs (vdd_samp)          1.19 / 1.19 / 0.00    0.97 / 0.97 / 0.05    1.56 / 1.56 / 0.00    0.5
+deserialisers + dividers (vdd_des)  0.16 / 0.15 / 0.00    0.14 / 0.14 / 0.00    0.17 / 0.18 / 0.02    1.0
 vref (vddq_vref)                    0.09 / 0.09 / 0.14    0.08 / 0.08 / 0.13    0.11 / 0.11 / 0.18    0.1
 TX clocks, ser, mux (vdd_tx)        0.33 / 0.72 / 0.53    0.29 / 0.61 / 0.46    0.40 / 0.85 / 0.63    0.6
 driver and ESD (vddq_drv)           0.00 / -0.10 / 0.00   0.00 / -0.09 / 0.00   0.00 / -0.10 / 0.00   --
-total (pJ/bit; idle mW)             8.46 / 4.30 / 0.69    6.97 / 3.48 / 0.66    10.34 / 5.45 / 0.84   9.2 (18)
-power in the burst (mW)             13.5 / 6.9            11.1 / 5.6            16.5 / 8.7            --
+total (pJ/bit; idle mW)             8.45 / 4.30 / 0.69    6.97 / 3.48 / 0.66    10.32 / 5.42 / 0.84   9.2 (18)
+power in the burst (mW)             13.5 / 6.9            11.2 / 5.6            16.5 / 8.7            --
 DRAM's 60 ohm in write (bench)      4.35                  3.75                  4.98                  --
 ==================================  ====================  ====================  ====================  ===========
 
-Read energy at tt: 8.46 pJ/bit against the specification's 18 pJ/bit and its 12 pJ/bit
+Read energy at tt: 8.45 pJ/bit against the specification's 18 pJ/bit and its 12 pJ/bit
 stretch (both met, transistors, samplers extracted).  The samplers' line exceeds the
 plan's 0.5 pJ/bit (the limiting preamplifiers of the third sampler design).  In write
 the IP's termination is off and the pad's 60 ohm is the DRAM's, a bench part on its own
@@ -134,7 +132,7 @@ PI / cml2cmos settle (ns)       25.1 / 16.1   37.8 / 19.1   13.7 / 11.2
 term / samplers settle (ns)     1.1 / 16.1    1.1 / 20.4    0.9 / 13.0
 VREF settle, if switched (ns)   121           128           99
 idle power (mW, table above)    0.69          0.66          0.84
-model.wake_us (model)           1.40          1.08          1.08
+model.wake_us (model, CI)       1.22          1.22          1.54
 ==============================  ============  ============  ============
 
 In idle the IP still draws the TX clock path, which stays on because its divider makes
@@ -143,16 +141,18 @@ interpolators' 17 uW off: 0.69 mW at tt, 5 % of the 13.5 mW of a read.  model.wa
 is the time from the idle input falling, after 10 us of idle in the 0.05 UI/us drift,
 to the start of 500 error-free words on the model's lane under the real logic, with
 the restart wait derived from the settle times above (6 words at tt); the loop
-re-acquires with its stepped gear, the threshold loop resumes settled, and the words are
-aligned again.  With a single gear of 1/2 code a word the wake took 2.035 us at tt
+re-acquires with its stepped gear counted from the burst's first word, the threshold
+loop refreshes its held code on the wake burst, and the words are aligned again (the
+wake figures are the run of record's, 2026-12-21; the rest of this table is from the
+block runs of 2026-12-20).  With a single gear of 1/2 code a word the wake took 2.035 us at tt
 (doc/failures.rst item 88).
 
 The model: statistical eye of a byte
 ------------------------------------
 
-Run: ``make model CORNER=C`` (``python3 benches/model_lane.py model --corner C
---plot``), the same script as bench ``model``; model on block runs with the samplers
-extracted, 2026-12-20.  The eye is built
+Run: bench ``model`` of the run of record (CI on a clean clone, 2026-12-21; ``make
+model CORNER=C`` runs the same script and ``--plot`` draws the pictures); model on block
+runs with the samplers extracted.  The eye is built
 from the read edge responses measured at the slicer input (double-edge, the skin
 tail carried until its cursors fall under 10 uV), both neighbours' crosstalk, 1 mV rms
 noise and 0.02 UI rms random jitter, at a bit error rate of 1e-12; these are the
@@ -168,21 +168,23 @@ doc/notes/model.rst has the equations.
 ====================================  ========  ========  ========  ==========
 figure                                tt        slow      fast      limit
 ====================================  ========  ========  ========  ==========
-model.eye_height_mv (worst bit)       79.0      71.6      62.7      >= 100
-model.eye_width_ui (worst bit)        0.433     0.422     0.423     >= 0.4
-threshold code (logic)                0         -10       +9        +-16
+model.eye_height_mv (worst bit)       78.5      74.4      63.0      >= 100
+model.eye_width_ui (worst bit)        0.436     0.422     0.423     >= 0.4
+threshold code (logic)                0         -11       +9        +-16
 tallest opening at VREF (mV)          165       193       109       --
-dither used (codes, +-)               1.47      1.44      1.64      1 (plan)
+dither used (codes, +-)               1.52      1.31      1.63      1 (plan)
 slicer window (ps)                    29.9      30.2      31.7      --
-model.training_us                     3.24      6.12      5.80      <= 100
+model.training_us                     3.72      7.56      6.60      <= 100
 model.tracking_errors / bits          0/64000   0/64000   0/64000   0, >= 64000
 model.ramp_ui_per_us                  0.05      0.05      0.05      >= 0.05
-model.wake_us                         1.40      1.08      1.08      <= 2
-block runs and model (CPU s)          292       307       285       --
+model.wake_us                         1.22      1.22      1.54      <= 2
+block runs and model (CPU s)          412       406       428       --
 ====================================  ========  ========  ========  ==========
 
-Figures from the model steps of the lane runs above (``make lane``; ``make model`` runs
-the same steps and stops there).  Pictures: ``doc/img/model_eye_tt.png``,
+The lane bench's model steps gave the same figures.  Pictures (``doc/img/model_eye_tt.png``
+and ``training_tt.png`` from ``make model CORNER=tt --plot`` of 2026-12-21, the same
+figures as the table; the slow and fast eyes and the bathtub from the runs of
+2026-12-20, before the logic's changes of R25 to R29): ``doc/img/model_eye_tt.png``,
 ``model_eye_slow.png``, ``model_eye_fast.png`` (the eye with its contours at 1e-3, 1e-6
 and 1e-12 and the data sample's range), ``doc/img/training_tt.png`` (code and net votes
 against time: training, the ramp, idle, wake), drawn by the model from the same block
@@ -197,6 +199,7 @@ item 97).  The height misses at every corner: the loop puts the data sample half
 from the median crossing, 0.1 to 0.17 UI before the lopsided eye's tallest point, and
 the threshold loop puts the threshold at the crossing level, which at slow is 23 mV
 under the eye's middle at the data instant (118.2 mV there at VREF before the loop).
+With the threshold held after training (R25) the figures moved to 78.5 / 74.4 / 63.0 mV.
 A data clock 3 codes later against the edge clock meets the row (113 / 112 / 106 mV,
 item 96) but departs from the specification's 90 degrees between the interpolators.
 Three recorded attempts (items 66, 96, 97); signoff/pending.
@@ -206,28 +209,40 @@ The logic
 
 Run: ``make logic`` (``python3 benches/logic_bench.py``, bench ``logic``): the logic
 under cocotb on Icarus 13 with the model's lane at tt (model/params_tt.json, generated
-by ``python3 -m blams.blocks --corner tt`` on the extracted samplers), 2026-12-20, 30 CPU
-s.  RTL and model.
+by ``python3 -m blams.blocks --corner tt`` on the extracted samplers); the run of
+record's bench logic, 2026-12-21, 119 to 143 CPU s.  RTL and model.
 
 ==== ============================================ ===========================================
 case what                                         figures
 ==== ============================================ ===========================================
-1    training from reset to done                  3.24 us, threshold code -1
-2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 3.06 codes p-p,
+1    training from reset to done                  4.04 us, threshold code 0
+2    0.05 UI/us ramp, 32000 bits compared         0 errors, dither 3.08 codes p-p,
                                                   loop latency 8 words
-3    10 us idle in the drift, then wake           wake 1.08 us, code within 1.0 code
+3    10 us idle in the drift, then wake           wake 1.22 us (done flag 1.46 us)
 4    offset beyond the trim range on one slicer   cal_fail after 1.33 us
 5    DRAM silent                                  lock_fail after 11.34 us
 6    recovered clock at 18 phases against clk100  0 words dropped or repeated of 35920
 7    16 divider rotations                         16 aligned bit for bit
-8    burst from another seed (0x5F)               align_fail after 3.46 us
+8    burst from another seed (0x5F)               align_fail after 4.57 us
 9    registers                                    0 errors in 42 checks
 10   calibration with 1 mV rms noise              same codes as without noise
 11   16:8 stage                                   0 errors, bit 0 first
+12   threshold from starts 15 and 16 codes off    codes 11, 10 (balance 11.03)
+     lock, VREF 25 mV low
+13   user data 0x0001 for 3000 words after        code held where training put it
+     training
+14   wake after VREF moved 6 mV in idle           threshold refreshed on the wake burst
+15   VREF 25 mV high, 1000 words read             code -10
+16   trim override over an idle and a wake        code held
+17   VREF 60 mV low, past the range               code +16, LEVEL 0xC010 (at limit)
+18   wakes after jumps of 12 to 15 codes in the   1.22 to 1.54 us
+     ramp
+19   write mode for 3000 words in the ramp        loops held, reads error-free after release
+20   100 us idle in the drift, then wake          wake 1.54 us
 R    reset test                                   0 output bits x or z
 ==== ============================================ ===========================================
 
-logic.failures = 0, logic.cases = 11, logic.reset_unknown_outputs = 0.  ``make
+logic.failures = 0, logic.cases = 20, logic.reset_unknown_outputs = 0.  ``make
 synth``: Yosys (read_slang, generic synthesis) finds no latch.  The register map, the
 sequencer's time-outs and the loop's equations are in doc/notes/logic.rst.
 
@@ -489,8 +504,8 @@ exact RLGC model over them, 800 MHz marked; at 2 GHz -10.90 dB loss, -23.83 dB F
 The logic through the stock OpenROAD flow
 -----------------------------------------
 
-Run: ``make flow`` (``python3 benches/flow_bench.py``, bench ``flow``), 2026-12-20 on this
-repository's RTL, one thread, 20 minutes: flow/run.sh runs
+Run: bench ``flow`` of the run of record (``make flow``, ``python3 benches/flow_bench.py``),
+CI on a clean clone, 2026-12-21, one thread, about 30 minutes: flow/run.sh runs
 the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on rtl/ with
 flow/config.mk and flow/constraint.sdc: synthesis with read_slang, floorplan,
 placement, clock tree, global and detailed routing, repair at the slow and fast corners
@@ -510,14 +525,14 @@ trims and enables as levels within 7 ns.
 figure                          value                     limit
 ==============================  ========================  ======
 flow.drc_violations             0                         0
-flow.setup_slack_ns (worse)     0.707 (slow; fast 1.787)  >= 0
-flow.hold_slack_ns (worse)      0.045 (fast; slow 0.183)  >= 0
+flow.setup_slack_ns (worse)     0.872 (slow; fast 1.786)  >= 0
+flow.hold_slack_ns (worse)      0.058 (fast; slow 0.204)  >= 0
 flow.derate_pct                 5                         >= 5
 flow.corners                    2                         >= 2
-standard cells / area (um2)     7928 / 128723             --
-utilisation                     45.1 %                    --
-power at tt, vectorless (mW)    26.8                      --
-flow CPU (s)                    1198 (one thread)         --
+standard cells / area (um2)     8123 / 130356             --
+utilisation                     44.4 %                    --
+power at tt, vectorless (mW)    27.4                      --
+flow CPU (s)                    1757 (one thread)         --
 ==============================  ========================  ======
 
 The power is OpenSTA's vectorless estimate with its default input activity at the
