@@ -507,10 +507,10 @@ Offset bench in one transient
 
 The bench ran a transient for each SAR step and each probe of the trip search, each
 with its own operating point: 12 to 21 transients, 75 to 100 CPU s a sample at slow on
-the extraction, 175 s under the planted trim fault.  It now runs one transient, the
-SAR and the search stepped by .control at stops (runs of 2026-12-21, samples 1 to 6 at
-slow, 1 and 2 at fast: the same codes, residuals within 0.2 mV, 0.44 / 0.42 / 0.27 of
-the CPU at slow / fast / faulted).
+the extraction, 175 s under the planted trim fault.  A deck of one transient, the SAR
+and the search stepped by .control at stops, was tried: on samples 1 to 6 at slow and 1
+and 2 at fast the same codes, residuals within 0.2 mV, 0.44 / 0.42 / 0.27 of the CPU at
+slow / fast / faulted (runs of 2026-12-21); withdrawn after item 126.
 
 106. Data and edge slicer of a phase probed in one cycle: about a third of the data
      level stayed in the edge slicer's decision (2 mV at slow, sample 1).  Cause: the
@@ -621,6 +621,13 @@ no value; it was stopped in its faults.
      point out of range.  Cause: steps of up to 500 ps through the quiet cycles; the
      sample runs through with steps of at most 100 ps (residual 2.3 mV, 43 against
      37 CPU s).  Fix: 100 ps.
+126. With steps of at most 100 ps the one-transient offset deck collapsed again, at
+     slow sample 20 (time step 1e-22 s at 64.5 ns, trouble at node en), in the next
+     clean-clone run (77ea4ec, 2026-12-21); an r3_cmc resistor of the group printed a
+     vmax warning just before.  Cause not found.  Fix: the deck of a transient a step
+     (12 to 21 transients a sample, each from its operating point) restored; the
+     one-transient deck (items 106 to 109) stays open as the way to the offset bench's
+     share of CI's CPU.
 125. Row pi_cold (ss, wcs, -40 C, the slow corner with signoff's `at`): "ckd code 9:
      phase moved 0.84 deg over the last period of its slot".  Cause: the interpolator
      deck took its four periods a code only at a corner named as a crossed one, and
