@@ -26,8 +26,8 @@ lane, and the codes it found (data interpolator code_d, edge code_d + 16, four t
 drive one ngspice transient of the whole lane: the bench channel, the DRAM bench, both
 neighbours, a preamble, a 64-bit PRBS-7 read burst (seed 0x7F), turnaround, a 64-bit
 PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs: the
-sign-off's bench lane in CI on a clean clone, 2026-12-21 (the run of record, README's CI
-time; ``make lane CORNER=C`` runs the same script); the samplers extracted, the other
+sign-off's bench lane in CI on clean clones of d472a5b and 77ea4ec, 2026-12-21, with
+the same figures (README's CI time; ``make lane CORNER=C`` runs the same script); the samplers extracted, the other
 blocks schematic, the codes from the model and the logic (the threshold loop adapting on
 the training bursts only, the gear counted from the burst's first word).
 
@@ -75,7 +75,7 @@ DRAM pad, noiseless.
 Energy by block group (the same runs, one supply source a group; ``python3
 benches/lane_bench.py --analyse build/runs/lane_C --params build/runs/model_C/params.json``
 re-reads them).  Read and write: the supply energy over the 64 bits of each burst at
-the IP pad, pJ/bit (the run of record).  Idle: the power with en_term, en_clk, en_samp
+the IP pad, pJ/bit (the runs above).  Idle: the power with en_term, en_clk, en_samp
 and oe low, mW, from the block runs of the lane runs of 2026-12-20 at the same corner (each group's current with its enable
 low; VREF on), except the TX clock path (vdd_tx over the read window, where it runs as
 in idle) and the deserialisers (vdd_des before WCK's first edge, clocks still), which
@@ -143,14 +143,14 @@ to the start of 500 error-free words on the model's lane under the real logic, w
 the restart wait derived from the settle times above (6 words at tt); the loop
 re-acquires with its stepped gear counted from the burst's first word, the threshold
 loop refreshes its held code on the wake burst, and the words are aligned again (the
-wake figures are the run of record's, 2026-12-21; the rest of this table is from the
+wake figures are the clean-clone runs' of 2026-12-21; the rest of this table is from the
 block runs of 2026-12-20).  With a single gear of 1/2 code a word the wake took 2.035 us at tt
 (doc/failures.rst item 88).
 
 The model: statistical eye of a byte
 ------------------------------------
 
-Run: bench ``model`` of the run of record (CI on a clean clone, 2026-12-21; ``make
+Run: bench ``model`` of the clean-clone runs of 2026-12-21 (d472a5b, 77ea4ec; ``make
 model CORNER=C`` runs the same script and ``--plot`` draws the pictures); model on block
 runs with the samplers extracted.  The eye is built
 from the read edge responses measured at the slicer input (double-edge, the skin
@@ -210,7 +210,7 @@ The logic
 Run: ``make logic`` (``python3 benches/logic_bench.py``, bench ``logic``): the logic
 under cocotb on Icarus 13 with the model's lane at tt (model/params_tt.json, generated
 by ``python3 -m blams.blocks --corner tt`` on the extracted samplers); the run of
-record's bench logic, 2026-12-21, 119 to 143 CPU s.  RTL and model.
+clean-clone runs' bench logic, 2026-12-21, 119 to 143 CPU s.  RTL and model.
 
 ==== ============================================ ===========================================
 case what                                         figures
@@ -504,7 +504,7 @@ exact RLGC model over them, 800 MHz marked; at 2 GHz -10.90 dB loss, -23.83 dB F
 The logic through the stock OpenROAD flow
 -----------------------------------------
 
-Run: bench ``flow`` of the run of record (``make flow``, ``python3 benches/flow_bench.py``),
+Run: bench ``flow`` of the clean-clone run of d472a5b (``make flow``, ``python3 benches/flow_bench.py``),
 CI on a clean clone, 2026-12-21, one thread, about 30 minutes: flow/run.sh runs
 the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) on rtl/ with
 flow/config.mk and flow/constraint.sdc: synthesis with read_slang, floorplan,
