@@ -199,9 +199,11 @@ while s_step lt 6
 end
 
 * ---- trip points with cal = 0, at the codes reached ---------------------------------
-* Probes x = inp - VREF per slicer: 0 first, then outward (3.2, 12.8, 51.2, 204.8 mV)
-* until the decision turns, then the bracket is halved down to 0.2 mV.  VREF is the
-* vref cell's output at the operating point.
+* Probes x = inp - VREF per slicer: 0 first, then outward (3.2, 12.8, 51.2, 204.8 mV;
+* from 51.2 mV at once where the SAR ran to code 31, past the trim's reach) until the
+* decision turns, then the bracket is halved down to 0.2 mV, or to 2 % of the level
+* where that is coarser (only past 10 mV, never at a residual the trim can reach).
+* VREF is the vref cell's output at the operating point.
 alter vcal dc = 0
 while s_alldone eq 0
   if s_round ge 20
@@ -238,7 +240,7 @@ while s_alldone eq 0
         let s_havelo[s_k] = 1
       end
       if s_havelo[s_k] and s_havehi[s_k]
-        if s_hi[s_k] - s_lo[s_k] lt 0.2001e-3
+        if s_hi[s_k] - s_lo[s_k] lt max(0.2001e-3, 0.01*abs(s_hi[s_k] + s_lo[s_k]))
           let s_done[s_k] = 1
         else
           let s_x[s_k] = (s_lo[s_k] + s_hi[s_k])/2
@@ -250,6 +252,9 @@ while s_alldone eq 0
         end
         if abs(s_x[s_k]) lt 1e-6
           let s_x[s_k] = 3.2e-3
+          if s_mag[s_k] ge 31
+            let s_x[s_k] = 51.2e-3
+          end
         else
           let s_x[s_k] = 4*abs(s_x[s_k])
         end

@@ -633,3 +633,10 @@ no value; it was stopped in its faults.
      deck took its four periods a code only at a corner named as a crossed one, and
      signoff runs this row under the locked corner's name.  Fix: the deck compares the
      temperature and supply in use with the locked corner's.
+127. Under the planted trim fault every trip point lies 70 to 100 mV out, and the search
+     of a transient a step took 21 transients a sample (about 175 CPU s at slow), which
+     makes the fault the long pole of CI's faults.  Fix: past the trim's reach (code 31)
+     the outward probes start at 51.2 mV, and a bracket stops at 2 % of its level where
+     that is coarser than 0.2 mV (never at a residual the trim can reach): faulted slow
+     samples 1 and 2 at 75.8 and 87.8 mV (75.6 and 87.3 before), 138 against 175 CPU s
+     a sample (2026-12-21); normal samples take the same probes as before.

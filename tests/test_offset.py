@@ -74,8 +74,10 @@ def test_trim_sign_slip_is_caught(tmp_path):
     f = run_standin(tmp_path, KNOWN, trim_polarity=-1)
     for s in SLICERS:
         assert abs(f[f"code_{s}"]) == 31, s
-    assert f["offset_t1e_mv"] == pytest.approx(-107.8, abs=0.1)
-    assert f["residual_mv"] == pytest.approx(107.8, abs=0.1)
+    # past the trim's reach the search starts at 51.2 mV and stops at 2 % of the level
+    assert f["offset_t1e_mv"] == pytest.approx(-107.8, rel=0.02)
+    assert f["residual_mv"] == pytest.approx(107.8, rel=0.02)
+    assert f["transients"] <= 17
 
 
 def test_unresolved_slicer_fails(tmp_path):
