@@ -251,17 +251,20 @@ Residual offset after trim
 
 Run: bench ``offset`` (``make offset CORNER=C``, ``signoff sim signoff/blams.toml
 offset --samples 20``): both sampler phases from the vref cell, the calibration's SAR on
-transistors with one decision a step, then each slicer's trip point at the code reached;
-20 mismatch samples (the kit's mismatch libraries, seeds 1 to 20), 2026-12-20: "sch" on
-the schematic group before the layout, "ext" on the extracted group (the clean-clone
-sign-off of d895966).
+transistors with one decision a step, then each slicer's trip point at the code reached
+(a transient a step; past the trim's reach the search starts at 51.2 mV and stops at
+2 % of the level); 20 mismatch samples (the kit's mismatch libraries, seeds 1 to 20):
+"sch" on the schematic group before the layout (2026-12-20), "ext" on the extracted
+group (``signoff sim ... --samples 20`` at slow and fast, 2026-12-21; the sign-off of
+d895966 gave 2.5 and 3.3 mV).  Under the planted trim fault (slow, samples 1 and 2):
+75.8 and 87.8 mV, 138 CPU s a sample.
 
 ==============================  ========  ========  ========  ========  ==========
 figure                          slow sch  fast sch  slow ext  fast ext  limit
 ==============================  ========  ========  ========  ========  ==========
 offset.residual_mv (worst)      2.3       3.1       2.5       3.3       <= 12
-codes reached                   -10..11   -7..8     --        --        +-31
-CPU a sample (s)                16        23        25 to 45  25 to 45  60 (plan)
+codes reached                   -10..11   -7..8     -9..7     -6..5     +-31
+CPU a sample (s)                16        23        75..100   to 145    60 (plan)
 ==============================  ========  ========  ========  ========  ==========
 
 The residual is about one trim step at most, since the SAR truncates.

@@ -16,8 +16,8 @@ kit's stock OpenROAD flow) trains the lane by itself: slicer-offset calibration,
 acquisition and tracking with a second-order bang-bang loop, a threshold loop that sets
 the slicers' common trim from the edge samples, word alignment and a PRBS-7 check; in
 idle it turns off termination, interpolators and slicers while the loop's frequency
-integrator keeps the phase moving, and wakes to error-free tracking in under 1.5 us
-(model).  Read energy at typical: 8.46 pJ/bit, termination and clocks included.
+integrator keeps the phase moving, and wakes to error-free tracking in under 1.6 us
+(model).  Read energy at typical: 8.45 pJ/bit, termination and clocks included.
 
 ```
              WCK I/Q 800 MHz (CML, 50 ohm)
@@ -44,43 +44,46 @@ tt, 1.20 V, 27 C; slow: ss, wcs passives, 1.14 V, 125 C; fast: ff, bcs passives,
 and extracted netlist (Magic, capacitance only), "schematic" for the hand-written
 netlists with junction areas and wire-load estimates, "model" for the NumPy model fed by
 transistor block runs at the same corner with the logic (SystemVerilog under cocotb on
-Icarus) closing its loops around it.  Runs: the make targets named, on 2026-12-20, on
-the code of the run of record (`make lane CORNER=C` ran the lane, its block runs, the
-model and the logic at each corner); "CI" is `signoff run` in the run of record on a
-clean clone, which gave the same figures for every row above.  doc/datasheet.rst has the full tables and each run.
+Icarus) closing its loops around it.  Runs: "CI" is `signoff run signoff/blams.toml` in
+CI on clean clones of d472a5b and 77ea4ec, 2026-12-21, with the same figures (see CI
+time; neither ran whole to its end), whose benches print
+every figure (its bench lane is `make lane CORNER=C`: the block runs, the model, the
+logic and the lane transient at each corner); the make targets named otherwise, on
+2026-12-20.  doc/datasheet.rst has the full tables and each run.
 
 | row (specification) | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
-| read and write bursts error-free, codes the logic found: lane.errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 128 bits | extracted samplers, schematic rest | `make lane` |
-| residual slicer offset after trim, worst of 20 mismatch samples (mV) | -- | 2.5 | 3.3 | <= 12 | extracted | CI, bench offset |
+| read and write bursts error-free, codes the logic found: lane.errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 128 bits | extracted samplers, schematic rest | CI, bench lane |
+| residual slicer offset after trim, worst of 20 mismatch samples (mV) | -- | 2.5 | 3.3 | <= 12 | extracted | `signoff sim ... offset --samples 20` (2026-12-21) |
 | edge sampler dead zone, 100 ps bench edge (ps) | 68.2 | **85.8** | 54.6 | <= 30 at slow (stretch 12) | extracted | `make sampler` |
 | data and edge aperture centres (ps) | 0.25 | 0.11 | 0.04 | <= 15 at slow | extracted | `make sampler` |
 | interpolators monotonic over 64 codes: steps not advancing / codes | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | schematic | `make pi` |
-| interpolator INL (deg) | 3.95 | 3.91 | 4.37 | <= 15 at slow | schematic | `make pi` |
-| read energy, termination and clocks included (pJ/bit) | 8.46 | 6.97 | 10.34 | <= 18 at tt (stretch 12) | extracted samplers, schematic rest | `make lane` |
-| read eye height at 1e-12, worst bit of the byte (mV) | **79.0** | **71.6** | **62.7** | >= 100 | model | `make lane` |
-| read eye width at 1e-12, worst bit of the byte (UI) | 0.433 | 0.422 | 0.423 | >= 0.4 | model | `make lane` |
-| training (us) | 3.24 | 6.12 | 5.80 | <= 100 | model | `make lane` |
-| tracking a 0.05 UI/us ramp: errors / bits | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0, >= 64000 bits | model | `make lane` |
-| wake from idle to error-free tracking (us) | 1.40 | 1.08 | 1.08 | <= 2 | model | `make lane` |
-| model against transistors on eye height (%) | 0.44 | 0.68 | 0.10 | <= 20 | model, lane | `make lane` |
-| logic bench: failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | `make logic` |
-| logic through the stock OpenROAD flow: DRC after routing | 0 | | | 0 | layout (logic) | `make flow` |
-| worst setup / hold slack, slow and fast, 5 % derate (ns) | 0.707 / 0.045 | | | >= 0 / >= 0 | layout (logic) | `make flow` |
+| interpolator INL (deg) | 3.97 | 3.88 | 4.37 | <= 15 at slow | schematic | slow: CI; tt: `make pi` (2026-12-21); fast: `make pi` (four periods a code) |
+| read energy, termination and clocks included (pJ/bit) | 8.45 | 6.97 | 10.32 | <= 18 at tt (stretch 12) | extracted samplers, schematic rest | CI, bench lane |
+| read eye height at 1e-12, worst bit of the byte (mV) | **78.5** | **74.4** | **63.0** | >= 100 | model | CI, bench model |
+| read eye width at 1e-12, worst bit of the byte (UI) | 0.436 | 0.422 | 0.423 | >= 0.4 | model | CI, bench model |
+| training (us) | 3.72 | 7.56 | 6.60 | <= 100 | model | CI, bench model |
+| tracking a 0.05 UI/us ramp: errors / bits | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0, >= 64000 bits | model | CI, bench model |
+| wake from idle to error-free tracking (us) | 1.22 | 1.22 | 1.54 | <= 2 | model | CI, bench model |
+| model against transistors on eye height (%) | 0.38 | 0.73 | 0.03 | <= 20 | model, lane | CI, bench lane |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 20 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | CI, bench logic |
+| logic through the stock OpenROAD flow: DRC after routing | 0 | | | 0 | layout (logic) | CI, bench flow |
+| worst setup / hold slack, slow and fast, 5 % derate (ns) | 0.872 / 0.058 | | | >= 0 / >= 0 | layout (logic) | CI, bench flow |
 | planted faults caught (two circuit, one logic, one layout) | 4 of 4 | | | 4 of 4 | trim sign: residual_offset; VREF leg: read_eye_width; loop coasting: logic bench; strap short: LVS | CI |
 
 Figures in bold miss their row; each stands in signoff/pending with its reason and best
 figure, after three recorded attempts (doc/failures.rst): the dead zone (three attempts
 on the schematic, three on the layout) and the read eye's height.  The height is met by
-a data clock 3 codes later against the edge clock (113 / 112 / 106 mV in the model),
+a data clock 3 codes later against the edge clock (113 / 112 / 106 mV in the model, with
+the logic of 2026-12-20),
 which departs from the specification's 90 degrees between the interpolators, and was
 not adopted.  Project rows at crossed corners (the plan's budgets where a locked corner
 can state them): pre-driver skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 125 C
 and 1.14 V (15 ps), termination off-leakage 5.7 uA at the latter (1 uA), each out of
 reach after three recorded attempts.  The plan's own budgets that miss (sampler
 set-up/hold, C2Q0/tau, energy, input capacitance, trim step, layout dead-zone growth,
-loop dither) are listed in signoff/pending too, and so is CI's CPU time (250 minutes
-against the 200 it is held to; see CI time).  A short transistor run proves no low
+loop dither) are listed in signoff/pending too, and so is CI's CPU time (about 300 to
+350 minutes against the 200 it is held to; see CI time).  A short transistor run proves no low
 error rate: the lane compares 128 bits a corner, and a rate from the model is an
 estimate under its 1 mV rms noise and 0.02 UI rms jitter.
 
@@ -122,21 +125,40 @@ margin` (read sampling-phase scan), `make eyes`, `make tables`, `make signoff`.
 ## CI time
 
 `bash .ci/run` installs what is missing, draws and extracts the sampler group (`make
-layout extract`, seconds), runs `make test` (342 tests, about 65 s), `signoff run
-signoff/blams.toml` and `signoff run signoff/samplers.toml`.  The run of record (clean
-clone of d858823, an empty HOME, 8 cores, 2026-12-20): exit 0, blams.toml SIGNOFF OPEN
-(spec 28 of 33 items; the three planted faults caught) in 69 minutes (rows 33, faults
-36, the faults one at a time), samplers.toml SIGNOFF PASS in 5 minutes; 75 minutes wall
-and **250 CPU minutes, over the 200 that CI is held to**: on a 2-core machine it would
-need about 125 minutes and stop at 120.  Where it goes (CPU minutes, estimated from the
-runs' own figures and times): the offset bench's 40 mismatch samples about 30 and the
-same 40 under the planted trim fault, where every trip point lies 70 to 100 mV out and
-takes some 20 transients, about 60; the lane at three corners 46 (block runs 5, lane
-transient 7 to 8 a corner); the model at three corners and again under the VREF fault,
-about 35; the flow 18; the sampler benches of both configurations 10; the rest 15.  The
-same unchanged benches ran 40 to 75 % longer in wall time than in the run of d895966
-(174 CPU minutes), so part of the growth is the machine's load.  signoff/pending lists
-the miss (ci_cpu) with the ways out that were not taken.
+layout extract`, seconds), runs `make test` (352 tests, about 95 s), `signoff run
+signoff/blams.toml` and `signoff run signoff/samplers.toml`.  CI is held to 200 CPU
+minutes in all (a 2-core machine must finish inside CI's 120-minute stop) and aims at
+45 minutes on 8 cores.  What sets it: the sign-off's benches and its planted faults,
+each fault a second run of the row it moves (signoff runs them after the rows, two
+cores each).
+
+Runs of record on this machine (8 cores, clean clones, an empty HOME, 2026-12-21):
+
+- d472a5b (the logic and the block runs as now, an offset deck since withdrawn):
+  `make test` 351 passed; blams.toml's rows in 41 minutes, 26 of 33 items, the others
+  the five rows of signoff/pending and two runs that gave no value (one offset sample
+  of that deck, doc/failures.rst item 124, and the interpolators at ss and -40 C, item
+  125, since mended); stopped in its faults.  CPU by bench (the benches' own figures):
+  the lane 52 minutes at three corners (transient 10 to 13, block runs and model 6 to 7
+  a corner), the model 21 at three corners, the flow 29 (one thread), the logic bench
+  2 to 3.
+- 77ea4ec: `make test` 352 passed; the same rows, save one offset sample that gave no
+  value again (item 126); the interpolators at ss and -40 C passed (also `signoff sim
+  ... pi --corner slow --at temp=-40`: 0 steps not advancing, INL 7.94 deg).
+- The last commit restores the offset deck of a transient a step (that of d858823's
+  run of record), its search shortened past the trim's reach (doc/failures.rst item
+  127); **it was not run whole**.  Its offset bench ran at slow and fast, 20 samples
+  each (`signoff sim signoff/blams.toml offset --corner C --samples 20`): worst 2.5 /
+  3.3 mV; under the planted trim fault (a copy with the patch, slow, samples 1 and 2)
+  75.8 and 87.8 mV, caught.
+
+CPU (an estimate from the runs above, not a measured whole run): the offset bench's 75
+to 145 CPU s a sample (about 138 under the planted trim fault, whose 40 runs signoff
+takes two at a time) put a whole run at about 300 to 350 CPU minutes and 90 to 100
+minutes on 8 cores on this machine, **over the 200 CPU minutes that CI is held to and
+the 45 minutes aimed at, and close to CI's 120-minute stop**; a 2-core machine would not
+finish inside it.  signoff/pending (ci_cpu) has the figures and the attempts.  The earlier run of record (d858823, 2026-12-20, another machine of the same
+kind) took 75 minutes and 250 CPU minutes.
 
 ## Sign-off
 
