@@ -255,8 +255,9 @@ transistors with one decision a step, then each slicer's trip point at the code 
 (a transient a step; past the trim's reach the search starts at 51.2 mV and stops at
 2 % of the level); 20 mismatch samples (the kit's mismatch libraries, seeds 1 to 20):
 "sch" on the schematic group before the layout (2026-12-20), "ext" on the extracted
-group (``signoff sim ... --samples 20`` at slow and fast, 2026-12-21; the sign-off of
-d895966 gave 2.5 and 3.3 mV).  Under the planted trim fault (slow, samples 1 and 2):
+group (``signoff sim ... --samples 20`` at slow and fast, 2026-12-21, on the deck before
+the shortened search of item 127, which changes no probe of a sample within the trim's
+reach; the sign-off of d895966 gave 2.5 and 3.3 mV).  Under the planted trim fault (slow, samples 1 and 2):
 75.8 and 87.8 mV, 138 CPU s a sample.
 
 ==============================  ========  ========  ========  ========  ==========

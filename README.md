@@ -148,7 +148,8 @@ Runs of record on this machine (8 cores, clean clones, an empty HOME, 2026-12-21
 - The last commit restores the offset deck of a transient a step (that of d858823's
   run of record), its search shortened past the trim's reach (doc/failures.rst item
   127); **it was not run whole**.  Its offset bench ran at slow and fast, 20 samples
-  each (`signoff sim signoff/blams.toml offset --corner C --samples 20`): worst 2.5 /
+  each (`signoff sim signoff/blams.toml offset --corner C --samples 20`, before that
+  shortening, which changes no probe of a sample within the trim's reach): worst 2.5 /
   3.3 mV; under the planted trim fault (a copy with the patch, slow, samples 1 and 2)
   75.8 and 87.8 mV, caught.
 
