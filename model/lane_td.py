@@ -51,7 +51,7 @@ class BitStream:
             seq = self.seqs[s]
             if seq is not None:
                 sel = seg == s
-                out[sel] = seq[(k[sel] - self.starts[s]) % PRBS_PERIOD]
+                out[sel] = seq[(k[sel] - self.starts[s]) % seq.size]
         self.used = max(self.used, k1 - 1)
         return out
 

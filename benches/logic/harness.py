@@ -66,19 +66,8 @@ async def read_register(dut, addr: int) -> int:
 
 
 class PinStream(BitStream):
-    """The model's DRAM pin, whose segments may also repeat a word of user data."""
-
-    def bits(self, k0: int, k1: int) -> np.ndarray:
-        k = np.arange(k0, k1)
-        seg = np.searchsorted(np.array(self.starts), k, side="right") - 1
-        out = np.ones(k.size, np.int8)
-        for s in np.unique(seg):
-            seq = self.seqs[s]
-            if seq is not None:
-                sel = seg == s
-                out[sel] = seq[(k[sel] - self.starts[s]) % seq.size]
-        self.used = max(self.used, k1 - 1)
-        return out
+    """The model's DRAM pin, whose segments may also repeat a word of user data (each
+    segment repeats its own sequence, BitStream.bits)."""
 
     def repeat_word(self, k_start: int, word: int) -> None:
         self.schedule(k_start, None)
