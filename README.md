@@ -81,7 +81,7 @@ not adopted.  Project rows at crossed corners (the plan's budgets where a locked
 can state them): pre-driver skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 125 C
 and 1.14 V (15 ps), termination off-leakage 5.7 uA at the latter (1 uA), each out of
 reach after three recorded attempts.  The plan's own budgets that miss (sampler
-set-up/hold, C2Q0/tau, energy, input capacitance, trim step, layout dead-zone growth,
+set-up/hold, C2Q0/tau, energy, input capacitance, layout dead-zone growth,
 loop dither, the RX retiming set-up margin) are listed in signoff/pending too, and so
 is CI's CPU time (about 300 to 350 minutes against the 200 it is held to; see CI
 time).  A short transistor run proves no low error rate: the lane compares 128 bits a
