@@ -82,9 +82,7 @@ can state them): pre-driver skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 
 and 1.14 V (15 ps), termination off-leakage 5.7 uA at the latter (1 uA), each out of
 reach after three recorded attempts.  The plan's own budgets that miss (sampler
 set-up/hold, C2Q0/tau, energy, input capacitance, layout dead-zone growth,
-loop dither, the RX retiming set-up margin) are listed in signoff/pending too, and so
-is CI's CPU time (about 300 to 350 minutes against the 200 it is held to; see CI
-time).  A short transistor run proves no low error rate: the lane compares 128 bits a
+loop dither, the RX retiming set-up margin) are listed in signoff/pending too.  A short transistor run proves no low error rate: the lane compares 128 bits a
 corner, and a rate from the model is an estimate under its 1 mV rms noise and 0.02 UI
 rms jitter.
 
@@ -130,41 +128,29 @@ plain ngspice run in build/runs/blocks_<corner>_<deck>).
 ## CI time
 
 `bash .ci/run` installs what is missing, draws and extracts the sampler group (`make
-layout extract`, seconds), runs `make test` (359 tests, about 105 s), `signoff run
-signoff/blams.toml` and `signoff run signoff/samplers.toml`.  CI is held to 200 CPU
-minutes in all (a 2-core machine must finish inside CI's 120-minute stop) and aims at
-45 minutes on 8 cores.  What sets it: the sign-off's benches and its planted faults,
-each fault a second run of the row it moves (signoff runs them after the rows, two
-cores each).
+layout extract`), runs `make test`, then `signoff run signoff/blams.toml` on all cores
+with `signoff run signoff/samplers.toml` beside it on two.  CI is held to 200 CPU
+minutes in all and aims at 45 minutes on 8 cores.  What sets it: the sign-off's benches
+and its planted faults, each fault a second run of the row it moves (signoff runs them
+after the rows).
 
-Runs of record on this machine (8 cores, clean clones, an empty HOME, 2026-12-21):
+Run of record: a clean clone of f976c5a, an empty HOME, this machine (8 cores, no other
+load), 2026-12-21, exit 0, with the wall and CPU that .ci/run prints by phase:
 
-- d472a5b (the logic and the block runs as now, an offset deck since withdrawn):
-  `make test` 351 passed; blams.toml's rows in 41 minutes, 26 of 33 items, the others
-  the five rows of signoff/pending and two runs that gave no value (one offset sample
-  of that deck, doc/failures.rst item 124, and the interpolators at ss and -40 C, item
-  125, since mended); stopped in its faults.  CPU by bench (the benches' own figures):
-  the lane 52 minutes at three corners (transient 10 to 13, block runs and model 6 to 7
-  a corner), the model 21 at three corners, the flow 29 (one thread), the logic bench
-  2 to 3.
-- 77ea4ec: `make test` 352 passed; the same rows, save one offset sample that gave no
-  value again (item 126); the interpolators at ss and -40 C passed (also `signoff sim
-  ... pi --corner slow --at temp=-40`: 0 steps not advancing, INL 7.94 deg).
-- The last commit restores the offset deck of a transient a step (that of d858823's
-  run of record), its search shortened past the trim's reach (doc/failures.rst item
-  127); **it was not run whole**.  Its offset bench ran at slow and fast, 20 samples
-  each (`signoff sim signoff/blams.toml offset --corner C --samples 20`, before that
-  shortening, which changes no probe of a sample within the trim's reach): worst 2.5 /
-  3.3 mV; under the planted trim fault (a copy with the patch, slow, samples 1 and 2)
-  75.8 and 87.8 mV, caught.
+| phase | wall (s) | CPU (s) |
+|---|---|---|
+| set-up (layout and extraction) | 8 | 9 |
+| `make test` (438 passed) | 191 | 200 |
+| sign-off, both configurations (blams.toml 1430 s wall, samplers.toml 784 s beside it) | 1430 | 8511 |
+| whole run | 1629 | 8720 |
 
-CPU (an estimate from the runs above, not a measured whole run): the offset bench's 75
-to 145 CPU s a sample (about 138 under the planted trim fault, whose 40 runs signoff
-takes two at a time) put a whole run at about 300 to 350 CPU minutes and 90 to 100
-minutes on 8 cores on this machine, **over the 200 CPU minutes that CI is held to and
-the 45 minutes aimed at, and close to CI's 120-minute stop**; a 2-core machine would not
-finish inside it.  signoff/pending (ci_cpu) has the figures and the attempts.  The earlier run of record (d858823, 2026-12-20, another machine of the same
-kind) took 75 minutes and 250 CPU minutes.
+That is 27 minutes and 145 CPU minutes.  CPU by bench, from the benches' own figures:
+the lane 16.2 to 18.6 minutes a corner (transient 9.7 to 11.9, block runs and model 6.4
+to 6.8), the model 5.3 to 6.2 a corner, the interpolators 3.0 to 3.7 a run at four
+runs, the sampler bench 8.5 at slow, the flow 10.2, the logic bench 2.9; blams.toml's
+three faults took 141 s of wall after the rows.  A 2-core machine needs at least 73
+minutes of wall for the same 145 CPU minutes, inside CI's 120-minute stop; no 2-core
+run has been made.
 
 ## Sign-off
 
