@@ -27,7 +27,7 @@ drive one ngspice transient of the whole lane: the bench channel, the DRAM bench
 neighbours, a preamble, a 64-bit PRBS-7 read burst (seed 0x7F), turnaround, a 64-bit
 PRBS-7 write burst (seed 0x55).  Every bit is compared with those sent.  Runs: the
 sign-off's bench lane in CI on clean clones of d472a5b and 77ea4ec, 2026-12-21, with
-the same figures (README's CI time; ``make lane CORNER=C`` runs the same script); the samplers extracted, the other
+the same figures (``make lane CORNER=C`` runs the same script); the samplers extracted, the other
 blocks schematic, the codes from the model and the logic (the threshold loop adapting on
 the training bursts only, the gear counted from the burst's first word).
 
@@ -378,9 +378,8 @@ zone by about 20 ps.  The extraction's trim step is that of the DC trip points i
 sampler deck of the model's block runs (``make block DECK=sampler CORNER=C``, read by
 blams/blocks.py's sampler measurement, 2026-12-21): 2.47 / 2.22 / 2.97 mV a code at tt /
 slow / fast, the largest of the steps at codes +-1 and the mean steps over +-31, which
-move the trip point 66 to 92 mV.  The
-sampler bench's clocked reading at codes 0 and +-1 on the extraction is about twice the
-DC step and is not used as the step.
+move the trip point 66 to 92 mV.  The sampler bench's clocked reading at codes 0 and +-1
+on the extraction is about twice the DC step and is not used as the step.
 
 signoff/samplers.toml judges the drawn group alone: its sampler bench (``python3
 benches/sampler_bench.py --clocks bench``) drives ckd and cke from bench ramps fitted to

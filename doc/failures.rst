@@ -1088,5 +1088,5 @@ The serdes bench at the samplers' own q delay
      (tests/test_model_eye.py) failed on another machine of the same kind: eye height
      146.82017623 against 146.82017618 mV, width 0.53537448 against 0.53537449 UI.
      Cause: it asked for the figures within 1e-9 mV and 1e-12 UI, and the model's
-     floating point differs from one CPU to another.  Fix: within a
-     unit of the sixth digit, as the channel's check of item 101.
+     floating point differs from one CPU to another.  Fix: within a unit of the sixth
+     digit, as the channel's check of item 101.

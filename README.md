@@ -45,46 +45,46 @@ and extracted netlist (Magic, capacitance only), "schematic" for the hand-writte
 netlists with junction areas and wire-load estimates, "model" for the NumPy model fed by
 transistor block runs at the same corner with the logic (SystemVerilog under cocotb on
 Icarus) closing its loops around it.  Runs: "CI" is `signoff run signoff/blams.toml` in
-CI on clean clones of d472a5b and 77ea4ec, 2026-12-21, with the same figures (see CI
-time; neither ran whole to its end), whose benches print
-every figure (its bench lane is `make lane CORNER=C`: the block runs, the model, the
-logic and the lane transient at each corner); the make targets named otherwise, on
+CI on a clean clone of a407944, 2026-12-21 (the same code as the run of record under CI
+time, f976c5a, whose log gives the same figures for the rows that miss), whose benches
+print every figure (its bench lane is `make lane CORNER=C`: the block runs, the model,
+the logic and the lane transient at each corner); the make targets named otherwise, on
 2026-12-20.  doc/datasheet.rst has the full tables and each run.
 
 | row (specification) | tt | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|
 | read and write bursts error-free, codes the logic found: lane.errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 128 bits | extracted samplers, schematic rest | CI, bench lane |
-| residual slicer offset after trim, worst of 20 mismatch samples (mV) | -- | 2.5 | 3.3 | <= 12 | extracted | `signoff sim ... offset --samples 20` (2026-12-21) |
+| residual slicer offset after trim, worst of 20 mismatch samples (mV) | -- | 2.38 | 3.27 | <= 12 | extracted | CI, bench offset |
 | edge sampler dead zone, 100 ps bench edge (ps) | 68.2 | **85.8** | 54.6 | <= 30 at slow (stretch 12) | extracted | `make sampler` |
 | data and edge aperture centres (ps) | 0.25 | 0.11 | 0.04 | <= 15 at slow | extracted | `make sampler` |
 | interpolators monotonic over 64 codes: steps not advancing / codes | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | schematic | `make pi` |
 | interpolator INL (deg) | 3.97 | 3.88 | 4.37 | <= 15 at slow | schematic | slow: CI; tt: `make pi` (2026-12-21); fast: `make pi` (four periods a code) |
-| read energy, termination and clocks included (pJ/bit) | 8.45 | 6.97 | 10.32 | <= 18 at tt (stretch 12) | extracted samplers, schematic rest | CI, bench lane |
-| read eye height at 1e-12, worst bit of the byte (mV) | **78.5** | **74.4** | **63.0** | >= 100 | model | CI, bench model |
-| read eye width at 1e-12, worst bit of the byte (UI) | 0.436 | 0.422 | 0.423 | >= 0.4 | model | CI, bench model |
-| training (us) | 3.72 | 7.56 | 6.60 | <= 100 | model | CI, bench model |
+| read energy, termination and clocks included (pJ/bit) | 8.46 | 6.98 | 10.37 | <= 18 at tt (stretch 12) | extracted samplers, schematic rest | CI, bench lane |
+| read eye height at 1e-12, worst bit of the byte (mV) | 112.1 | 105.7 | **94.6** | >= 100 | model | CI, bench model |
+| read eye width at 1e-12, worst bit of the byte (UI) | 0.442 | 0.431 | 0.428 | >= 0.4 | model | CI, bench model |
+| training (us) | 4.68 | 7.88 | 6.92 | <= 100 | model | CI, bench model |
 | tracking a 0.05 UI/us ramp: errors / bits | 0 / 64000 | 0 / 64000 | 0 / 64000 | 0, >= 64000 bits | model | CI, bench model |
-| wake from idle to error-free tracking (us) | 1.22 | 1.22 | 1.54 | <= 2 | model | CI, bench model |
-| model against transistors on eye height (%) | 0.38 | 0.73 | 0.03 | <= 20 | model, lane | CI, bench lane |
-| logic bench: failures / cases / unknown outputs after reset | 0 / 20 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | CI, bench logic |
-| logic through the stock OpenROAD flow: DRC after routing | 0 | | | 0 | layout (logic) | `make flow` (2026-12-21) |
-| worst setup / hold slack, slow and fast, 5 % derate (ns) | 0.845 / 0.052 | | | >= 0 / >= 0 | layout (logic) | `make flow` (2026-12-21) |
-| planted faults caught (two circuit, one logic, one layout) | 4 of 4 | | | 4 of 4 | trim sign: residual_offset; VREF leg: read_eye_width; loop coasting: logic bench; strap short: LVS | CI |
+| wake from idle to error-free tracking (us) | 1.22 | 1.22 | 1.22 | <= 2 | model | CI, bench model |
+| model against transistors on eye height (%) | 0.34 | 0.87 | 0.18 | <= 20 | model, lane | CI, bench lane |
+| logic bench: failures / cases / unknown outputs after reset | 0 / 22 / 0 | | | 0 / >= 4 / 0 | RTL, model lane | CI, bench logic |
+| logic through the stock OpenROAD flow: DRC after routing | 0 | | | 0 | layout (logic) | CI, bench flow |
+| worst setup / hold slack, slow and fast, 5 % derate (ns) | 0.670 / 0.064 | | | >= 0 / >= 0 | layout (logic) | CI, bench flow |
+| planted faults caught (two circuit, one logic, one layout) | 4 of 4 | | | 4 of 4 | trim sign: residual_offset_nominal; VREF leg: read_eye_width_fast; loop coasting: logic bench; strap short: LVS | CI |
 
 Figures in bold miss their row; each stands in signoff/pending with its reason and best
 figure, after three recorded attempts (doc/failures.rst): the dead zone (three attempts
-on the schematic, three on the layout) and the read eye's height.  The height is met by
-a data clock 3 codes later against the edge clock (113 / 112 / 106 mV in the model, with
-the logic of 2026-12-20),
-which departs from the specification's 90 degrees between the interpolators, and was
-not adopted.  Project rows at crossed corners (the plan's budgets where a locked corner
-can state them): pre-driver skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 125 C
-and 1.14 V (15 ps), termination off-leakage 5.7 uA at the latter (1 uA), each out of
-reach after three recorded attempts.  The plan's own budgets that miss (sampler
-set-up/hold, C2Q0/tau, energy, input capacitance, layout dead-zone growth,
-loop dither, the RX retiming set-up margin) are listed in signoff/pending too.  A short transistor run proves no low error rate: the lane compares 128 bits a
-corner, and a rate from the model is an estimate under its 1 mV rms noise and 0.02 UI
-rms jitter.
+on the schematic, three on the layout) and the read eye's height at fast. The height was
+met at every corner by a data clock 3 codes later against the edge clock (113 / 112 /
+106 mV in the model, with the logic of 2026-12-20), which departs from the
+specification's 90 degrees between the interpolators, and was not adopted. Project rows
+at crossed corners (the plan's budgets where a locked corner can state them): pre-driver
+skew 52.2 ps at slow and -40 C and 23.4 ps at fast, 125 C and 1.14 V (15 ps),
+termination off-leakage 5.7 uA at the latter (1 uA), each out of reach after three
+recorded attempts. The plan's own budgets that miss (sampler set-up/hold, C2Q0/tau,
+energy, input capacitance, layout dead-zone growth, loop dither, the RX retiming set-up
+margin) are listed in signoff/pending too. A short transistor run proves no low error
+rate: the lane compares 128 bits a corner, and a rate from the model is an estimate
+under its 1 mV rms noise and 0.02 UI rms jitter.
 
 Pictures (doc/img/): channel.png (loss and crosstalk), eyes_<corner>.png (the read and
 write eyes of the lane runs), model_eye_<corner>.png (the model's statistical eye),
